@@ -1,10 +1,10 @@
 # wheeltrim-gmc
 
 CONFIG := signoff/wheeltrim.toml
-BENCHES := ac reach supply recovery loops cell function trim thd
+BENCHES := ac reach supply recovery loops cell vds function trim thd
 PYTHON ?= python3
 
-.PHONY: all test check benches signoff dac clean $(BENCHES)
+.PHONY: all test check benches signoff dac layout clean $(BENCHES)
 
 all: test benches
 
@@ -25,11 +25,16 @@ signoff:
 	set -e; for config in $(CONFIGS); do signoff run $$config; done
 
 # what CI runs
-check: test signoff
+check: test layout dac signoff
 
-# resistor-string DAC netlist
+# drawn core, GDS into build/gds
+layout:
+	$${PYTHON_EXE:-python3} layout/core.py build/gds
+
+# resistor-string DAC netlist, compared with the committed one by signoff
 dac:
-	$(PYTHON) scripts/trim_dac_netlist.py
+	mkdir -p build/dac
+	$(PYTHON) scripts/trim_dac_netlist.py --out build/dac/trim_dac.spice
 
 clean:
 	rm -rf build

@@ -1,4 +1,4 @@
-* wheeltrim return ratios of the tuning and common-mode loops, and common-mode pulse settling
+* wheeltrim return ratios of the tuning and common-mode loops at codes 31 and 0, and common-mode pulse settling
 .include fixture.sp
 .param code=31
 
@@ -23,6 +23,7 @@ Ipon 0 outn dc 0 pulse(0 4u 25u 10n 10n 1u 1)
 * return ratio T = (Tv*Ti - 1)/(Tv + Ti + 2), Tv = -v(drive)/v(load) from the voltage run and
 * Ti = (1 + i(V))/(-i(V)) from the current run, read at the last unity crossing
 
+echo code 31
 * tuning loop at Vprog
 alter @vtune[acmag]=1
 ac dec 50 1e3 1e9
@@ -97,5 +98,68 @@ let cm_settle_out_us = 1e6*(out_back-26u)
 let cm_peak_n1_mv = 1000*n1_peak
 let cm_peak_out_mv = 1000*out_peak
 print cm_settle_n1_us cm_settle_out_us cm_peak_n1_mv cm_peak_out_mv
+
+* the other end of the code range
+* The plots of this second pass are ac7 to ac12.
+alterparam code=0
+reset
+echo code 0
+* tuning loop at Vprog
+alter @vtune[acmag]=1
+ac dec 50 1e3 1e9
+let tv = -v(vprog_drive)/v(vprog)
+alter @vtune[acmag]=0
+alter @itune[acmag]=1
+ac dec 50 1e3 1e9
+let ti = (1+i(vtune))/(-i(vtune))
+alter @itune[acmag]=0
+let tr = (ac7.tv*ti-1)/(ac7.tv+ti+2)
+let tr_db = db(tr)
+let tr_deg = 180/pi*ph(tr)
+meas ac tune_unity when tr_db=0 cross=last
+meas ac tune_unity_deg find tr_deg at=tune_unity
+meas ac tune_dc_db find tr_db at=1e3
+let tune_pm_deg = 180-abs(tune_unity_deg)
+let tune_unity_mhz = tune_unity/1e6
+print tune_pm_deg tune_unity_mhz
+
+* first integrator's common mode
+alter @vcm1[acmag]=1
+ac dec 50 1e3 1e9
+let tv = -v(cm1_drive)/v(cm1)
+alter @vcm1[acmag]=0
+alter @icm1[acmag]=1
+ac dec 50 1e3 1e9
+let ti = (1+i(vcm1))/(-i(vcm1))
+alter @icm1[acmag]=0
+let tr = (ac9.tv*ti-1)/(ac9.tv+ti+2)
+let tr_db = db(tr)
+let tr_deg = 180/pi*ph(tr)
+meas ac cm1_unity when tr_db=0 cross=last
+meas ac cm1_unity_deg find tr_deg at=cm1_unity
+meas ac cm1_dc_db find tr_db at=1e3
+let cmfb_pm_deg = 180-abs(cm1_unity_deg)
+let cm1_unity_mhz = cm1_unity/1e6
+print cmfb_pm_deg cm1_unity_mhz
+
+* second integrator's common mode
+alter @vcm2[acmag]=1
+ac dec 50 1e3 1e9
+let tv = -v(cm2_drive)/v(cm2)
+alter @vcm2[acmag]=0
+alter @icm2[acmag]=1
+ac dec 50 1e3 1e9
+let ti = (1+i(vcm2))/(-i(vcm2))
+alter @icm2[acmag]=0
+let tr = (ac11.tv*ti-1)/(ac11.tv+ti+2)
+let tr_db = db(tr)
+let tr_deg = 180/pi*ph(tr)
+meas ac cm2_unity when tr_db=0 cross=last
+meas ac cm2_unity_deg find tr_deg at=cm2_unity
+meas ac cm2_dc_db find tr_db at=1e3
+let cmfb_pm_deg = 180-abs(cm2_unity_deg)
+let cm2_unity_mhz = cm2_unity/1e6
+print cmfb_pm_deg cm2_unity_mhz
+
 .endc
 .end

@@ -10,26 +10,27 @@ XM1A da inp vss vss sg13_hv_nmos w=12.8u l=7.5u ng=8
 XM1B db inn vss vss sg13_hv_nmos w=12.8u l=7.5u ng=8
 
 * cascodes
-* wide and short so that VGS2 (1.13 V at tt) stays well below M5's body-lifted threshold
-XM2A outn ga da vss sg13_hv_nmos w=20u l=0.5u ng=2
-XM2B outp gb db vss sg13_hv_nmos w=20u l=0.5u ng=2
+* wide, so that VGS2 stays well below M5's body-lifted threshold at ss_hot and the highest trimmed code
+XM2A outn ga da vss sg13_hv_nmos w=40u l=0.5u ng=4
+XM2B outp gb db vss sg13_hv_nmos w=40u l=0.5u ng=4
 
 * regulated-cascode amplifiers
 * Wells at vdd, because the body effect lifts |VTP5| above VGS2 and keeps M5 saturated.
-* 160 um2 each for matching against M6; short L for gm5 > 2 gds1 at ff_cold (550 uS against 266 uS)
-XM5A ga da x vdd sg13_hv_pmos w=320u l=0.5u ng=32
-XM5B gb db x vdd sg13_hv_pmos w=320u l=0.5u ng=32
-XM9A ga nbias vss vss sg13_hv_nmos w=4u l=2u ng=2 $ 20 uA
-XM9B gb nbias vss vss sg13_hv_nmos w=4u l=2u ng=2 $ 20 uA
-XCA ga vss cap_cmim w=44.7u l=44.7u $ 3 pF puts the loop's crossover below the drain pole, sized at the hot corners
-XCB gb vss cap_cmim w=44.7u l=44.7u
+* 360 um2 each for matching against M6. L = 0.75 um keeps DIBL from moving M1's VDS between corners, and
+* W/L = 640 keeps gm5 above twice gds1 at ff_cold and the lowest trimmed code.
+XM5A ga da x vdd sg13_hv_pmos w=480u l=0.75u ng=24
+XM5B gb db x vdd sg13_hv_pmos w=480u l=0.75u ng=24
+XM9A ga nbias vss vss sg13_hv_nmos w=20u l=8u ng=8 $ 25 uA in 2.5 um by 8 um fingers, whole quarters of the replica's, 160 um2 for matching
+XM9B gb nbias vss vss sg13_hv_nmos w=20u l=8u ng=8
+XCA ga vss cap_cmim w=25.8u l=25.8u $ 1 pF, crossover below the drain pole at ss_hot and the highest trimmed code
+XCB gb vss cap_cmim w=25.8u l=25.8u
 
 * flipped voltage follower, x = vprog + VSG6
 * The shunt M7 sinks the excess of the fixed source straight from x. Folding it through a PMOS mirror would make the loop positive.
-XM6 d6 vprog x vdd sg13_hv_pmos w=150u l=0.5u ng=15 $ 15 fingers at half the current of 32, so VSG6 = VSG5 with the DIBL of M5's lower VSD
-XM10 d6 nbias vss vss sg13_hv_nmos w=2u l=2u ng=1 $ 10 uA
-XM7 x d6 vss vss sg13_hv_nmos w=8u l=1u ng=1 $ sinks the 20 uA excess, gm about 170 uS for a low-impedance x
-XM8 x pbias vdd vdd sg13_hv_pmos w=28u l=2u ng=7 $ 70 uA, 1.4 times M5A + M5B + M6, and lifts x at power-up
+XM6 d6 vprog x vdd sg13_hv_pmos w=240u l=0.75u ng=12 $ half of M5 at half its current, same 20 um fingers
+XM10 d6 nbias vss vss sg13_hv_nmos w=10u l=8u ng=4 $ 12.5 uA, same fingers
+XM7 x d6 vss vss sg13_hv_nmos w=8u l=1u ng=1 $ sinks the 7.5 uA excess
+XM8 x pbias vdd vdd sg13_hv_pmos w=28u l=2u ng=7 $ 70 uA, 1.12 times M5A + M5B + M6, and lifts x at power-up
 XR6 d6 d6z vss rppd w=1u l=57.42u b=0 $ 15 kOhm zero against the pole at x
 XC6 d6z vss cap_cmim w=36u l=36u $ 2 pF dominant pole at d6
 
@@ -39,12 +40,4 @@ XM3B outp pcm vdd vdd sg13_hv_pmos w=16u l=4u ng=8
 XM4A outn vcmfb vdd vdd sg13_hv_pmos w=12.6u l=2.8u ng=9 $ 0.6 ICM at mid-range of the feedback, area limited by the DDA's output pole
 XM4B outp vcmfb vdd vdd sg13_hv_pmos w=12.6u l=2.8u ng=9
 
-* wire loads
-XWX x vss cparasitic c=20f
-XWDA da vss cparasitic c=5f
-XWDB db vss cparasitic c=5f
-XWGA ga vss cparasitic c=5f
-XWGB gb vss cparasitic c=5f
-XWOA outn vss cparasitic c=10f
-XWOB outp vss cparasitic c=10f
 .ends gm_cell

@@ -5,18 +5,18 @@
 * a quarter of each gm_cell device in whole fingers, so the current densities match
 XM1A da inp vss vss sg13_hv_nmos w=3.2u l=7.5u ng=2
 XM1B db inn vss vss sg13_hv_nmos w=3.2u l=7.5u ng=2
-XM2A outn ga da vss sg13_hv_nmos w=5u l=0.5u ng=1
-XM2B outp gb db vss sg13_hv_nmos w=5u l=0.5u ng=1
-XM5A ga da x vdd sg13_hv_pmos w=80u l=0.5u ng=8
-XM5B gb db x vdd sg13_hv_pmos w=80u l=0.5u ng=8
-XM9A ga nbias vss vss sg13_hv_nmos w=1u l=2u ng=1 $ 5 uA
-XM9B gb nbias vss vss sg13_hv_nmos w=1u l=2u ng=1 $ 5 uA
-XCA ga vss cap_cmim w=22.4u l=22.4u $ quarter of the cell's 3 pF
-XCB gb vss cap_cmim w=22.4u l=22.4u
+XM2A outn ga da vss sg13_hv_nmos w=10u l=0.5u ng=1
+XM2B outp gb db vss sg13_hv_nmos w=10u l=0.5u ng=1
+XM5A ga da x vdd sg13_hv_pmos w=120u l=0.75u ng=6
+XM5B gb db x vdd sg13_hv_pmos w=120u l=0.75u ng=6
+XM9A ga nbias vss vss sg13_hv_nmos w=5u l=8u ng=2 $ 6.25 uA, two of the cell's fingers
+XM9B gb nbias vss vss sg13_hv_nmos w=5u l=8u ng=2
+XCA ga vss cap_cmim w=12.9u l=12.9u $ quarter of the cell's 1 pF
+XCB gb vss cap_cmim w=12.9u l=12.9u
 
 * follower shared by both sides
-XM6 d6 vprog x vdd sg13_hv_pmos w=37.5u l=0.5u ng=4 $ quarter of the cell's M6
-XM10 d6 nbias vss vss sg13_hv_nmos w=0.5u l=2u ng=1 $ 2.5 uA
+XM6 d6 vprog x vdd sg13_hv_pmos w=60u l=0.75u ng=3 $ quarter of the cell's M6
+XM10 d6 nbias vss vss sg13_hv_nmos w=2.5u l=8u ng=1 $ 3.125 uA, one finger
 XM7 x d6 vss vss sg13_hv_nmos w=2u l=1u ng=1 $ quarter of the cell's shunt
 XM8 x pbias vdd vdd sg13_hv_pmos w=8u l=2u ng=2 $ 20 uA, 1.6 times the follower and amplifier currents
 XR6 d6 d6z vss rppd w=1u l=230u b=0 $ 60 kOhm

@@ -1,0 +1,412 @@
+#!/usr/bin/env python3
+"""Analog core of gm_cell and cmff, drawn with klayout.db over the SG13G2 PCells."""
+
+import os
+import sys
+from pathlib import Path
+
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout"
+os.environ.setdefault("KLAYOUT_PATH", str(KIT))
+sys.path += [str(KIT / "python"), str(KIT / "python/pycell4klayout-api/source/python")]
+
+import klayout.db as db  # noqa: E402
+import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# Device sizes come from the schematic. Only how a long resistor folds is chosen here.
+SEGMENTS = {"R6C": 4}
+
+# Rows run bottom to top. A group is one diffusion with its devices interleaved.
+# "+" adds a dummy at each end, and "M1A/2" puts half of M1A's fingers in this group.
+FLOORPLAN = {
+    "gm_cell": dict(
+        rows=[
+            ["M9A", "M9B"],
+            ["M10", "M7"],
+            ["M1A/2 M1B/2 +"],
+            ["M1B/2 M1A/2 +"],
+            ["M2A", "M2B"],
+            ["M5A M6 M5B +"],
+            ["M3A M3B +"],
+            ["M4A M4B +", "M8"],
+        ],
+        resistors=["R6"],
+        capacitors=["CA", "CB", "C6"],
+    ),
+    "cmff": dict(
+        rows=[
+            ["M9C", "M10C", "M7C", "MND"],
+            ["M1C +"],
+            ["M2C"],
+            ["M5C M6C +"],
+            ["M3C M3D +", "M8C"],
+        ],
+        resistors=["R6C"],
+        capacitors=["CC", "C6C"],
+    ),
+}
+
+# Metal3 spine of every net, x in um from the row axis. East spines stand between rows and passives.
+SPINES = {
+    "gm_cell": {
+        "pbias": [-10.8], "vcmfb": [-9.6], "inp": [-8.4], "nbias": [-7.2], "outn": [-6.0],
+        "vprog": [-4.8], "ga": [-3.6], "vss": [-2.4, "east"], "da": [-1.2], "x": [0.0],
+        "db": [1.2], "vdd": [2.4], "gb": [3.6], "d6": [4.8], "outp": [6.0], "pcm": [7.2],
+        "inn": [8.4], "d6z": ["east"],
+    },
+    "cmff": {
+        "pbias": [-7.2], "vcm": [-6.0], "nbias": [-4.8], "ncm": [-3.6], "vprog": [-2.4],
+        "dc": [-1.2], "gc": [0.0], "xc": [1.2], "vss": [2.4, "east"], "vdd": [3.6],
+        "pcm": [4.8], "d6c": [6.0], "d6zc": ["east"],
+    },
+}
+
+INNER_LABELS = {
+    "gm_cell": ["da", "db", "ga", "gb", "x", "d6"],
+    "cmff": ["dc", "gc", "xc", "d6c"],
+}
+
+LAYERS = dict(
+    activ=(1, 0), poly=(5, 0), cont=(6, 0), psd=(14, 0), nwell=(31, 0), tgo=(44, 0),
+    m1=(8, 0), via1=(19, 0), m2=(10, 0), via2=(29, 0), m3=(30, 0), via3=(49, 0),
+    m4=(50, 0), via4=(66, 0), m5=(67, 0), topvia1=(125, 0), tm1=(126, 0), m3_text=(30, 25),
+)
+
+PITCH = 1.0         # bus pitch, 0.5 um Metal2 bus and 0.5 um space
+GROUP_GAP = 2.0
+ROW_GAP = 0.8
+SPINE_WIDTH = 0.5
+EAST_PITCH = 1.2
+PASSIVE_GAP = 4.0
+MODELS = {"sg13_hv_nmos": "nmosHV", "sg13_hv_pmos": "pmosHV", "cap_cmim": "cmim", "rppd": "rppd"}
+
+
+def um(value):
+    return f"{round(value, 4)}u"
+
+
+def read_schematic(cell):
+    devices, ports = {}, []
+    for line in (ROOT / "cells" / f"{cell}.spice").read_text().splitlines():
+        line = line.split("$")[0].strip()
+        words = line.split()
+        if line.startswith(".subckt"):
+            ports = words[2:]
+        elif line[:1] in ("X", "x"):
+            at = next(n for n, word in enumerate(words) if word in MODELS)
+            values = dict(word.split("=") for word in words[at + 1:])
+            devices[words[0][1:]] = dict(model=words[at], nets=words[1:at], values=values)
+    return ports, devices
+
+
+def sized(name, values):
+    size = {key: float(values[key].rstrip("u")) for key in ("w", "l") if key in values}
+    size["ng"] = int(values.get("ng", 1))
+    size["segments"] = SEGMENTS.get(name, 1)
+    return size
+
+
+def interleave(counts):
+    """Units spread evenly over half a row; at a tie a pair alternates, so that it runs ABBA."""
+    keyed = []
+    for rank, (name, count) in enumerate(counts.items()):
+        for index in range(count):
+            keyed.append(((index + 0.5) / count, index % 2, rank if index % 2 == 0 else -rank, name))
+    return [name for *_, name in sorted(keyed)]
+
+
+def finger_plan(names, units, lone, dummies):
+    """Device of every finger (None for a dummy) and the role of every strip."""
+    odd = [name for name in names if units[name] % 2]
+    half = interleave({name: units[name] // 2 for name in names if units[name] >= 2})
+    if len(odd) <= 1:
+        order = half + odd + half[::-1]
+    else:
+        order = interleave(units)
+    fingers, strips = [], []
+    ends = list(lone)
+    if ends:
+        name = ends.pop(0)
+        fingers.append(name)
+        strips += [("d", name), ("s", name)]
+    else:
+        strips.append(("s", order[0]))
+    for name in order:
+        fingers += [name, name]
+        strips += [("d", name), ("s", name)]
+    if ends:
+        name = ends.pop(0)
+        fingers.append(name)
+        strips.append(("d", name))
+    if dummies:
+        fingers = [None] + fingers + [None]
+        strips = [strips[0]] + strips + [strips[-1]]
+    return fingers, strips
+
+
+class Drawing:
+    def __init__(self, cell):
+        self.name = cell
+        self.ports, self.devices = read_schematic(cell)
+        self.sizes = {name: sized(name, device["values"]) for name, device in self.devices.items()}
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.layout.technology_name = "sg13g2"
+        self.top = self.layout.create_cell(cell)
+        self.layers = {key: self.layout.layer(*pair) for key, pair in LAYERS.items()}
+        self.taps = {}       # net -> [(y, kind)] where a spine must connect
+        self.spine_x = {}
+
+    # primitives
+
+    def box(self, layer, x0, y0, x1, y1):
+        self.top.shapes(self.layers[layer]).insert(
+            db.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+
+    def square(self, layer, x, y, half):
+        self.box(layer, x - half, y - half, x + half, y + half)
+
+    def pcell(self, kind, params, x, y):
+        cell = self.layout.create_cell(kind, "SG13_dev", params)
+        self.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x, y)))
+        return cell
+
+    def stack(self, bottom, top, x, y):
+        self.pcell("via_stack", {"b_layer": bottom, "t_layer": top, "vn_columns": 2, "vn_rows": 2}, x, y)
+
+    def tap(self, net, y, kind):
+        self.taps.setdefault(net, []).append((y, kind))
+
+    # transistor rows
+
+    def group(self, text):
+        words = text.split()
+        shares = dict((word.split("/") + ["1"])[:2] for word in words if word != "+")
+        names = list(shares)
+        first = self.devices[names[0]]
+        kind = MODELS[first["model"]]
+        wf = self.sizes[names[0]]["w"] / self.sizes[names[0]]["ng"]
+        length = self.sizes[names[0]]["l"]
+        for name in names:
+            size = self.sizes[name]
+            assert abs(size["w"] / size["ng"] - wf) < 1e-6 and size["l"] == length, f"{name} differs in its group"
+        if len(names) > 1:
+            assert len({self.devices[name]["nets"][2] for name in names}) == 1, f"{text}: sources differ"
+        counts = {}
+        for name, share in shares.items():
+            assert self.sizes[name]["ng"] % int(share) == 0, f"{name} does not split in {share}"
+            counts[name] = self.sizes[name]["ng"] // int(share)
+        units = {name: count // 2 for name, count in counts.items()}
+        lone = [name for name, count in counts.items() if count % 2]
+        assert len(lone) <= 2, f"{text}: more than two odd devices"
+        fingers, roles = finger_plan(names, units, lone, "+" in words)
+        supply = "vss" if kind == "nmosHV" else "vdd"
+        strips = [self.devices[name]["nets"][0 if role == "d" else 2] for role, name in roles]
+        # A dummy's gate goes to its own diffusion, so LVS drops it as shorted.
+        gates = [self.devices[name]["nets"][1] if name else strips[index] for index, name in enumerate(fingers)]
+        pitch = length + 0.38
+        width = len(fingers) * pitch + 0.3
+        return dict(kind=kind, wf=wf, length=length, pitch=pitch, width=width,
+                    fingers=fingers, strips=strips, gates=gates, supply=supply)
+
+    def row_width(self, groups):
+        return sum(group["width"] for group in groups) + GROUP_GAP * (len(groups) - 1)
+
+    def row(self, groups, base):
+        kind = groups[0]["kind"]
+        strip_nets = list(dict.fromkeys(net for group in groups for net in group["strips"]))
+        gate_nets = list(dict.fromkeys(net for group in groups for net in group["gates"]))
+        tallest = max(group["wf"] for group in groups)
+        # Tall PMOS fingers get a second well tie under their buses, because LU.a wants every P+ active
+        # within 20 um of one.
+        low_tie = base if kind == "pmosHV" and tallest > 12 else None
+        if low_tie is not None:
+            base += 2.0
+        active = base + 1.0 + PITCH * len(strip_nets)
+        strip_bus = {net: active - 1.0 - PITCH * k for k, net in enumerate(strip_nets)}
+        gate_bus = {net: active + tallest + 1.1 + PITCH * k for k, net in enumerate(gate_nets)}
+        left = -self.row_width(groups) / 2
+        x = left
+        reach = {}
+
+        for group in groups:
+            wf, ng = group["wf"], len(group["fingers"])
+            self.pcell(group["kind"], {"w": um(wf * ng), "l": um(group["length"]), "ng": str(ng)}, x, active)
+
+            # source and drain strips down to their buses
+            for index, net in enumerate(group["strips"]):
+                sx = round(x + index * group["pitch"] + 0.15, 3)
+                bus = strip_bus[net]
+                self.box("m1", sx - 0.13, bus - 0.16, sx + 0.13, active + 0.2)
+                self.square("via1", sx, bus, 0.095)
+                reach.setdefault((net, bus), []).append(sx)
+
+            # gate contacts up to their buses
+            top = active + wf
+            for index, net in enumerate(group["gates"]):
+                g0 = x + 0.34 + index * group["pitch"]
+                g1 = g0 + group["length"]
+                gx = round((g0 + g1) / 2, 3)
+                self.box("poly", g0, top, g1, top + 0.48)
+                count = int((group["length"] - 0.3) / 0.34) + 1
+                for k in range(count):
+                    cx = gx + (k - (count - 1) / 2) * 0.34
+                    self.box("cont", cx - 0.08, top + 0.25, cx + 0.08, top + 0.41)
+                self.box("m1", g0, top + 0.2, g1, top + 0.46)
+                bus = gate_bus[net]
+                self.box("m1", gx - 0.13, top + 0.2, gx + 0.13, bus + 0.16)
+                self.square("via1", gx, bus, 0.095)
+                reach.setdefault((net, bus), []).append(gx)
+            # The PCell's pSD stops short of the gate contacts, so it is carried over them.
+            if group["kind"] == "pmosHV":
+                self.box("psd", x - 0.18, top, x + group["width"] + 0.18, top + 0.6)
+            x += group["width"] + GROUP_GAP
+        right = x - GROUP_GAP
+
+        # buses out to the spines
+        for (net, bus), xs in reach.items():
+            xs = xs + [self.spine(net, side) for side in SPINES[self.name][net]]
+            self.box("m2", min(xs) - 0.25, bus - 0.25, max(xs) + 0.25, bus + 0.25)
+            self.tap(net, bus, "via2")
+
+        # thick oxide over the row
+        self.box("tgo", left - 0.7, active - 0.7, right + 0.7, active + tallest + 1.2)
+
+        # tie strip above the gate buses
+        supply = groups[0]["supply"]
+        tie = max(gate_bus.values()) + 1.0
+        spines = [self.spine(supply, side) for side in SPINES[self.name][supply]]
+        t0, t1 = min([left] + [s - 0.6 for s in spines if s < right]), right
+        self.pcell("ptap1" if kind == "nmosHV" else "ntap1", {"w": um(t1 - t0), "l": "1u"}, t0, tie)
+        ties = [tie] if low_tie is None else [tie, low_tie]
+        for y in ties[1:]:
+            self.pcell("ntap1", {"w": um(t1 - t0), "l": "1u"}, t0, y)
+        for y in ties:
+            for sx in spines:
+                if sx < right:
+                    self.stack("Metal1", "Metal3", sx, y + 0.5)
+                    self.tap(supply, y + 0.5, "stack")
+        if kind == "pmosHV":
+            self.box("nwell", min(left, t0) - 0.62, min([active] + ties) - 0.62, right + 0.62, tie + 1.5)
+        return tie + 1.24 + ROW_GAP
+
+    def spine(self, net, side):
+        if side == "east":
+            return self.east[net]
+        return side
+
+    # passives
+
+    def resistor(self, name, x, y):
+        size = self.sizes[name]
+        segments = size.get("segments", 1)
+        length = size["l"] / segments
+        params = {"w": um(size["w"]), "l": um(length), "b": "0"}
+        if segments > 1:
+            params.update(NumberOfSegments=segments, SegmentConnection="Serial", SegmentSpacing="2u")
+        cell = self.pcell("rppd", params, x, y)
+        first, second = self.devices[name]["nets"][:2]
+        bodies = sorted(shape.dbbox().left for shape in cell.shapes(self.layout.layer(128, 0)).each())
+        last_x = x + bodies[-1]
+        last_top = segments % 2 == 1
+        # Both ends of an even serpentine are at the bottom, so the far end drops lower to pass the near one.
+        heads = [(x, y - 0.28, -1, first, 0.0), (last_x, y + length + 0.28 if last_top else y - 0.28,
+                                                 1 if last_top else -1, second, 0.0 if last_top else 1.4)]
+        for hx, hy, sign, net, drop in heads:
+            cx = hx + size["w"] / 2
+            self.box("m1", hx + 0.02, hy, hx + size["w"] - 0.02, hy + sign * (1.3 + drop))
+            py = hy + sign * (0.95 + drop)
+            self.stack("Metal1", "Metal4", cx, py)
+            sx = self.nearest(net, cx)
+            self.box("m4", sx, py - 0.3, cx, py + 0.3)
+            self.stack("Metal3", "Metal4", sx, py)
+            self.tap(net, py, "stack")
+        return last_x + size["w"]
+
+    def capacitor(self, name, x, y):
+        size = self.sizes[name]
+        self.pcell("cmim", {"w": um(size["w"]), "l": um(size["l"])}, x, y)
+        top_net, bottom_net = self.devices[name]["nets"][:2]
+
+        # Plate tabs run west over other spines, so a tab must not share its height with another
+        # net's via stack there. LVS reports such a clash as a short.
+
+        # bottom plate, Metal5 tab to the spine
+        by = y + 2.0
+        sx = self.nearest(bottom_net, x)
+        self.box("m5", sx, by - 1.0, x, by + 1.0)
+        self.stack("Metal3", "Metal5", sx, by)
+        self.tap(bottom_net, by, "stack")
+
+        # top plate, TopMetal1 tab past the bottom plate, then down to Metal5
+        ty = y + size["l"] - 3.0
+        vx = x - 0.6 - 2.5
+        self.box("tm1", vx - 0.63, ty - 1.0, x + 1.0, ty + 1.0)
+        self.square("topvia1", vx, ty, 0.21)
+        sx = self.nearest(top_net, x)
+        self.box("m5", sx, ty - 0.5, vx + 0.31, ty + 0.5)
+        self.stack("Metal3", "Metal5", sx, ty)
+        self.tap(top_net, ty, "stack")
+        return y + size["l"]
+
+    def nearest(self, net, x):
+        return min((self.spine(net, side) for side in SPINES[self.name][net]), key=lambda s: abs(s - x))
+
+    # whole cell
+
+    def build(self):
+        plan = FLOORPLAN[self.name]
+        rows = [[self.group(text) for text in texts] for texts in plan["rows"]]
+        east_edge = max(self.row_width(groups) for groups in rows) / 2 + 1.0
+        east_nets = [net for net, sides in SPINES[self.name].items() if "east" in sides]
+        self.east = {net: round(east_edge + k * EAST_PITCH, 3) for k, net in enumerate(east_nets)}
+
+        y = 0.0
+        for groups in rows:
+            y = self.row(groups, y)
+        height = y
+
+        # resistor column, then capacitor column
+        x = max(self.east.values()) + PASSIVE_GAP
+        for name in plan["resistors"]:
+            x = self.resistor(name, x, height / 2 - self.sizes[name]["l"] / self.sizes[name].get("segments", 1) / 2)
+            x += PASSIVE_GAP
+        x += 3.0
+        cy = 0.0
+        for name in plan["capacitors"]:
+            cy = self.capacitor(name, x + 0.6, cy + 0.6) + 0.6 + 3.0
+
+        # spines and their vias
+        for net, points in self.taps.items():
+            ys = [point for point, _ in points]
+            for side in SPINES[self.name][net]:
+                sx = self.spine(net, side)
+                self.box("m3", sx - SPINE_WIDTH / 2, min(ys) - 0.4, sx + SPINE_WIDTH / 2, max(ys) + 0.4)
+                for point, kind in points:
+                    if kind == "via2":
+                        self.square("via2", sx, point, 0.095)
+
+        # labels on the spines
+        for net in self.ports + INNER_LABELS[self.name]:
+            ys = [point for point, _ in self.taps[net]]
+            sx = self.spine(net, SPINES[self.name][net][0])
+            text = db.DText(net, db.DTrans(sx, (min(ys) + max(ys)) / 2))
+            self.top.shapes(self.layers["m3_text"]).insert(text)
+
+        self.top.flatten(-1, True)
+        return self.layout
+
+
+def main():
+    folder = Path(sys.argv[1] if len(sys.argv) > 1 else "build/gds")
+    folder.mkdir(parents=True, exist_ok=True)
+    for cell in FLOORPLAN:
+        layout = Drawing(cell).build()
+        layout.write(str(folder / f"{cell}.gds"))
+        box = layout.top_cell().dbbox()
+        print(f"{cell}: {box.width():.1f} x {box.height():.1f} um")
+
+
+if __name__ == "__main__":
+    main()
