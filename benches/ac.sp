@@ -19,6 +19,7 @@ let peaking_db = gain_peak-gain_1k
 print cutoff_mhz peaking_db
 
 * The DDA steers at most both 20 uA tails into its diode, which M4 mirrors 10:6, so M4 spans 0 to 66.7 uA.
+* M4 is inside the drawn cell, so its current is read as the DDA diode's current times the 1.5 mirror ratio.
 
 * input common mode 50 mV high
 alterparam cmshift=0.05
@@ -28,9 +29,9 @@ let cm_shift_error_mv = 1000*((v(outp)+v(outn))/2-v(vcm))
 print cm_shift_error_mv
 let cm_shift_error_mv = 1000*((v(xdut.xcore.n1p)+v(xdut.xcore.n1n))/2-v(vcm))
 print cm_shift_error_mv
-let m4_share_pct = 100*abs(@n.xdut.xcore.xg1.xm4a.nsg13_hv_pmos[ids])/66.7e-6
+let m4_share_pct = 100*abs(1.5*@n.xdut.xcore.xcmfb1.xmp.nsg13_hv_pmos[ids])/66.7e-6
 print m4_share_pct
-let m4_share_pct = 100*abs(@n.xdut.xcore.xg3.xm4a.nsg13_hv_pmos[ids])/66.7e-6
+let m4_share_pct = 100*abs(1.5*@n.xdut.xcore.xcmfb2.xmp.nsg13_hv_pmos[ids])/66.7e-6
 print m4_share_pct
 
 * input common mode 50 mV low
@@ -41,9 +42,9 @@ let cm_shift_error_mv = 1000*((v(outp)+v(outn))/2-v(vcm))
 print cm_shift_error_mv
 let cm_shift_error_mv = 1000*((v(xdut.xcore.n1p)+v(xdut.xcore.n1n))/2-v(vcm))
 print cm_shift_error_mv
-let m4_share_pct = 100*abs(@n.xdut.xcore.xg1.xm4a.nsg13_hv_pmos[ids])/66.7e-6
+let m4_share_pct = 100*abs(1.5*@n.xdut.xcore.xcmfb1.xmp.nsg13_hv_pmos[ids])/66.7e-6
 print m4_share_pct
-let m4_share_pct = 100*abs(@n.xdut.xcore.xg3.xm4a.nsg13_hv_pmos[ids])/66.7e-6
+let m4_share_pct = 100*abs(1.5*@n.xdut.xcore.xcmfb2.xmp.nsg13_hv_pmos[ids])/66.7e-6
 print m4_share_pct
 .endc
 .end

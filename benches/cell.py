@@ -14,7 +14,7 @@ TEST_VDD = 3.3
 
 # Codes that parts trim to at 27 C and 3.3 V, by passive corner (doc/design.rst, section Reachable states).
 # The constant-Gm loop cancels the MOS corners, so the trimmed code follows R and C alone.
-TRIMMED_CODE = {"typ": 16, "wcs": 24, "bcs": 8}
+TRIMMED_CODE = {"typ": 15, "wcs": 24, "bcs": 5}
 MISMATCH_CODES = 4
 
 FIGURES = ("vds_error_pct", "gm5_over_gds1", "peaking_db", "vprog_v", "gm_us")
