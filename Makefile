@@ -4,7 +4,7 @@ CONFIG := signoff/wheeltrim.toml
 BENCHES := ac reach supply recovery loops cell vds function trim thd
 PYTHON ?= python3
 
-.PHONY: all test check benches signoff dac layout clean $(BENCHES)
+.PHONY: all test check benches signoff dac layout mismatch crossings clean $(BENCHES)
 
 all: test benches
 
@@ -35,6 +35,18 @@ layout:
 dac:
 	mkdir -p build/dac
 	$(PYTHON) scripts/trim_dac_netlist.py --out build/dac/trim_dac.spice
+
+# ac, trim and thd at tt on 30 fixed-seed samples, outside CI
+mismatch: layout
+	for bench in ac trim thd; do signoff sim $(CONFIG) $$bench --corner tt --samples 30 --out build/mismatch/$$bench > build/mismatch_$$bench.txt; done
+
+# cell and loops at three crossings of the sign-off corners, outside CI
+CROSSINGS := slow_mos_fast_passives_cold fast_mos_slow_passives_hot fs_fast_passives_hot
+
+crossings: layout
+	for corner in $(CROSSINGS); do for bench in cell loops; do \
+	  signoff sim crossings/crossings.toml $$bench --corner $$corner --out build/crossings/$$bench.$$corner > build/crossings_$$bench.$$corner.txt; \
+	done; done
 
 clean:
 	rm -rf build

@@ -30,7 +30,7 @@ Transconductor
 Each side has an input device M1 in triode whose drain is held at Vprog by a regulated cascode (M2
 with the PMOS amplifier M5), so Gm = beta1 * Vprog. A flipped voltage follower (M6, the NMOS shunt M7
 and the fixed PMOS source M8) holds the shared source node x of M5a, M5b and M6 at Vprog + VSG6. M8
-feeds 1.4 times the M5 and M6 currents into x, and M7 sinks the excess straight from x. The M5 and
+feeds 1.12 times the M5 and M6 currents into x, and M7 sinks the excess straight from x. The M5 and
 M6 wells sit at vdd, because the body effect lifts |VTP5| above VGS2 and keeps M5 saturated.
 
 Each side's load is M3, which mirrors 0.4 ICM from the common-mode feedforward branch, in parallel
@@ -41,9 +41,53 @@ supply 0.8 ICM, less than one cell sinks with its inputs at vcm. The common-mode
 therefore always pull a node down by switching M4 off, and a node that was driven to a rail at
 power-up returns once the inputs reach vcm.
 
-Compensation: 3 pF at each cascode gate (M2's gate) keeps the regulated-cascode loop's crossover
-below M1's drain pole, which the large M1 and M5 gates pull down. The hot corners need the most. The follower loop has a 2 pF capacitor in series with 15 kOhm at
-the drain of M6, a dominant pole with a zero near the pole at x.
+M5 and M6 run at L = 0.75 um with W/L = 640. The kit draws one length error per device, so a longer
+L shrinks their offset, and it also keeps DIBL from moving M1's VDS between corners (M5 sits at a much
+lower VSD than M6). M2 is 40 um wide, so that VGS2 stays well below M5's body-lifted threshold at
+ss_hot and the highest trimmed code. The bias sinks M9 and M10 are built from 2.5 um by 8 um fingers
+of the nbias line (25 uA and 12.5 uA), and the replica and cmff use two and one of the same fingers,
+so their currents are exact quarters of the cell's.
+
+Compensation is 1 pF at each cascode gate (M2's gate) to ground, and 2 pF in series with 15 kOhm at
+the drain of M6 for the follower. The first release carried 3 pF at each cascode gate, because its
+cell testbench read M1's gate-drain feedthrough near 200 MHz as loop peaking (see the failures
+document). With the cascode's own current transfer measured instead, 1 pF gives at most 0.14 dB of
+cascode peaking, and the follower peaks less than with 3 pF, since the cascode gates no longer load x
+through M5. A Miller capacitor of 0.3 pF from ga to da was tried and peaked 1.55 dB on the follower,
+and 0.5 pF to ground left 0.33 dB on the cascode, so 1 pF to ground was kept. This saves 4 pF per
+cell (about 2700 um2 of cap_cmim) and 1 pF each in the replica and cmff.
+
+Reachable states
+----------------
+
+The tuning loop moves Vprog with the code, and the regulated-cascode and follower loops change with
+Vprog, so the cell testbench judges the cell in every state a part can reach:
+
+* every code from 0 to 31 at 27 C and 3.3 V, because the tester's search can set any of them, and
+* at the corner's own supply and temperature, the code that parts of that corner trim to, plus and
+  minus four codes for mismatch.
+
+The trimmed code follows R and C alone, because the constant-Gm loop cancels the MOS corner. The
+trim testbench (``signoff sim signoff/wheeltrim.toml trim --corner X --schematic`` at afced3f, on the
+schematic) trimmed to code 15 at tt, 24 at ss_hot and 5 at ff_cold, and its eight mismatch samples
+spread by one code either way (sigma 0.7 code). The testbench therefore uses codes 11 to 19 with
+typical passives, 20 to 28 with slow passives and 1 to 9 with fast passives.
+
+==============  ===========================  ===================================
+corner          states                       Vprog range (schematic)
+==============  ===========================  ===================================
+tt              codes 0 to 31                0.23 to 0.45 V
+ss_hot          codes 0 to 31 at 27 C, 20    0.23 to 0.68 V
+                to 28 at 125 C, 3.0 V
+ff_cold         codes 0 to 31 at 27 C, 1 to  0.18 to 0.47 V
+                9 at -40 C, 3.6 V
+ff_hot          codes 0 to 31 at 27 C, 1 to  0.25 to 0.51 V
+                9 at 125 C, 3.6 V
+==============  ===========================  ===================================
+
+Peaking, VDS error and gm5/gds1 move monotonically with Vprog across the codes (a full sweep at tt,
+first-release cell), so the worst state of each set is one of its ends. The loops testbench runs at
+codes 31 and 0.
 
 Common mode
 -----------

@@ -118,3 +118,48 @@ keeps 88.6 deg of phase margin at tt with its Miller capacitor halved (93.5 deg 
 
 Fix: none. The row stays at 60 deg and the design is not weakened. The fault stays in the
 configuration and on the pending list as a miss.
+
+Cell peaking that was M1's feedthrough
+--------------------------------------
+
+Cause: at ss_hot and code 28 the cell testbench printed 2.1 dB of Gm peaking near 200 MHz. There,
+M1's gate-drain admittance is about twice gm1, and the division by gm - jw Cgd leans on how the
+model books that capacitance. A test current injected at M1's drain, with the inputs quiet, showed a
+cascode current transfer that peaks only 0.016 dB in the same state, so the loop was well damped and
+the 3 pF cascode gate capacitors had been sized on the feedthrough.
+
+Fix: the cell testbench measures the cascode's current transfer from a test current at M1A's drain
+to the held output, and the Vprog-to-drain response on a second cell. The cascode gate capacitors
+went down to 1 pF.
+
+M1's VDS error at high Vprog
+----------------------------
+
+Cause: at ss_hot and the highest trimmed codes (Vprog 0.69 V) M5's VSD fell to 92 mV, because VGS2
+rose with ICM, and M1's VDS sat 1.56 % below Vprog. With L = 0.5 um the DIBL of M5 against M6 also
+pulled the error from +0.6 % at ff_cold to -1.6 % at ss_hot.
+
+Fix: M2 twice as wide (lower VGS2), and M5 and M6 at L = 0.75 um with W/L kept at 640. The error is
+now -0.60 to -0.34 % over every state at ss_hot, ff_cold and ff_hot (schematic).
+
+Spread of M1's VDS error over mismatch
+--------------------------------------
+
+Cause: on 16 mismatch samples the VDS error spread with a sigma of 0.87 %. The largest parts were
+the length errors of M6 and M5A (the kit draws one length error per device, so width does not
+help), then M10 and M9A. The replica's narrow sinks also carried 5.5 and 3.2 uA instead of 5 and
+2.5 uA, which gave the replica a built-in VDS offset of +6 mV and a Gm drift of -1.8 % from 27 to
+-40 C that the cells did not share.
+
+Fix: M5 and M6 at L = 0.75 um, and every bias sink built from 2.5 um by 8 um fingers of the nbias
+line, so the replica and cmff carry exact quarters of the cell's currents. The sigma is now 0.25 %
+over codes 0, 16 and 31 on 16 samples at tt (vds testbench, schematic).
+
+gm5 below twice gds1 at the lowest trimmed code
+-----------------------------------------------
+
+Cause: with L = 0.75 um and 20 uA, gm5/gds1 was 1.997 at ff_cold and code 4.
+
+Fix: M9 carries 25 uA and M10 12.5 uA, and M8 still feeds 70 uA into x, so its excess over M5A, M5B
+and M6 fell from 1.4 to 1.12 times and the supply current did not grow. gm5/gds1 is 2.40 at the
+worst state of a schematic run at ff_cold with codes 4 to 12 at -40 C.

@@ -5,8 +5,8 @@ Both cells are drawn by ``layout/core.py``, a klayout.db script over the SG13_de
 pmosHV, cmim, rppd, ptap1, ntap1 and via_stack). ``make layout`` writes ``build/gds/gm_cell.gds``
 and ``build/gds/cmff.gds`` in about a second, and ``layout/render.py build/gds layout`` redraws the
 pictures ``layout/gm_cell.png`` and ``layout/cmff.png``. The schematics in ``cells/`` stay the LVS
-reference. The script reads every device's nets from them, while all sizes come from the table
-``SIZES`` at the top of the script.
+reference. The script reads every device's nets and sizes from them, so a resize is made in the schematic
+alone, and only the folding of a long resistor is chosen in the script.
 
 Floorplan
 ---------
@@ -21,7 +21,8 @@ of the matched devices. gm_cell looks like this (north is up)::
     | ntap                                          | v |     |  (d6z)     |
     | M3A/M3B  d ABBAABBA d                         | s |     +------------+
     | ntap                                          | s |     |            |
-    | M5A/M6/M5B  d 6 ABCBAABBA..C..ABBAABCBA d     |   | R6  |    CB      |
+    | M5A/M6/M5B  d ABCBA...ABCBA d                 |   | R6  |    CB      |
+    | ntap                                          |   |     |            |
     | ptap                                          | d |     |  (gb)      |
     | M2A  M2B                                      | 6 |     +------------+
     | ptap                                          | z |     |            |
@@ -29,20 +30,22 @@ of the matched devices. gm_cell looks like this (north is up)::
     | ptap                                          |   |     |  (ga)      |
     | M1  d A B B A d                               |   |     |            |
     | ptap                                          |   |     |            |
-    | M9A  M10  M7  M9B                             |   |     |            |
+    | M10  M7                                       |   |     |            |
+    | ptap                                          |   |     |            |
+    | M9A  M9B                                      |   |     |            |
     +-----------------------------------------------+---+-----+------------+
            spines of all nets run north-south here
 
 In the M5 row A is M5A, B is M5B and C (or 6) is a unit of M6. Letters stand for units of two
 fingers that share a drain, lower-case letters for single fingers, and d for a dummy. cmff follows
 the same plan at a quarter of the width. In its top row C is a unit of M3C, c its odd finger and D
-a unit of M3D, and in the M5C row A is a unit of M5C::
+a unit of M3D, and in the M5C row A is a unit of M5C and C one of M6C::
 
     +--------------------------------------------+---+---------+-------+
     | ntap                                       |   |         |       |
     | M3C/M3D  d c DCDDCD d              M8C     | v |  R6C    |  C6C  |
     | ntap                                       | s |  four   | (d6zc)|
-    | M5C d AAAA d    M6C                        | s |  rppd   +-------+
+    | M5C/M6C  d ACAACA d                        | s |  rppd   +-------+
     | ptap                                       |   |  bars   |       |
     | M2C                                        | d |  in     |  CC   |
     | ptap                                       | 6 |  series | (gc)  |
@@ -76,10 +79,9 @@ same number of drain and source contacts on each side. A dummy finger closes eac
 gate and both sides are tied to vss, so LVS drops it as shorted. cmff's M1C is one such unit of two
 fingers between two dummies, with the same finger size and the same poly direction as M1.
 
-M5A, M6 and M5B share one diffusion and one n-well at vdd. The units form a palindrome about the
-cell axis (ABBA groups with the seven M6 units spread among them and one in the centre), so M5A and
-M5B have the same centroid, and M6 nearly shares it. M6 has 15 fingers, so its odd finger has to end
-the diffusion at the west end, where it is the only finger out of the pattern. The PMOS dummies tie
+M5A, M6 and M5B share one diffusion and one n-well at vdd, in 20 um fingers. The units form a
+palindrome about the cell axis, with the six M6 units spread among the twelve of each M5, so M5A,
+M5B and M6 share one centroid. cmff's M5C and M6C are interleaved the same way. The PMOS dummies tie
 their gates to their own diffusion, as the NMOS ones do.
 
 M3A/M3B is an ABBAABBA row with dummies. M4A and M4B have nine fingers each, so their odd fingers
@@ -88,8 +90,7 @@ exact common centroid, because the end fingers are one of each.
 
 da and db are mirror images about the axis. In the M1 rows the outer units of one row and the inner
 units of the other belong to each side, so both nets have the same bus length in sum. Their spines
-sit 1.2 um either side of the axis and run from the M1 rows through the M2 row to the M5 gates. The
-only asymmetry is the half-finger shift (0.44 um) that M6's odd finger gives the M5 row.
+sit 1.2 um either side of the axis and run from the M1 rows through the M2 row to the M5 gates. 
 
 Substrate and well ties
 -----------------------
@@ -98,7 +99,9 @@ Every row carries a tie strip 1 um high along its full length, just north of its
 (ptap1 in NMOS rows, ntap1 in PMOS rows). The NMOS rows thus have a substrate tie within 14 um of
 every N+ diffusion, well inside the 20 um of rule LU.b, and a resize of the bias sinks to 8 um
 fingers keeps that margin. Each PMOS row has its own n-well, drawn as one box over the row and its
-ntap strip, and every well is at vdd.
+ntap strip, and every well is at vdd. The 20 um fingers of the M5 row are too tall for one strip to
+reach every P+ diffusion within the 20 um of rule LU.a, so that row has a second ntap strip under
+its buses.
 
 Ports and probed nets
 ---------------------
@@ -118,25 +121,13 @@ Area
 =======  ===============  =========
 Cell     Size (um)        Area (um2)
 =======  ===============  =========
-gm_cell  143.7 x 135.0    19,394
-cmff     115.2 x 70.8     8,150
+gm_cell  188.8 x 132.3    24,972
+cmff     110.8 x 90.3     9,999
 =======  ===============  =========
 
-The capacitors take about half of gm_cell. They stand beside the transistors rather than over them,
-so that the Miller option below puts no plate over the input pair.
-
-Changing a size
----------------
-
-A resize is one entry of ``SIZES`` (and the same change in the schematic). For example, growing
-M9A to w=8u l=8u ng=1 is ``"M9A": dict(w=8, l=8, ng=1)``. Each row grows to fit its groups and
-stays centred on the axis. A capacitor's plates follow the schematic,
-so turning CA into a Miller capacitor from ga to da needs only its new size in the table. Both
-changes were drawn together (M9A, M9B and M10 at w=8u l=8u, CA and CB at 0.4 pF from ga to da and
-gb to db) and passed DRC and LVS. Devices that share a group must keep one finger width and
-length, and a device split over two rows (``M1A/2``) needs an even finger count. A long rppd is
-drawn as a serpentine of equal bars (``segments``), whose series sum LVS compares with the
-schematic's length.
+The figures are signoff's CELL.area_um2 from ``signoff run signoff/gm_cell.toml --only drc,lvs``.
+The bias sinks (2.5 um by 8 um fingers) set the width of gm_cell's bottom row, and the capacitors
+stand beside the transistors rather than over them, so both cells have room to shrink.
 
 Verification
 ------------
