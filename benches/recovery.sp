@@ -6,7 +6,8 @@ Xdut vdd 0 inp inn outp outn vrefp vrefn vcm ibias trim0 trim1 trim2 trim3 trim4
 * Recovery counts from the release at 40 us until both common modes are within 5 mV of their final values.
 .control
 * inputs held at 0 V
-tran 20n 120u 0 20n uic
+* A 10 ns step limit, because with the extracted core a 20 ns limit stopped at tt with a timestep too small at vrefp during the ramp.
+tran 20n 120u 0 10n uic
 let out_cm = (v(outp)+v(outn))/2
 let n1_cm = (v(xdut.xcore.n1p)+v(xdut.xcore.n1n))/2
 meas tran low_out_final find out_cm at=120u
@@ -30,7 +31,7 @@ print recovery_low_us cm_error_low_out_mv cm_error_low_n1_mv
 * inputs held at vdd
 alterparam hold_frac=1
 reset
-tran 20n 120u 0 20n uic
+tran 20n 120u 0 10n uic
 let out_cm = (v(outp)+v(outn))/2
 let n1_cm = (v(xdut.xcore.n1p)+v(xdut.xcore.n1n))/2
 meas tran high_out_final find out_cm at=120u

@@ -172,3 +172,78 @@ Review of the changed plan
      - C2 is now 3.5 pF of cap_cmim plus the ADC and gates, C1 two 4.45 pF units plus gates.
      - ac (row butterworth_peaking)
      - met: peaking at most 0.065 dB (ff_cold), 200 kHz tone gain -0.07 to -0.04 dB
+
+Review of the first release
+---------------------------
+
+The released design was run again on 30 and 24 fixed-seed mismatch samples, at six crossings and at
+the end codes. Results below are from ``bash .ci/run`` at 5f95b15 (extracted gm_cell and cmff, the
+other blocks schematic) unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 14 16
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - result so far
+   * - F1
+     - The cell was judged at mid-code only. At ss_hot a part trims to code 24, and there the cell
+       printed 1.55 dB of peaking and a VDS error of -1.10 % (Vprog 0.62 V), 2.05 dB at code 28.
+     - serious
+     - The cell testbench judges every code at 27 C and 3.3 V and the trimmed codes plus and minus
+       four at the corner (the design notes, section Reachable states). The printed peaking was M1's
+       feedthrough, so the testbench now measures the cascode's own current transfer. M2 is twice as
+       wide and M5 and M6 run at L = 0.75 um, which holds the VDS error at high Vprog. The loops
+       testbench prints both code ends.
+     - cell (rows cell_loop_stability, vds_tracking, m5_gain), loops (codes 31 and 0)
+     - met: peaking at most 0.67 dB (ff_hot), VDS error -0.60 to -0.32 %, gm5/gds1 at least 2.34
+       (ff_cold), tuning loop at least 90.2 deg, common-mode loops at least 60.9 deg
+   * - F2
+     - The trimmed cutoff reached 1.928 MHz on one of 24 mismatch samples, because the VDS error
+       spread with a sigma of 0.87 % and drifted with Vprog over temperature.
+     - serious
+     - The length errors of M5 and M6 and the narrow bias sinks were the causes. M5 and M6 run at
+       L = 0.75 um, and every sink is built from 2.5 um by 8 um fingers, so the replica carries exact
+       quarters of the cell's currents.
+     - vds on 16 samples (row vds_tracking_mismatch), trim on 8 samples (row cutoff_mismatch),
+       ``make mismatch``
+     - met: VDS error -0.83 to +0.13 % on 16 samples, trimmed cutoff at least 1.9396 MHz on 8
+       samples. ``make mismatch`` (30 samples) was not run, so the 1.94 MHz aim is not shown
+   * - F3
+     - cm_shift_error reached 20.1 mV on one of 30 mismatch samples.
+     - serious
+     - Not fixed at the cause yet. About 10.5 mV of the error is the finite common-mode loop gain
+       with no mismatch at all, and the rest is random offset. The bias fixes of F2 lowered the
+       output offset.
+     - ac on 8 samples (row cm_shift_error_mismatch)
+     - met on 8 samples with no margin: 19.6 mV (tt sample 4). Output offset 4.0 mV (3 sigma, 8
+       samples)
+   * - F4
+     - Margins that extraction would eat: cell peaking 0.86 dB, common-mode loop 61.9 deg, noise
+       184.6 uVrms, supply 1.136 mA.
+     - serious
+     - Aims of 0.9 dB, 66 deg, 180 uVrms and 1.08 mA on the extracted core. The cell and noise aims
+       followed from the F1 and F2 fixes. The common-mode loop and the supply current were not
+       worked on in this release.
+     - rows cell_loop_stability, cmfb_stability, noise, supply_current
+     - cell 0.67 dB and noise 167.2 uVrms meet their aims. Common-mode loop 60.9 deg (ff_hot) and
+       supply 1.145 mA (ff_cold process at 3.3 V) miss them
+   * - P2
+     - Once the core is extracted, devices are renumbered, so a probe of an M1 or M4 inside gm_cell
+       would fail, and a layout fault could be caught by a crash.
+     - serious
+     - da, db, ga, gb, x and d6 are labelled on metal. The cell testbench reads gm and gds from
+       schematic copies of M1B and M5B at the cell's node voltages, and the ac testbench reads M4's
+       current as the DDA diode's times 1.5. The layout fault is judged by LVS.
+     - every filter bench on the extracted core, fault m1_drain_crossed (gm_cell configuration)
+     - met: every row judged with gm_cell and cmff extracted, the layout fault fails LVS
+   * - P3
+     - Requiring stability at code 31 at every corner asks for a state no part reaches.
+     - minor
+     - The reachable set is derived from the trimmed codes of each passive corner.
+     - cell
+     - as F1
