@@ -71,7 +71,9 @@ The trimmed code follows R and C alone, because the constant-Gm loop cancels the
 trim testbench (``signoff sim signoff/wheeltrim.toml trim --corner X --schematic`` at afced3f, on the
 schematic) trimmed to code 15 at tt, 24 at ss_hot and 5 at ff_cold, and its eight mismatch samples
 spread by one code either way (sigma 0.7 code). The testbench therefore uses codes 11 to 19 with
-typical passives, 20 to 28 with slow passives and 1 to 9 with fast passives.
+typical passives, 20 to 28 with slow passives and 1 to 9 with fast passives. With the core
+extracted, the wiring capacitance moves each trimmed code up by one (16, 25 and 6 in the sign-off
+run at 5f95b15), which the set still covers with three codes to spare on either side.
 
 ==============  ===========================  ===================================
 corner          states                       Vprog range (schematic)

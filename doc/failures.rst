@@ -163,3 +163,23 @@ Cause: with L = 0.75 um and 20 uA, gm5/gds1 was 1.997 at ff_cold and code 4.
 Fix: M9 carries 25 uA and M10 12.5 uA, and M8 still feeds 70 uA into x, so its excess over M5A, M5B
 and M6 fell from 1.4 to 1.12 times and the supply current did not grow. gm5/gds1 is 2.40 at the
 worst state of a schematic run at ff_cold with codes 4 to 12 at -40 C.
+
+Recovery transient stops at tt on the extracted core
+----------------------------------------------------
+
+Cause: with gm_cell and cmff extracted, the recovery testbench stopped at tt 7.3 us into the
+power-up ramp with a timestep too small at vrefp (``bash .ci/run`` at 5f95b15). The other four
+corners ran.
+
+Fix: the transient's step limit went from 20 ns to 10 ns. The testbench alone then settles in 1.07
+and 1.13 us at tt (extracted core). The whole sign-off was not run again.
+
+Margins still short of their aims
+---------------------------------
+
+The aims for the extracted core were a tenth of each limit as margin. Two are missed, and neither
+was worked on in this release, so no attempt is recorded yet:
+
+* cmfb_stability is 60.9 deg at ff_hot (aim 66 deg, limit 60). Extraction took about 1 deg from the
+  schematic's 61.9 deg.
+* supply_current is 1.145 mA with the ff process at 3.3 V and 27 C (aim 1.08 mA, limit 1.2).

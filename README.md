@@ -8,9 +8,11 @@ cascodes, a shared common-mode feedforward branch, two differential-difference c
 feedback amplifiers and a constant-Gm tuning loop with a 5-bit resistor-string DAC. Every device
 is an sg13_hv MOS, a cap_cmim or an rppd resistor.
 
-This is the first release: every block as first-cut transistors, the whole filter working at the
-typical corner, and a testbench for every transistor row of the specification, run at all five
-corners. Nothing is drawn yet. The design is described in `doc/design.rst`.
+This is the second release. The transconductor (gm_cell) and the common-mode feedforward branch
+(cmff) are drawn by `layout/core.py`, pass DRC and LVS in their own configurations, and their
+extractions replace the schematics in every filter testbench. The other blocks are still
+schematics with estimated wire loads. The design is described in `doc/design.rst` and the layout
+in `doc/layout.rst`.
 
 ## Block diagram
 
@@ -40,56 +42,79 @@ corners. Nothing is drawn yet. The design is described in `doc/design.rst`.
 
 ## Results
 
-All figures come from one run of `bash .ci/run` (which runs `signoff run signoff/wheeltrim.toml`)
-in a clean clone at commit 29145b3, on the transistor schematics with estimated wire loads. No
-layout is extracted yet. The five corners are tt (3.3 V, 27 C), ss_cold and ss_hot (3.0 V, -40 and
-125 C, slow passives) and ff_cold and ff_hot (3.6 V, -40 and 125 C, fast passives). Mismatch rows
-use fixed-seed samples at tt. The trim testbench trims at 27 C and 3.3 V and judges at 3.0 and 3.6 V
-and at -40, 27 and 125 C, so its rows hold six figures a corner. The table was printed by
-`scripts/results_table.py` from that run's report. Rows after model_cutoff are the project's own,
-from the design review.
+The figures come from one run of `bash .ci/run` (which runs `signoff run` on each configuration) in
+a clean clone at commit 5f95b15, with CI=true. "extracted core" means that the testbench simulated
+the Magic extraction of gm_cell and cmff (capacitance only) with every other block as its schematic.
+The five corners are tt (3.3 V, 27 C), ss_cold and ss_hot (3.0 V, -40 and 125 C, slow passives) and
+ff_cold and ff_hot (3.6 V, -40 and 125 C, fast passives). Mismatch rows use fixed-seed samples at tt.
+The trim testbench trims at 27 C and 3.3 V and judges at 3.0 and 3.6 V and at -40, 27 and 125 C. The
+table was printed by `scripts/results_table.py` from that run's report. Rows after model_cutoff are
+the project's own, from the design review.
 
-| row | at tt | worst over the run | status |
-|---|---|---|---|
-| cutoff | 1.996 to 2.03 MHz | 1.96729 MHz (at least 1.92, at most 2.08) at ss_cold; 30 values from 1.9673 to 2.0302 | pass |
-| cutoff_mismatch |  | 1.94041 MHz (at least 1.92, at most 2.08) at tt sample 2; 48 values from 1.9404 to 2.0324 | pass |
-| passband_gain | -0.06286 to -0.007233 dB | -0.0704638 dB (at least -0.5, at most 0.5) at ss_cold; 60 values from -0.070464 to 0.013696 | pass |
-| passband_gain_mismatch |  | -0.231761 dB (at least -0.5, at most 0.5) at tt sample 7; 96 values from -0.23176 to 0.17825 | pass |
-| reach_low | 1.438 MHz | 1.438468 MHz (at most 1.5) at tt | pass |
-| reach_high | 2.798 MHz | 2.798159 MHz (at least 2.7) at tt | pass |
-| thd | -63.22 dB | -56.1971 dB (at most -46) at ss_hot; 5 values from -68.576 to -56.197 | pass |
-| thd_mismatch |  | -60.6886 dB (at most -46) at tt sample 1; 4 values from -64.24 to -60.689 | pass |
-| noise | 148.1 uVrms | 184.638 uVrms (at most 200) at ff_cold; 5 values from 123.75 to 184.64 | pass |
-| supply_current | 1.028 mA | 1.136128 mA (at most 1.2) at ff_cold temp=27 vdd=3.3; 5 values from 0.93873 to 1.1361 | pass |
-| function_typical_gain | -0.04554 dB | -0.0455407 dB (at least -1, at most 1) at tt | pass |
-| function_typical_rejection | 28.58 dB | 28.5757 dB (at least 20) at tt | pass |
-| function_gain | -0.04554 dB | -0.0678227 dB (at least -1, at most 1) at ss_hot; 5 values from -0.067823 to -0.040053 | pass |
-| function_rejection | 28.58 dB | 25.1134 dB (at least 20) at ff_hot; 5 values from 25.113 to 32.176 | pass |
-| startup | 13.8 us | 16.67638 us (at most 50) at ss_hot; 5 values from 12.746 to 16.676 | pass |
-| tune_loop_stability | 93.35 deg | 90.16897 deg (at least 60) at ff_hot; 5 values from 90.169 to 99.149 | pass |
-| cmfb_stability | 66.3 to 71.59 deg | 61.9058 deg (at least 60) at ff_hot; 10 values from 61.906 to 79.647 | pass |
-| cell_loop_stability | 0 to 0.6164 dB | 0.8608014 dB (at most 1) at ff_hot; 10 values from 0 to 0.8608 | pass |
-| model_cutoff |  | there is no [[bench]] named model yet | fail |
-| cm_shift_error | -8.98 to 12.16 mV | 17.12826 mV (at least -20, at most 20) at ff_cold; 20 values from -15.026 to 17.128 | pass |
-| m4_share | 52.35 to 58.62 % | 67.16185 % (at least 25, at most 75) at ff_hot; 20 values from 41.165 to 67.162 | pass |
-| butterworth_peaking | 0.02108 dB | 0.06456696 dB (at most 0.1) at ff_cold; 5 values from 0.0009842 to 0.064567 | pass |
-| vds_tracking | -0.3002 % | -0.7987982 % (at least -1, at most 1) at ff_hot; 5 values from -0.7988 to 0.26637 | pass |
-| m5_gain | 3.518 | 2.328372 (at least 2) at ff_cold; 5 values from 2.3284 to 6.7012 | pass |
-| flicker_share | 7.357 % | 8.529 % (at most 10) at ss_hot; 5 values from 6.744 to 8.529 | pass |
-| startup_cm_out | 1.236 mV | 6.411 mV (at least -20, at most 20) at ff_cold; 5 values from -1.325 to 6.411 | pass |
-| startup_cm_n1 | 1.553 mV | 7.821 mV (at least -20, at most 20) at ff_cold; 5 values from -1.772 to 7.821 | pass |
-| recovery_inputs_low | 1.059 us | 1.10226 us (at most 20) at ss_cold; 5 values from 1.012 to 1.1023 | pass |
-| recovery_inputs_high | 1.158 us | 1.22736 us (at most 20) at ss_cold; 5 values from 1.0079 to 1.2274 | pass |
-| cm_pulse_n1 | 0.04503 us | 0.071419 us (at most 2) at ss_hot; 5 values from 0.034279 to 0.071419 | pass |
-| cm_pulse_out | 0.04798 us | 0.05789 us (at most 2) at ss_hot; 5 values from 0.04119 to 0.05789 | pass |
+| row | netlist | at tt | worst over the run | status |
+|---|---|---|---|---|
+| cutoff | extracted core | 1.971 to 2.048 MHz | 2.05133 MHz (at least 1.92, at most 2.08) at ss_cold; 30 values from 1.957 to 2.0513 | pass |
+| cutoff_mismatch | extracted core |  | 1.93963 MHz (at least 1.92, at most 2.08) at tt sample 3; 48 values from 1.9396 to 2.0496 | pass |
+| passband_gain | extracted core | -0.05578 to -0.005228 dB | -0.0630379 dB (at least -0.5, at most 0.5) at ff_cold; 60 values from -0.063038 to 0.013324 | pass |
+| passband_gain_mismatch | extracted core |  | -0.0707474 dB (at least -0.5, at most 0.5) at tt sample 1; 96 values from -0.070747 to 0.027221 | pass |
+| reach_low | extracted core | 1.444 MHz | 1.44351 MHz (at most 1.5) at tt | pass |
+| reach_high | extracted core | 2.767 MHz | 2.767299 MHz (at least 2.7) at tt | pass |
+| thd | extracted core | -64.16 dB | -56.6507 dB (at most -46) at ss_hot; 5 values from -68.774 to -56.651 | pass |
+| thd_mismatch | extracted core |  | -60.9161 dB (at most -46) at tt sample 4; 4 values from -63.663 to -60.916 | pass |
+| noise | extracted core | 140.3 uVrms | 167.153 uVrms (at most 200) at ff_cold; 5 values from 118.79 to 167.15 | pass |
+| supply_current | extracted core | 1.037 mA | 1.144978 mA (at most 1.2) at ff_cold temp=27 vdd=3.3; 5 values from 0.94661 to 1.145 | pass |
+| function_typical_gain | extracted core | -0.05114 dB | -0.0511403 dB (at least -1, at most 1) at tt | pass |
+| function_typical_rejection | extracted core | 28.28 dB | 28.2829 dB (at least 20) at tt | pass |
+| function_gain | extracted core | -0.05114 dB | -0.067142 dB (at least -1, at most 1) at ss_cold; 5 values from -0.067142 to -0.042061 | pass |
+| function_rejection | extracted core | 28.28 dB | 24.8906 dB (at least 20) at ff_cold; 5 values from 24.891 to 31.465 | pass |
+| startup | extracted core | 13.7 us | 16.15321 us (at most 50) at ss_hot; 5 values from 12.635 to 16.153 | pass |
+| tune_loop_stability | extracted core | 93.46 to 96.26 deg | 90.18518 deg (at least 60) at ff_hot; 10 values from 90.185 to 106.93 | pass |
+| cmfb_stability | extracted core | 65.1 to 72.26 deg | 60.9306 deg (at least 60) at ff_hot; 20 values from 60.931 to 79.199 | pass |
+| cell_loop_stability | extracted core | 0.05945 to 0.5524 dB | 0.669893 dB (at most 1) at ff_hot; 392 values from 0.054815 to 0.66989 | pass |
+| model_cutoff |  |  | there is no [[bench]] named model yet | fail |
+| cm_shift_error | extracted core | -12.59 to 9.041 mV | -16.0951 mV (at least -20, at most 20) at ss_hot; 20 values from -16.095 to 11.84 | pass |
+| cm_shift_error_mismatch | extracted core |  | 19.6165 mV (at least -20, at most 20) at tt sample 4; 32 values from -18.503 to 19.616 | pass |
+| m4_share | extracted core | 53.33 to 59.74 % | 67.34942 % (at least 25, at most 75) at ff_hot; 20 values from 43.823 to 67.349 | pass |
+| butterworth_peaking | extracted core | 0.02369 dB | 0.06234522 dB (at most 0.1) at ff_cold; 5 values from 0.0032858 to 0.062345 | pass |
+| vds_tracking | extracted core | -0.4755 to -0.432 % | -0.6021 % (at least -1, at most 1) at ss_hot; 196 values from -0.6021 to -0.31658 | pass |
+| vds_tracking_mismatch | extracted core |  | -0.8313413 % (at least -1, at most 1) at tt sample 7; 96 values from -0.83134 to 0.12947 | pass |
+| m5_gain | extracted core | 3.321 to 6.138 | 2.3442 (at least 2) at ff_cold; 196 values from 2.3442 to 18.743 | pass |
+| flicker_share | extracted core | 6.626 % | 8.835 % (at most 10) at ss_hot; 5 values from 4.528 to 8.835 | pass |
+| startup_cm_out | extracted core | -1.43 mV | -2.017 mV (at least -20, at most 20) at ss_hot; 5 values from -2.017 to -0.795 | pass |
+| startup_cm_n1 | extracted core | -1.806 mV | -2.706 mV (at least -20, at most 20) at ss_hot; 5 values from -2.706 to -0.981 | pass |
+| recovery_inputs_low | extracted core | see below | at tt the run stopped with a timestep too small during the ramp; the other four corners 1.011 to 1.096 us (at most 20) | fail in that run |
+| recovery_inputs_high | extracted core | see below | at tt the run stopped with a timestep too small during the ramp; the other four corners 1.006 to 1.175 us (at most 20) | fail in that run |
+| cm_pulse_n1 | extracted core | 0.04481 us | 0.070643 us (at most 2) at ss_hot; 5 values from 0.034328 to 0.070643 | pass |
+| cm_pulse_out | extracted core | 0.04904 us | 0.06058 us (at most 2) at ss_hot; 5 values from 0.0416 to 0.06058 | pass |
 
-Reported figures at tt, from the same run: the untrimmed mid-code cutoff is 2.029 MHz, its mismatch
-spread (sigma/mean over 8 samples) 2.1 %, and the untrimmed differential output offset 10.9 mV
-(3 sigma over 8 samples). THD at tt is -63.2 dB, which meets the -55 dB stretch row. The supply
-current at tt is 1.03 mA. The model, the trim-yield population and the drawn area are not built yet.
+That run ended in SIGNOFF FAIL, because the recovery testbench stopped at tt with a timestep too
+small at vrefp during the power-up ramp. The next commit limits its step to 10 ns. Runs of that
+testbench alone (`signoff sim signoff/wheeltrim.toml recovery --corner tt`, extracted core) then
+settled in 1.067 us (inputs low) and 1.126 us (inputs high) at tt. The whole sign-off was not run
+again on that commit.
+
+Reported figures at tt, from the same run: the untrimmed mid-code cutoff is 2.017 MHz, its mismatch
+spread (sigma/mean over 8 samples) 1.47 %, and the untrimmed differential output offset 4.0 mV (3
+sigma over 8 samples). THD at tt is -64.2 dB, which meets the -55 dB stretch row. The supply current
+at tt is 1.04 mA. The trimmed codes on the extracted core were 16 at tt, 25 with slow passives and 6
+with fast passives.
+
+gm_cell and cmff, from `signoff run signoff/gm_cell.toml` and `signoff/cmff.toml` in the same run:
+
+| cell | DRC | LVS | block row | area |
+|---|---|---|---|---|
+| gm_cell | 0 errors | match | cell_vds, M1's VDS against an ideal Vprog | 24,972 um2 (188.8 x 132.3 um) |
+| cmff | 0 errors | match | cmff_share, its DDA tail current against 0.4 ICM | 9,999 um2 (110.8 x 90.3 um) |
+
+Wiring capacitance that extraction added in gm_cell (sum of Magic's coupling and ground capacitors
+on each net): da 105 fF, db 108 fF, ga 84 fF, gb 81 fF, x 136 fF, outn 38 fF, outp 36 fF.
+
+![gm_cell](layout/gm_cell.png)
+![cmff](layout/cmff.png)
 
 Rows that are not met or not built yet are listed, with their best figure and reason, in
-`signoff/pending`, which CI prints.
+`signoff/pending`, which CI prints. The clean-clone run took 75 minutes on 8 cores, well over the
+30 minutes aimed at, because the extracted core is simulated finger by finger.
 
 ## Commands
 
@@ -97,9 +122,22 @@ Run each testbench of the filter at the typical corner:
 
     make benches
 
-Run the tests, as CI does (the FFT tests, then `signoff run` on each configuration in `signoff/`):
+Run the tests, as CI does (the FFT tests, the layout and the DAC netlist, then `signoff run` on each
+configuration in `signoff/`):
 
     make check
+
+Draw the core into `build/gds`, and redraw the pictures:
+
+    make layout
+    $PYTHON_EXE layout/render.py build/gds layout
+
+Records that are too long for CI: the ac, trim and thd testbenches on 30 mismatch samples at tt,
+and the cell and loops testbenches at three crossings of the sign-off corners
+(`crossings/crossings.toml`, kept out of `signoff/`):
+
+    make mismatch
+    make crossings
 
 The project needs `signoff`, the tested sign-off command on this machine (read `signoff help`),
 ngspice 45 with the IHP SG13G2 PDK under `PDK_ROOT`, and Python 3 with numpy and scipy. Only a
@@ -110,11 +148,13 @@ run ends in SIGNOFF OPEN or SIGNOFF FAIL, and the macro is not signed off.
 
 | path | contents |
 |---|---|
-| `cells/` | one leaf block a file, hand-written SPICE subcircuits; `trim_dac.spice` is generated by `scripts/trim_dac_netlist.py` |
+| `cells/` | one leaf block a file, hand-written SPICE subcircuits; `trim_dac.spice` is generated by `scripts/trim_dac_netlist.py`, and signoff compares it with `make dac`'s output |
+| `layout/` | the klayout.db script that draws gm_cell and cmff, its picture script and the pictures |
+| `crossings/` | the configuration of the crossing corners, run by `make crossings` |
 | `netlists/` | the levels above the leaf cells: `tune.spice` (tuning loop) and `wheeltrim.spice` (top) |
-| `benches/` | ngspice testbenches and the Python command testbenches (`trim.py`, `thd.py`) that signoff runs; `benches/blocks/` holds two standalone block checks that are not part of the sign-off |
+| `benches/` | ngspice testbenches and the Python command testbenches (`cell.py`, `trim.py`, `thd.py`) that signoff runs; `benches/blocks/` holds the block testbenches of gm_cell and cmff and two standalone block checks that are not part of the sign-off |
 | `wheeltrim/` | product Python: the coherent-sampling FFT (`spectrum.py`), ngspice runs (`sim.py`) and the trim search (`trim.py`) |
-| `signoff/` | the sign-off configuration, the locked limits (an exact copy) and the pending list |
+| `signoff/` | the sign-off configurations (the filter, and gm_cell and cmff drawn alone), the locked limits (an exact copy) and the pending list |
 | `tests/` | tests of the FFT on synthetic records, and the planted faults |
 | `doc/` | design, design review and failures |
 
