@@ -20,7 +20,7 @@ XM2B outp gb db vss sg13_hv_nmos w=40u l=0.5u ng=4
 * W/L = 640 keeps gm5 above twice gds1 at ff_cold and the lowest trimmed code.
 XM5A ga da x vdd sg13_hv_pmos w=480u l=0.75u ng=24
 XM5B gb db x vdd sg13_hv_pmos w=480u l=0.75u ng=24
-XM9A ga nbias vss vss sg13_hv_nmos w=20u l=8u ng=8 $ 25 uA in 2.5 um by 8 um fingers, whole quarters of the replica's, 160 um2 for matching
+XM9A ga nbias vss vss sg13_hv_nmos w=20u l=8u ng=8 $ 25 uA in 2.5 um by 8 um fingers, so the replica and cmff take exact quarters, 160 um2 for matching
 XM9B gb nbias vss vss sg13_hv_nmos w=20u l=8u ng=8
 XCA ga vss cap_cmim w=25.8u l=25.8u $ 1 pF, crossover below the drain pole at ss_hot and the highest trimmed code
 XCB gb vss cap_cmim w=25.8u l=25.8u
