@@ -4,7 +4,7 @@ CONFIG := signoff/wheeltrim.toml
 BENCHES := ac reach supply recovery loops cell vds function trim thd
 PYTHON ?= python3
 
-.PHONY: all test check benches signoff dac layout mismatch crossings clean $(BENCHES)
+.PHONY: all test check benches signoff dac layout extract mismatch crossings clean $(BENCHES)
 
 all: test benches
 
@@ -25,11 +25,18 @@ signoff:
 	set -e; for config in $(CONFIGS); do signoff run $$config; done
 
 # what CI runs
-check: test layout dac signoff
+check: test extract dac signoff
 
 # drawn core, GDS into build/gds
 layout:
 	$${PYTHON_EXE:-python3} layout/core.py build/gds
+
+# Magic's extraction of the drawn core (signoff extract), its fingers joined for the filter benches
+extract: layout
+	signoff extract signoff/gm_cell.toml gm_cell
+	signoff extract signoff/cmff.toml cmff
+	$(PYTHON) scripts/merge_fingers.py build/extracted/gm_cell.spice build/merged/gm_cell.spice
+	$(PYTHON) scripts/merge_fingers.py build/extracted/cmff.spice build/merged/cmff.spice
 
 # resistor-string DAC netlist, compared with the committed one by signoff
 dac:
@@ -37,13 +44,13 @@ dac:
 	$(PYTHON) scripts/trim_dac_netlist.py --out build/dac/trim_dac.spice
 
 # ac, trim and thd at tt on 30 fixed-seed samples, outside CI
-mismatch: layout
+mismatch: extract
 	for bench in ac trim thd; do signoff sim $(CONFIG) $$bench --corner tt --samples 30 --out build/mismatch/$$bench > build/mismatch_$$bench.txt; done
 
 # cell and loops at three crossings of the sign-off corners, outside CI
 CROSSINGS := slow_mos_fast_passives_cold fast_mos_slow_passives_hot fs_fast_passives_hot
 
-crossings: layout
+crossings: extract
 	for corner in $(CROSSINGS); do for bench in cell loops; do \
 	  signoff sim crossings/crossings.toml $$bench --corner $$corner --out build/crossings/$$bench.$$corner > build/crossings_$$bench.$$corner.txt; \
 	done; done

@@ -70,6 +70,11 @@ Ex5 x5 0 xcell.x 0 1
 Eg5 g5 0 xcell.db 0 1
 Ed5 d5 0 xcell.gb 0 1
 XM5COPY d5 g5 x5 vdd sg13_hv_pmos w=480u l=0.75u ng=24
+
+* An idle schematic transistor whose VDS is Vprog. The ac analysis finds its own operating point, and
+* after it the node voltages are small-signal values, so the DC figures are read as device quantities.
+Evp vp 0 vprog 0 1
+XVPROBE vp 0 0 0 sg13_hv_nmos w=1u l=1u
 """
 
 # The states share one netlist: sources are altered in place, because a reset per state costs more
@@ -79,15 +84,14 @@ echo state code {code} vdd {vdd} temp {temp}
 alter vdd dc={vdd}
 {pins}
 option temp={temp}
-op
-let vds_error_pct = 100*(v(xcell.db)-v(vprog))/v(vprog)
-let gm5_over_gds1 = @n.xm5copy.nsg13_hv_pmos[gm]/@n.xm1copy.nsg13_hv_nmos[gds]
-let vprog_v = v(vprog)
-print vds_error_pct gm5_over_gds1 vprog_v
 
 * M1's gate-drain feedthrough is left out on purpose. Near 200 MHz it is larger than gm1 and no loop
 * acts on it, so a Gm into held outputs would show the model's capacitance there, not the loop.
 ac dec 20 1e3 1e9
+let vprog_v = @n.xvprobe.nsg13_hv_nmos[vds]
+let vds_error_pct = 100*(@n.xm1copy.nsg13_hv_nmos[vds]-vprog_v)/vprog_v
+let gm5_over_gds1 = @n.xm5copy.nsg13_hv_pmos[gm]/@n.xm1copy.nsg13_hv_nmos[gds]
+print vds_error_pct gm5_over_gds1 vprog_v
 let cascode = mag(i(von))
 meas ac cascode_low find cascode at=1e3
 meas ac cascode_high max cascode

@@ -19,7 +19,6 @@ TARGET_VPP = 0.8
 # and the printed vout_vpp shows what the output really swung.
 GAIN_BODY = """
 .control
-op
 ac lin 1 200e3 200e3
 let gain_200k = mag(v(outp)-v(outn))
 print gain_200k

@@ -12,9 +12,9 @@ TEST_TEMP = 27.0
 TEST_VDD = 3.3
 
 # The band is swept at 100 points a decade, so the -3 dB crossing is interpolated to well under 0.1 %.
+# The ac analysis finds its own operating point (a 20 us optran transient), so no op comes before it.
 AC_BODY = """
 .control
-op
 ac dec 100 1e3 2e7
 let h = db(v(outp)-v(outn))
 meas ac gain_1k find h at=1e3
@@ -43,7 +43,8 @@ def response(corner, code, temp=None, vdd=None, tag="ac"):
 def search(corner, target=TARGET_MHZ, report=print):
     """The code whose cutoff at the tester's conditions lies nearest the target, on a log scale.
 
-    Cutoff rises with the code, so a bisection between the end codes finds the bracket. The search
+    Cutoff rises with the code, so the bracket between the end codes is narrowed by false position on
+    the log of the cutoff, which finds the same pair of codes as a bisection in fewer runs. The search
     refuses to guess when the target lies outside the reach of both end codes.
     """
     measured = {}
@@ -62,7 +63,9 @@ def search(corner, target=TARGET_MHZ, report=print):
         raise TrimError(f"cutoff does not rise with the code ({measured[low]:.4f} MHz at {low}, "
                         f"{measured[high]:.4f} MHz at {high})")
     while high - low > 1:
-        middle = (low + high) // 2
+        span = math.log(cutoff(high) / cutoff(low))
+        guess = low + (high - low) * math.log(target / cutoff(low)) / span
+        middle = min(max(round(guess), low + 1), high - 1)
         if cutoff(middle) < target:
             low = middle
         else:
