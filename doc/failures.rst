@@ -174,6 +174,31 @@ corners ran.
 Fix: the transient's step limit went from 20 ns to 10 ns. The testbench alone then settles in 1.07
 and 1.13 us at tt (extracted core). The whole sign-off was not run again.
 
+Sign-off run of 75 minutes on the extracted core
+------------------------------------------------
+
+Cause: Magic writes one instance per finger, 160 in gm_cell against 20 devices in the schematic, so
+every filter run evaluated the transistor model about four times as often, and a trim run took 13
+minutes against 4.4 on the schematic. The clean-clone run at 5f95b15 took 75 minutes. Two habits of
+the testbenches doubled the rest: an explicit ``op`` before each ``ac`` or ``noise``, although ngspice
+finds a new operating point (our 20 us optran transient) for every analysis, and a code search
+that bisected from the end codes.
+
+Fix: ``make extract`` joins each device's fingers into one multi-finger instance
+(scripts/merge_fingers.py) and keeps every capacitor of Magic's extraction, and signoff takes that
+netlist as the cells' ``extracted`` view after matching it against the schematic and Magic's wiring
+capacitance. The ac, noise and cell runs no longer start with an ``op`` (the cell testbench reads
+Vprog and M1's VDS as device quantities after the ac analysis), the code search uses false
+position on the log of the cutoff, and every run but the noise analysis uses the KLU solver. At tt
+the trim testbench went from 14.5 minutes (fingers apart) to 1.8 minutes, with the same trimmed code
+and cutoffs within 0.03 %; the noise moved from 140.3 to 141.8 uVrms.
+
+The kit draws its length and width mismatch once per instance, so a joined device gets the
+mismatch of one ng-finger device, as in the schematic. The netlist with fingers apart averaged
+independent draws of the same absolute length error over the fingers, so it gave M1, M5 and M6 a
+length mismatch smaller by the square root of their finger count than the kit gives a device of
+their size.
+
 Margins still short of their aims
 ---------------------------------
 
