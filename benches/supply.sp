@@ -4,7 +4,9 @@ Xdut vdd 0 inp inn outp outn vrefp vrefn vcm ibias trim0 trim1 trim2 trim3 trim4
 .param ramp=1 tramp=10u
 
 .control
-tran 20n 100u 0 20n uic
+* A 10 ns step limit, as in the recovery testbench: a copy of this deck with sense sources added stopped
+* at ff_cold with a timestep too small at vrefp under the 20 ns limit.
+tran 20n 100u 0 10n uic
 let out_cm = (v(outp)+v(outn))/2
 let n1_cm = (v(xdut.xcore.n1p)+v(xdut.xcore.n1n))/2
 meas tran vprog_final find v(xdut.vprog) at=100u

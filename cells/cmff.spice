@@ -13,7 +13,7 @@ XCC gc vss cap_cmim w=12.9u l=12.9u $ quarter of the cell's 1 pF
 XM6C d6c vprog xc vdd sg13_hv_pmos w=60u l=0.75u ng=3 $ quarter of the cell's M6
 XM10C d6c nbias vss vss sg13_hv_nmos w=2.5u l=8u ng=1 $ 3.125 uA, one finger
 XM7C xc d6c vss vss sg13_hv_nmos w=2u l=1u ng=1 $ quarter of the cell's shunt
-XM8C xc pbias vdd vdd sg13_hv_pmos w=5u l=2u ng=1 $ 12.5 uA, 1.33 times M5C + M6C
+XM8C xc pbias vdd vdd sg13_hv_pmos w=5u l=2u ng=1 $ 11.9 uA, 1.27 times M5C + M6C
 XR6C d6c d6zc vss rppd w=1u l=230u b=0 $ 60 kOhm
 XC6C d6zc vss cap_cmim w=18u l=18u $ quarter of the cell's 2 pF
 

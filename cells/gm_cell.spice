@@ -30,7 +30,7 @@ XCB gb vss cap_cmim w=25.8u l=25.8u
 XM6 d6 vprog x vdd sg13_hv_pmos w=240u l=0.75u ng=12 $ half of M5 at half its current, same 20 um fingers
 XM10 d6 nbias vss vss sg13_hv_nmos w=10u l=8u ng=4 $ 12.5 uA, same fingers
 XM7 x d6 vss vss sg13_hv_nmos w=8u l=1u ng=1 $ sinks the 7.5 uA excess
-XM8 x pbias vdd vdd sg13_hv_pmos w=28u l=2u ng=7 $ 70 uA, 1.12 times M5A + M5B + M6, and lifts x at power-up
+XM8 x pbias vdd vdd sg13_hv_pmos w=28u l=2u ng=7 $ 66.5 uA from 9.5 uA fingers, 1.10 times M5A + M5B + M6 at ss_hot, and lifts x at power-up
 XR6 d6 d6z vss rppd w=1u l=57.42u b=0 $ 15 kOhm zero against the pole at x
 XC6 d6z vss cap_cmim w=36u l=36u $ 2 pF dominant pole at d6
 

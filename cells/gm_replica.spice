@@ -18,7 +18,7 @@ XCB gb vss cap_cmim w=12.9u l=12.9u
 XM6 d6 vprog x vdd sg13_hv_pmos w=60u l=0.75u ng=3 $ quarter of the cell's M6
 XM10 d6 nbias vss vss sg13_hv_nmos w=2.5u l=8u ng=1 $ 3.125 uA, one finger
 XM7 x d6 vss vss sg13_hv_nmos w=2u l=1u ng=1 $ quarter of the cell's shunt
-XM8 x pbias vdd vdd sg13_hv_pmos w=8u l=2u ng=2 $ 20 uA, 1.28 times the follower and amplifier currents
+XM8 x pbias vdd vdd sg13_hv_pmos w=8u l=2u ng=2 $ 19 uA, 1.22 times the follower and amplifier currents
 XR6 d6 d6z vss rppd w=1u l=230u b=0 $ 60 kOhm
 XC6 d6z vss cap_cmim w=18u l=18u $ quarter of the cell's 2 pF, with four times its resistor
 

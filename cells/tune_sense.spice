@@ -11,8 +11,8 @@ XMD1 g1 ib vdd vdd sg13_hv_pmos w=4u l=2u ng=1 $ PMOS unit at about 9 uA, 0.4 V 
 XMD2 ib pcas g1 vdd sg13_hv_pmos w=4u l=2u ng=1
 XMO1 g2 ib vdd vdd sg13_hv_pmos w=4u l=2u ng=1
 XMO2 s pcas g2 vdd sg13_hv_pmos w=4u l=2u ng=1
-XMB pcas pcas vdd vdd sg13_hv_pmos w=1u l=4u ng=1 $ one overdrive below the mirror's gate
-XMBN pcas nbias vss vss sg13_hv_nmos w=2u l=2u ng=1 $ 10 uA
+XMB pcas pcas vdd vdd sg13_hv_pmos w=1u l=12u ng=1 $ one overdrive below the mirror's gate at 3.1 uA
+XMBN pcas nbias vss vss sg13_hv_nmos w=2.5u l=8u ng=1 $ 3.125 uA, one sink finger, enough for a gate line
 
 * Vprog filter
 XCF vprog vss cap_cmim w=26u l=26u $ 1 pF beside the M6 gates

@@ -30,8 +30,9 @@ Transconductor
 Each side has an input device M1 in triode whose drain is held at Vprog by a regulated cascode (M2
 with the PMOS amplifier M5), so Gm = beta1 * Vprog. A flipped voltage follower (M6, the NMOS shunt M7
 and the fixed PMOS source M8) holds the shared source node x of M5a, M5b and M6 at Vprog + VSG6. M8
-feeds 1.12 times the M5 and M6 currents into x, and M7 sinks the excess straight from x. The M5 and
-M6 wells sit at vdd, because the body effect lifts |VTP5| above VGS2 and keeps M5 saturated.
+feeds about 1.1 times the M5 and M6 currents into x (1.10 at ss_hot), and M7 sinks the excess straight
+from x. The M5 and M6 wells sit at vdd, because the body effect lifts |VTP5| above VGS2 and keeps M5
+saturated.
 
 Each side's load is M3, which mirrors 0.4 ICM from the common-mode feedforward branch, in parallel
 with M4, which carries 0.6 ICM at the middle of the common-mode feedback range. M1 (96 um2) and M3
@@ -46,7 +47,9 @@ L shrinks their offset, and it also keeps DIBL from moving M1's VDS between corn
 lower VSD than M6). M2 is 40 um wide, so that VGS2 stays well below M5's body-lifted threshold at
 ss_hot and the highest trimmed code. The bias sinks M9 and M10 are built from 2.5 um by 8 um fingers
 of the nbias line (25 uA and 12.5 uA), and the replica and cmff use two and one of the same fingers,
-so their currents are exact quarters of the cell's.
+so their currents are exact quarters of the cell's. The nbias diode in bias_gen is two of these fingers
+at 6.25 uA, so the sinks keep their ratio to it from -40 to 125 C. With a 2 um by 2 um diode the
+two M9s drew 49.5 uA at ff_cold and 53.7 uA at ff_hot.
 
 Compensation is 1 pF at each cascode gate (M2's gate) to ground, and 2 pF in series with 15 kOhm at
 the drain of M6 for the follower. The first release carried 3 pF at each cascode gate, because its

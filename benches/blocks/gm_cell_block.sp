@@ -4,11 +4,11 @@
 Vdd vdd 0 {vdd}
 Vprog vprog 0 {vprog}
 
-* bias lines from 10 uA unit diodes, as bias_gen makes them
-Ibn vdd nbias 10u
-XMN nbias nbias 0 0 sg13_hv_nmos w=2u l=2u ng=1
+* bias lines as bias_gen makes them
+Ibn vdd nbias 6.25u
+XMN nbias nbias 0 0 sg13_hv_nmos w=5u l=8u ng=2
 Ibp pbias 0 10u
-XMP pbias pbias vdd vdd sg13_hv_pmos w=4u l=2u ng=1
+XMP pbias pbias vdd vdd sg13_hv_pmos w=4.2u l=2u ng=1
 
 * loads at about their share of the cell current
 Vpcm pcm 0 {vdd-1.3}
