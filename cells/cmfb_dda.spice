@@ -1,19 +1,29 @@
 * cmfb_dda: differential-difference common-mode feedback for one output pair
+* The pair and the lag capacitor are set per instance in wheeltrim_core. The n1 loop is positive at DC through
+* G2 and G3, so it has the least phase to spare and takes the smaller pair gm and the larger capacitor.
 
-.subckt cmfb_dda vdd vss inp inn vcm vcmfb ncm
+.subckt cmfb_dda vdd vss inp inn vcm vcmfb ncm pw=40u pl=2u png=8 cl=80u
 
 * Each pair compares one output with vcm. Their vcm-side currents add in the diode, so the
 * differential swing cancels and only the common mode moves vcmfb, even where a pair is fully steered.
-XMA sum inp ta vss sg13_hv_nmos w=10u l=1u ng=2 $ gm/ID near 12 at 0.2 ICM
-XMB vcmfb vcm ta vss sg13_hv_nmos w=10u l=1u ng=2
-XMC sum inn tb vss sg13_hv_nmos w=10u l=1u ng=2
-XMD vcmfb vcm tb vss sg13_hv_nmos w=10u l=1u ng=2
-XMTA ta ncm vss vss sg13_hv_nmos w=4u l=2u ng=2 $ 0.4 ICM from cmff
-XMTB tb ncm vss vss sg13_hv_nmos w=4u l=2u ng=2
+XMA sum inp ta vss sg13_hv_nmos w={pw} l={pl} ng={png}
+XMB vcmfb vcm ta vss sg13_hv_nmos w={pw} l={pl} ng={png}
+XMC sum inn tb vss sg13_hv_nmos w={pw} l={pl} ng={png}
+XMD vcmfb vcm tb vss sg13_hv_nmos w={pw} l={pl} ng={png}
+
+* tails, nine units of the ncm diode each (cmff's MND and its eight-unit extension), so a tail carries 0.4 ICM
+XMTA ta ncm vss vss sg13_hv_nmos w=36u l=2u ng=18 $ 72 um2, the tail mirror's VT error a third of one unit's
+XMTB tb ncm vss vss sg13_hv_nmos w=36u l=2u ng=18
 
 * output diode, mirrored 1.5 times into each M4, which then carries 0.6 ICM at balance
 XMP vcmfb vcmfb vdd vdd sg13_hv_pmos w=8.4u l=2.8u ng=6
 XMS sum sum vdd vdd sg13_hv_pmos w=8.4u l=2.8u ng=6 $ dummy diode, so that both halves of each pair see the same VDS
+
+* lag on the M4 line
+* Above the R-C corner the shunt lowers the line's impedance, which pulls the crossover back to where the loop
+* lags least and lifts the pole of the M4 gates. The DC gain stays that of the diode.
+XRL vcmfb vlag vss rppd w=1u l=126u b=0 $ 33 kOhm; 16.7 kOhm with 6.4 pF put the lag too near the crossover
+XCL vlag vdd cap_cmim w={cl} l={cl}
 
 XWCM vcmfb vss cparasitic c=30f
 .ends cmfb_dda

@@ -199,6 +199,35 @@ independent draws of the same absolute length error over the fingers, so it gave
 length mismatch smaller by the square root of their finger count than the kit gives a device of
 their size.
 
+Supply current above its aim
+----------------------------
+
+Cause: the supply row is judged at 3.3 V and 27 C with code 16 for every process, and with the ff
+process the macro drew 1.145 mA against an aim of 1.08 mA (limit 1.2). A breakdown with 0 V sense
+sources in copies of the supply testbench's decks (extracted core, 3.3 V, 27 C, ff) gave 219 uA in
+each gm_cell, of which 146 uA in M3 and M4 and 73 uA in M8, then 116 uA in the two DDAs, 61 uA in
+cmff, 36 uA in tune_sense, 21 uA each in the replica's M8 and in bias_gen, 6 uA in tune_amp and
+10 uA into ibias. About 65 % of the total follows ICM (73 uA at that point), because the loads of
+the four cells must carry 8 ICM, and ICM is set by the trimmed Gm and the input common mode.
+
+Attempts, each with ``signoff sim signoff/wheeltrim.toml supply --corner ff_cold`` and the cell
+testbench at ff_cold and ss_hot:
+
+1. tune_sense's cascode bias from 10 to 3.1 uA (one sink finger, its diode at L = 12 um) and the
+   nbias diode built from two of the sinks' fingers at 6.25 uA, so that every nbias ratio holds
+   from -40 to 125 C (the 2 um by 2 um diode let the two M9s drift from 49.5 to 53.7 uA between
+   ff_cold and ff_hot): 1.134 mA, extracted core. Kept.
+2. The cell's follower at half its current (M6 120 um, M10 6.25 uA, M8 60 uA, R6 30 kOhm): 1.092 mA
+   with m5_gain 2.38 and follower peaking 0.67 dB at ff_hot, schematic only. Not kept, because
+   gm_cell would have to be redrawn, and it spends the same M8 excess as the third attempt.
+3. With the first, the pbias mirror at 4.2 um, so that each 4 um M8 finger gives 9.5 uA and M8
+   runs 1.10 times its sinks at ss_hot instead of 1.15 to 1.19: 1.118 mA, extracted core, m5_gain
+   2.38 at ff_cold. Kept.
+
+The best kept figure is 1.118 mA, so the aim stays missed. What remains to cut is in the DDAs,
+whose dummy diodes and tails carry 0.4 ICM each, and cutting them lowers the DDA's output pole
+while the common-mode loop is already at 61 deg against its 60 deg limit.
+
 Margins still short of their aims
 ---------------------------------
 
@@ -207,4 +236,5 @@ was worked on in this release, so no attempt is recorded yet:
 
 * cmfb_stability is 60.9 deg at ff_hot (aim 66 deg, limit 60). Extraction took about 1 deg from the
   schematic's 61.9 deg.
-* supply_current is 1.145 mA with the ff process at 3.3 V and 27 C (aim 1.08 mA, limit 1.2).
+* supply_current is 1.118 mA with the ff process at 3.3 V and 27 C (aim 1.08 mA, limit 1.2), after
+  three attempts (see above).
