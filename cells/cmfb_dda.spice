@@ -1,11 +1,13 @@
 * cmfb_dda: differential-difference common-mode feedback for one output pair
-* The pair and the lag capacitor are set per instance in wheeltrim_core. The n1 loop is positive at DC through
-* G2 and G3, so it has the least phase to spare and takes the smaller pair gm and the larger capacitor.
+* The lag capacitor is set per instance in wheeltrim_core. The n1 loop is positive at DC through G2 and G3,
+* so it has the least phase to spare and takes the larger capacitor.
 
-.subckt cmfb_dda vdd vss inp inn vcm vcmfb ncm pw=40u pl=2u png=8 cl=80u
+.subckt cmfb_dda vdd vss inp inn vcm vcmfb ncm pw=20u pl=2u png=4 cl=80u
 
 * Each pair compares one output with vcm. Their vcm-side currents add in the diode, so the
 * differential swing cancels and only the common mode moves vcmfb, even where a pair is fully steered.
+* W/L 10 as before, for the linear range at a full-scale output (+-0.2 V a side), at 40 um2 for offset.
+* A W/L of 20 to 80 gave more gain, but the pairs steered fully at the tone's peaks and THD fell 10 dB.
 XMA sum inp ta vss sg13_hv_nmos w={pw} l={pl} ng={png}
 XMB vcmfb vcm ta vss sg13_hv_nmos w={pw} l={pl} ng={png}
 XMC sum inn tb vss sg13_hv_nmos w={pw} l={pl} ng={png}

@@ -113,14 +113,15 @@ the pairs are balanced. The balance point therefore follows ICM over process and
 the common modes sit within about 15 mV of vcm.
 
 The random part of that error came from the DDA pairs and from the ncm mirror, whose diode (cmff's
-MND) and tails were single 8 um2 units at a high overdrive. Each pair device is now 80 um2. ncm's
-diode is MND with eight more units in wheeltrim_core, and each tail has nine units, so a tail still
-carries 0.4 ICM and its VT error is a third of one unit's. The n1 loop is positive at DC through G2
-and G3, so its return ratio starts at -180 deg and it has the least phase to spare. Its DDA has a
-40 um by 2 um pair and the out loop's DDA an 80 um by 1 um pair, since a stronger out loop weakens
-the positive path. Each M4 line has a 33 kOhm shunt to vdd through a capacitor (9.6 pF on n1, 3.2
-pF on out). Above the R-C corner the line's impedance falls, which moves the crossover back to where
-the loop lags least and lifts the pole of the M4 gates, while the DC gain stays that of the diode.
+MND) and tails were single 8 um2 units at a high overdrive. Each pair device is now 20 um by 2 um,
+the same W/L as before at four times the area, so the pair keeps its linear range at a full-scale
+output. ncm's diode is MND with eight more units in wheeltrim_core, and each tail has nine units,
+so a tail still carries 0.4 ICM and its VT error is a third of one unit's. The n1 loop is positive
+at DC through G2 and G3, so its return ratio starts at -180 deg and it has the least phase to spare.
+Each M4 line has a 33 kOhm shunt to vdd through a capacitor (9.6 pF on n1, 3.2 pF on out). Above
+the R-C corner near 0.5 MHz the line's impedance falls, which moves the crossover back to where the
+loop lags least and lifts the pole of the M4 gates, while the DC gain stays that of the diode. The
+two capacitors take about 8,500 um2 of cap_cmim.
 
 Tuning loop
 -----------

@@ -199,6 +199,43 @@ independent draws of the same absolute length error over the fingers, so it gave
 length mismatch smaller by the square root of their finger count than the kit gives a device of
 their size.
 
+Common-mode shift near its limit over mismatch
+----------------------------------------------
+
+Cause: cm_shift_error reached 19.6 mV on one of 8 mismatch samples (limit +-20 mV) and 20.1 mV
+once on 30. Each common mode sat about 10 mV from vcm with no mismatch at all, because the DDA's
+common-mode transconductance at DC was only about five times Gm. The random part (about 3 mV rms at
+tt) was split by sampling each group's mismatch alone over the same 8 seeds, with copies of the
+kit's MOS subcircuits that always draw their random numbers and scale them by a group switch
+(switching mm_ok off skips a draw and changes every later sample). The DDA pairs gave 50 % of the
+variance, cmff 29 % (most of it its ncm diode MND), the DDA tails 15 %, and M3, M4 and M1 0.3 %
+each.
+
+Fix: each DDA pair device is 80 um2 instead of 10 um2, the ncm diode is MND with eight more units
+in wheeltrim_core, and each tail has nine units, so the tail mirror's VT error is a third of one
+unit's. The pairs also give more gain (W/L 20 on the n1 loop and 80 on the out loop), and the R-C
+lag on each M4 line keeps the phase margin (next entry). On 8 samples at tt the worst error is
+10.75 mV, and over the corners -9.45 to 12.79 mV (extracted core, ``signoff sim ... ac``).
+
+Common-mode loop phase margin under its aim
+-------------------------------------------
+
+Cause: the n1 loop is positive at DC through G2 and G3, so its return ratio starts at -180 deg,
+rises to about -110 deg near 3 MHz, and a pole near 13 MHz, which we read as the M4 gate line, takes
+it back down. More pair gm alone moved the crossover into that pole (a 40 um by 1 um pair on both
+loops gave 54.1 deg at ff_hot, code 31). The margin was 60.98 deg at ff_hot against an aim of 66.
+
+Attempts, each with ``signoff sim signoff/wheeltrim.toml loops --corner ff_hot`` on the extracted
+core and the pairs of the entry above:
+
+1. 33 kOhm in series with 6.4 pF from the n1 loop's M4 line to vdd, and 3.2 pF on the out loop, so
+   the line's impedance falls above the R-C corner and the crossover moves back to the phase peak:
+   65.5 deg. Missed. With 16.7 kOhm and 6.4 pF the lag sat too near the crossover (55.8 deg), and
+   66 kOhm with 3.2 pF gave 60.4 deg.
+2. The n1 loop's capacitor at 9.6 pF, so the lag-lead doublet sits lower and lags less at the
+   crossover: 66.6 deg at ff_hot, with the tuning loop at 90.2 deg and the pulse settling in 0.44
+   and 0.11 us. Kept. At tt the lowest margin is 65.4 deg.
+
 Supply current above its aim
 ----------------------------
 

@@ -12,14 +12,15 @@ Xtune vdd vss vrefp vrefn trim0 trim1 trim2 trim3 trim4 vcm vprog_drive vprog nb
 Xcmff vdd vss vcm vprog pcm ncm nbias pbias cmff
 
 * ncm diode extension
-* Eight more units of cmff's MND (2 um by 2 um fingers), to be drawn beside it. The line's diode then has nine
-* units like each DDA tail, so the tail currents no longer follow the VT of one 8 um2 device.
+* Eight more units of cmff's MND (2 um by 2 um fingers). They sit in the top level, which is still a schematic,
+* because cmff is drawn. The line's diode then has nine units like each DDA tail, so the tail currents no
+* longer follow the VT of one 8 um2 device.
 XMNCM ncm ncm vss vss sg13_hv_nmos w=32u l=2u ng=16
 
 * first integrator
 XG1 vdd vss inp inn n1p n1n vprog pcm cm1 nbias pbias gm_cell
 XG2 vdd vss outn outp n1p n1n vprog pcm cm1 nbias pbias gm_cell
-Xcmfb1 vdd vss n1p n1n vcm cm1_drive ncm cmfb_dda pw=40u pl=2u png=8 cl=80u $ 80 um2 for offset at W/L 20, 9.6 pF (corner 0.5 MHz)
+Xcmfb1 vdd vss n1p n1n vcm cm1_drive ncm cmfb_dda pw=20u pl=2u png=4 cl=80u $ 9.6 pF, lag corner near 0.5 MHz
 XC1PA n1p vss cap_cmim w=54.5u l=54.5u
 XC1PB n1p vss cap_cmim w=54.5u l=54.5u
 XC1NA n1n vss cap_cmim w=54.5u l=54.5u
@@ -28,7 +29,7 @@ XC1NB n1n vss cap_cmim w=54.5u l=54.5u
 * second integrator, damped by G4
 XG3 vdd vss n1p n1n outp outn vprog pcm cm2 nbias pbias gm_cell
 XG4 vdd vss outn outp outp outn vprog pcm cm2 nbias pbias gm_cell
-Xcmfb2 vdd vss outp outn vcm cm2_drive ncm cmfb_dda pw=80u pl=1u png=16 cl=46.2u $ W/L 80: a stronger out loop lifts the n1 loop's phase, 3.2 pF
+Xcmfb2 vdd vss outp outn vcm cm2_drive ncm cmfb_dda pw=20u pl=2u png=4 cl=46.2u $ 3.2 pF
 XC2P outp vss cap_cmim w=47u l=47u
 XC2N outn vss cap_cmim w=47u l=47u
 
