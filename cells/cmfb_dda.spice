@@ -7,7 +7,7 @@
 * Each pair compares one output with vcm. Their vcm-side currents add in the diode, so the
 * differential swing cancels and only the common mode moves vcmfb, even where a pair is fully steered.
 * W/L 10 as before, for the linear range at a full-scale output (+-0.2 V a side), at 40 um2 for offset.
-* A W/L of 20 to 80 gave more gain, but the pairs steered fully at the tone's peaks and THD fell 10 dB.
+* A W/L of 20 to 80 gave more gain, but the pairs steered fully at the tone's peaks and THD rose by 10 dB.
 XMA sum inp ta vss sg13_hv_nmos w={pw} l={pl} ng={png}
 XMB vcmfb vcm ta vss sg13_hv_nmos w={pw} l={pl} ng={png}
 XMC sum inn tb vss sg13_hv_nmos w={pw} l={pl} ng={png}

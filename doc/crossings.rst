@@ -41,7 +41,7 @@ Results
 -------
 
 Run: ``signoff sim crossings/crossings.toml BENCH --corner CORNER`` for each bench and corner, as
-``make crossings`` does, at commit 5d3339c, extracted core. Each figure is the worst over the
+``make crossings`` does, at commit c74f6ee, extracted core. Each figure is the worst over the
 states that the testbench prints.
 
 .. list-table::
@@ -52,34 +52,36 @@ states that the testbench prints.
      - fast MOS, slow passives, hot
      - fs, fast passives, hot
    * - cell_loop_stability, peaking (at most 1 dB)
-     - 0.635 dB
-     - 0.532 dB
-     - 0.705 dB
+     - 0.646 dB
+     - 0.548 dB
+     - 0.726 dB
    * - vds_tracking (within +-1 %)
-     - -0.470 %
-     - -0.597 %
-     - -0.543 %
+     - -0.502 %
+     - -0.586 %
+     - -0.539 %
    * - m5_gain (at least 2)
-     - 3.12
-     - 2.77
-     - 3.20
+     - 3.22
+     - 2.72
+     - 3.16
    * - tune_loop_stability (at least 60 deg)
-     - 93.6 deg
-     - 92.2 deg
-     - 90.1 deg
+     - 93.2 deg
+     - 91.9 deg
+     - 89.8 deg
    * - cmfb_stability (at least 60 deg)
+     - 68.3 deg
+     - 69.5 deg
      - 64.3 deg
-     - 65.8 deg
-     - 61.6 deg
    * - cm_pulse_n1 (at most 2 us)
-     - 0.040 us
-     - 0.056 us
-     - 0.050 us
+     - 0.42 us
+     - 0.70 us
+     - 0.55 us
    * - cm_pulse_out (at most 2 us)
-     - 0.044 us
-     - 0.057 us
-     - 0.054 us
+     - 0.14 us
+     - 0.24 us
+     - 0.22 us
 
-Every row holds at the three crossings, so no design change followed. The thinnest figure is the
-common-mode loop at the fs crossing (61.6 deg), close to the 60.9 deg of the ff_hot sign-off
-corner.
+Every row holds at the three crossings, so no design change followed. The thinnest figures are the
+common-mode loop at the fs crossing (64.3 deg, against 65.0 deg at the ff_hot sign-off corner) and
+the cell's peaking there (0.73 dB). The first run of these crossings, at 5d3339c before the bias and
+common-mode feedback changes, gave the same verdict, with the common-mode loop at 61.6 deg at the fs
+crossing.

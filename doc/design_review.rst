@@ -177,8 +177,8 @@ Review of the first release
 ---------------------------
 
 The released design was run again on 30 and 24 fixed-seed mismatch samples, at six crossings and at
-the end codes. Results below are from ``bash .ci/run`` at 5f95b15 (extracted gm_cell and cmff, the
-other blocks schematic) unless another run is named.
+the end codes. Results below are from ``bash .ci/run`` at c74f6ee (extracted gm_cell and cmff with
+their fingers joined, the other blocks schematic) unless another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -189,7 +189,7 @@ other blocks schematic) unless another run is named.
      - severity
      - fix
      - covered by
-     - result so far
+     - result
    * - F1
      - The cell was judged at mid-code only. At ss_hot a part trims to code 24, and there the cell
        printed 1.55 dB of peaking and a VDS error of -1.10 % (Vprog 0.62 V), 2.05 dB at code 28.
@@ -200,8 +200,9 @@ other blocks schematic) unless another run is named.
        wide and M5 and M6 run at L = 0.75 um, which holds the VDS error at high Vprog. The loops
        testbench prints both code ends.
      - cell (rows cell_loop_stability, vds_tracking, m5_gain), loops (codes 31 and 0)
-     - met: peaking at most 0.67 dB (ff_hot), VDS error -0.60 to -0.32 %, gm5/gds1 at least 2.34
-       (ff_cold), tuning loop at least 90.2 deg, common-mode loops at least 60.9 deg
+     - met: peaking at most 0.69 dB (ff_hot), VDS error -0.61 to -0.42 %, gm5/gds1 at least 2.38
+       (ff_cold), tuning loop at least 89.9 deg, common-mode loops at least 65.0 deg. At the three
+       crossings (doc/crossings.rst) the same rows hold
    * - F2
      - The trimmed cutoff reached 1.928 MHz on one of 24 mismatch samples, because the VDS error
        spread with a sigma of 0.87 % and drifted with Vprog over temperature.
@@ -211,27 +212,28 @@ other blocks schematic) unless another run is named.
        quarters of the cell's currents.
      - vds on 16 samples (row vds_tracking_mismatch), trim on 8 samples (row cutoff_mismatch),
        ``make mismatch``
-     - met: VDS error -0.83 to +0.13 % on 16 samples, trimmed cutoff at least 1.9396 MHz on 8
-       samples. ``make mismatch`` (30 samples) was not run, so the 1.94 MHz aim is not shown
+     - met: VDS error -0.95 to -0.15 % on 16 samples, trimmed cutoff at least 1.9442 MHz on 8
+       samples. ``make mismatch`` on 30 samples: see doc/mismatch.rst
    * - F3
      - cm_shift_error reached 20.1 mV on one of 30 mismatch samples.
      - serious
-     - Not fixed at the cause yet. About 10.5 mV of the error is the finite common-mode loop gain
-       with no mismatch at all, and the rest is random offset. The bias fixes of F2 lowered the
-       output offset.
-     - ac on 8 samples (row cm_shift_error_mismatch)
-     - met on 8 samples with no margin: 19.6 mV (tt sample 4). Output offset 4.0 mV (3 sigma, 8
-       samples)
+     - Sampling each group's mismatch alone put 50 % of the random part's variance in the DDA
+       pairs, 29 % in cmff (mostly its ncm diode MND) and 15 % in the DDA tails, and 0.3 % each in
+       M3, M4 and M1. The pairs are now 40 um2 a device at the same W/L, and the ncm diode and each
+       tail nine units. The systematic part (about 10 mV from the DDA's finite DC gain) stays.
+     - ac on 8 samples (row cm_shift_error_mismatch), ``make mismatch``
+     - met: 13.9 mV at worst on 8 samples (19.6 mV at 5f95b15), -13.0 to 16.0 mV over the corners
    * - F4
      - Margins that extraction would eat: cell peaking 0.86 dB, common-mode loop 61.9 deg, noise
        184.6 uVrms, supply 1.136 mA.
      - serious
      - Aims of 0.9 dB, 66 deg, 180 uVrms and 1.08 mA on the extracted core. The cell and noise aims
-       followed from the F1 and F2 fixes. The common-mode loop and the supply current were not
-       worked on in this release.
+       followed from the F1 and F2 fixes. The common-mode loop got an R-C lag on each M4 line, and
+       the supply current a lighter tune_sense bias and a retrimmed pbias mirror, each after three
+       recorded attempts (doc/failures.rst).
      - rows cell_loop_stability, cmfb_stability, noise, supply_current
-     - cell 0.67 dB and noise 167.2 uVrms meet their aims. Common-mode loop 60.9 deg (ff_hot) and
-       supply 1.145 mA (ff_cold process at 3.3 V) miss them
+     - cell 0.69 dB and noise 168.2 uVrms meet their aims. Common-mode loop 65.0 deg (ff_hot) and
+       supply 1.121 mA (ff process at 3.3 V) still miss them, and stand in signoff/pending
    * - P2
      - Once the core is extracted, devices are renumbered, so a probe of an M1 or M4 inside gm_cell
        would fail, and a layout fault could be caught by a crash.
@@ -247,3 +249,57 @@ other blocks schematic) unless another run is named.
      - The reachable set is derived from the trimmed codes of each passive corner.
      - cell
      - as F1
+
+Review of the common-mode feedback change
+-----------------------------------------
+
+The DDAs' larger pairs, the nine-unit ncm mirror and the R-C lag on each M4 line (F3 and F4) went to
+a fresh reviewer, who read the specification and the changed design notes and netlists. The
+reviewer's runs were its own decks in a scratch folder and one loops run at ff_hot. The fixes
+below are in the design at c74f6ee.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 14 16
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - result
+   * - D1
+     - With pairs of W/L 20 (n1 loop) and 80 (out loop), a full-scale 200 kHz output (+-0.2 V a side)
+       steers each pair almost fully at the tone's peaks. A DC sweep of the pair at tt gave a
+       common-mode transconductance of 767 uS at rest and 21 uS at 0.2 V on the out loop. A
+       transient at ss_cold, code 24, moved the common modes by +28.5 and -37.6 mV at 0.8 Vpp.
+     - serious
+     - Pairs back to W/L 10 at 40 um2 (20 um by 2 um), so they keep the linear range of the first
+       release at four times its area. The sign-off at 38f2c82 had shown the same fault as a THD of
+       -51.8 dB on one mismatch sample.
+     - thd at every corner and on 4 samples
+     - see the README's thd and thd_mismatch rows. No row yet judges the common mode during a
+       full-scale tone (signoff/pending, cm_full_scale_tone)
+   * - D2
+     - A 2 Vpp differential overload for two cycles loses common-mode control and clips one output.
+       At ss_cold the first cycle after release still had the common modes 50 and 63 mV off, and
+       they settled by the second.
+     - minor
+     - None yet. The recovery testbench holds both inputs at a rail and does not overload the
+       difference.
+     - none (signoff/pending, overload_release)
+     - not judged
+   * - D3
+     - The ncm diode's eight extra units were said to be drawn beside MND, but MND is in the drawn
+       cmff and the units are in wheeltrim_core, which stays a schematic.
+     - minor
+     - The netlist's comment now says where the units sit. They are drawn with the top level.
+     - reading the netlists
+     - done
+   * - D4
+     - The two lag capacitors take about 8,500 um2 of cap_cmim, half the integrators' area.
+     - minor
+     - Reported in the design notes. A PMOS gate capacitor would take about a quarter of that, and
+       it loses capacitance as vcmfb nears vdd - abs(VTP) in overload. Not changed in this release.
+     - doc/design.rst
+     - reported

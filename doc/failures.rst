@@ -211,11 +211,11 @@ kit's MOS subcircuits that always draw their random numbers and scale them by a 
 variance, cmff 29 % (most of it its ncm diode MND), the DDA tails 15 %, and M3, M4 and M1 0.3 %
 each.
 
-Fix: each DDA pair device is 80 um2 instead of 10 um2, the ncm diode is MND with eight more units
-in wheeltrim_core, and each tail has nine units, so the tail mirror's VT error is a third of one
-unit's. The pairs also give more gain (W/L 20 on the n1 loop and 80 on the out loop), and the R-C
-lag on each M4 line keeps the phase margin (next entry). On 8 samples at tt the worst error is
-10.75 mV, and over the corners -9.45 to 12.79 mV (extracted core, ``signoff sim ... ac``).
+Fix: each DDA pair device is 40 um2 instead of 10 um2 at the same W/L of 10, the ncm diode is MND
+with eight more units in wheeltrim_core, and each tail has nine units, so the tail mirror's VT error
+is a third of one unit's. The systematic part was not removed: a higher pair gm/ID raised the DC
+loop gain, but it narrowed the pairs' linear range below the output swing (see the next entry).
+The figures of the whole run are in the README.
 
 Common-mode loop phase margin under its aim
 -------------------------------------------
@@ -226,7 +226,8 @@ it back down. More pair gm alone moved the crossover into that pole (a 40 um by 
 loops gave 54.1 deg at ff_hot, code 31). The margin was 60.98 deg at ff_hot against an aim of 66.
 
 Attempts, each with ``signoff sim signoff/wheeltrim.toml loops --corner ff_hot`` on the extracted
-core and the pairs of the entry above:
+core. The first two had DDA pairs of 80 um2 at a higher gm/ID (40 um by 2 um on the n1 loop, 80 um
+by 1 um on the out loop), for more DC gain:
 
 1. 33 kOhm in series with 6.4 pF from the n1 loop's M4 line to vdd, and 3.2 pF on the out loop, so
    the line's impedance falls above the R-C corner and the crossover moves back to the phase peak:
@@ -234,7 +235,14 @@ core and the pairs of the entry above:
    66 kOhm with 3.2 pF gave 60.4 deg.
 2. The n1 loop's capacitor at 9.6 pF, so the lag-lead doublet sits lower and lags less at the
    crossover: 66.6 deg at ff_hot, with the tuning loop at 90.2 deg and the pulse settling in 0.44
-   and 0.11 us. Kept. At tt the lowest margin is 65.4 deg.
+   and 0.11 us. The whole sign-off then showed 61.0 deg at ff_cold, and THD on a mismatch sample at
+   tt rose from -61.8 to -51.8 dB (HD2 -58.8 dB): with pairs of W/L 20 and 80 in weak inversion, a
+   full-scale output steers each pair almost fully at the tone's peaks, so the common-mode gain
+   falls there. The review of the change showed the same by a DC sweep of the pair and a transient
+   at ss_cold (doc/design_review.rst). Not kept.
+3. Pairs back to W/L 10 (20 um by 2 um, 40 um2), with the lag network of the second attempt: 65.0
+   deg at ff_hot and 68.8 deg at ff_cold, THD -62.9 dB at ff_cold and -62.6 dB at worst on 4 samples
+   at tt. Kept. The aim of 66 deg is missed by 1 deg at ff_hot.
 
 Supply current above its aim
 ----------------------------
@@ -261,17 +269,18 @@ testbench at ff_cold and ss_hot:
    runs 1.10 times its sinks at ss_hot instead of 1.15 to 1.19: 1.118 mA, extracted core, m5_gain
    2.38 at ff_cold. Kept.
 
-The best kept figure is 1.118 mA, so the aim stays missed. What remains to cut is in the DDAs,
+The best kept figure is 1.118 mA (1.121 mA in the sign-off at c74f6ee, after the DDA changes), so
+the aim stays missed. What remains to cut is in the DDAs,
 whose dummy diodes and tails carry 0.4 ICM each, and cutting them lowers the DDA's output pole
-while the common-mode loop is already at 61 deg against its 60 deg limit.
+while the common-mode loop has little phase to spare (entries above).
 
 Margins still short of their aims
 ---------------------------------
 
-The aims for the extracted core were a tenth of each limit as margin. Two are missed, and neither
-was worked on in this release, so no attempt is recorded yet:
+The aims for the extracted core were a tenth of each limit as margin. Two stay missed after three
+recorded attempts each (above), and their rows still pass their locked limits:
 
-* cmfb_stability is 60.9 deg at ff_hot (aim 66 deg, limit 60). Extraction took about 1 deg from the
-  schematic's 61.9 deg.
-* supply_current is 1.118 mA with the ff process at 3.3 V and 27 C (aim 1.08 mA, limit 1.2), after
-  three attempts (see above).
+* cmfb_stability, aim 66 deg, limit 60: 65.0 deg at ff_hot after the third attempt.
+* supply_current, aim 1.08 mA, limit 1.2: 1.121 mA with the ff process at 3.3 V and 27 C.
+
+The whole run's worst figures are in the README.

@@ -56,7 +56,8 @@ def netlist(folder, bench):
     given = sorted((folder / "spec" / str(bench)).glob("*/cells.spice"))
     if not given:
         return ""
-    return "extracted core" if "extracted by Magic" in given[0].read_text() else "schematic"
+    text = given[0].read_text()
+    return "extracted core" if "extracted by Magic" in text or "extracted by the project" in text else "schematic"
 
 
 if __name__ == "__main__":
