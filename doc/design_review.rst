@@ -213,7 +213,8 @@ their fingers joined, the other blocks schematic) unless another run is named.
      - vds on 16 samples (row vds_tracking_mismatch), trim on 8 samples (row cutoff_mismatch),
        ``make mismatch``
      - met: VDS error -0.95 to -0.15 % on 16 samples, trimmed cutoff at least 1.9442 MHz on 8
-       samples. ``make mismatch`` on 30 samples: see doc/mismatch.rst
+       samples. ``make mismatch`` on 30 samples reaches 1.9397 MHz, 0.3 kHz short of the 1.94 MHz
+       aimed at (doc/mismatch.rst, signoff/pending)
    * - F3
      - cm_shift_error reached 20.1 mV on one of 30 mismatch samples.
      - serious
@@ -222,7 +223,8 @@ their fingers joined, the other blocks schematic) unless another run is named.
        M3, M4 and M1. The pairs are now 40 um2 a device at the same W/L, and the ncm diode and each
        tail nine units. The systematic part (about 10 mV from the DDA's finite DC gain) stays.
      - ac on 8 samples (row cm_shift_error_mismatch), ``make mismatch``
-     - met: 13.9 mV at worst on 8 samples (19.6 mV at 5f95b15), -13.0 to 16.0 mV over the corners
+     - met: 13.9 mV at worst on 8 samples and 15.6 mV on 30 (19.6 and 20.1 mV before), -13.0 to
+       16.0 mV over the corners
    * - F4
      - Margins that extraction would eat: cell peaking 0.86 dB, common-mode loop 61.9 deg, noise
        184.6 uVrms, supply 1.136 mA.

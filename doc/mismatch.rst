@@ -1,0 +1,68 @@
+Mismatch records
+================
+
+The sign-off judges the mismatch rows on 8 fixed-seed samples at tt (4 for THD, 16 for the VDS
+error). ``make mismatch`` runs the ac, trim and thd testbenches on 30 samples at tt, outside CI,
+because the trim and thd runs take about two minutes each. Each sample is trimmed on its own by the
+trim search at 27 C and 3.3 V, then judged at 3.0 and 3.6 V and at -40, 27 and 125 C.
+
+Run: ``signoff sim signoff/wheeltrim.toml BENCH --corner tt --samples 30 -j 5`` for ac, trim and
+thd, as ``make mismatch`` runs them (it leaves the worker count to signoff), at commit c74f6ee on the
+extracted core (gm_cell and cmff as Magic extracted them, fingers joined, every other block
+schematic). Samples 1 to 8 are the sign-off's.
+
+Results
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - 30 samples
+     - worst sample
+   * - trimmed cutoff over supply and temperature
+     - 1.92 to 2.08 MHz
+     - 1.9397 to 2.0581 MHz
+     - 1.9397 MHz, sample 26
+   * - passband gain
+     - within +-0.5 dB
+     - -0.149 to 0.099 dB
+     - -0.149 dB, sample 21
+   * - trimmed code
+     -
+     - 15 to 17 (16 with no mismatch)
+     -
+   * - output noise
+     - at most 200 uVrms
+     - 139.9 to 142.9 uVrms
+     -
+   * - THD at 0.8 Vpp, 200 kHz
+     - at most -46 dB
+     - -64.9 to -62.0 dB (HD2 -95 to -73 dB)
+     - -62.0 dB, sample 15
+   * - cm_shift_error (input common mode at vcm +-50 mV)
+     - within +-20 mV
+     - -15.1 to 15.6 mV
+     - 15.6 mV, sample 18
+   * - m4_share
+     - 25 to 75 %
+     - 52.4 to 61.2 %
+     -
+   * - untrimmed mid-code cutoff
+     - none
+     - 1.962 to 2.064 MHz, sigma/mean 1.30 %
+     -
+   * - untrimmed output offset
+     - none
+     - -7.4 to 7.5 mV, 11.0 mV 3 sigma
+     -
+
+Every sample meets every limit. The lowest trimmed cutoff, 1.9397 MHz on sample 26, misses the
+1.94 MHz aimed at for 30 samples by 0.3 kHz. The same 30 samples at 719ea1d, before the common-mode
+feedback change, reached 1.9465 MHz. The larger DDA pairs add gate capacitance at n1 and at the
+outputs, and the new devices change every sample's draws, so the two runs do not separate the
+causes. No attempt on this aim was made after the change.
+
+The sign-off's own 8 samples reach 13.9 mV of common-mode shift and a lowest trimmed cutoff of
+1.9442 MHz in the same commit (README), so the 30 samples widen the common-mode shift by 1.7 mV.
