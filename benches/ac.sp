@@ -18,7 +18,8 @@ let cutoff_mhz = f3db/1e6
 let peaking_db = gain_peak-gain_1k
 print cutoff_mhz peaking_db
 
-* The DDA steers at most both 20 uA tails into its diode, which M4 mirrors 10:6, so M4 spans 0 to 66.7 uA.
+* The DDA steers at most both tails (0.4 ICM each) into its diode, which M4 mirrors 1.5 times, so M4 spans
+* 0 to 1.2 ICM. The row takes a fixed 66.7 uA for that span, 1.2 ICM at ICM = 56 uA.
 * M4 is inside the drawn cell, so its current is read as the DDA diode's current times the 1.5 mirror ratio.
 
 * input common mode 50 mV high
