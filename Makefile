@@ -1,7 +1,7 @@
 # wheeltrim-gmc
 
 CONFIG := signoff/wheeltrim.toml
-BENCHES := ac reach supply recovery loops cell vds function trim thd
+BENCHES := ac reach supply recovery loops cm_tone cell vds function trim thd
 PYTHON ?= python3
 
 .PHONY: all test check benches signoff dac layout extract mismatch crossings clean $(BENCHES)
