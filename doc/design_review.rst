@@ -279,18 +279,26 @@ below are in the design at c74f6ee.
      - Pairs back to W/L 10 at 40 um2 (20 um by 2 um), so they keep the linear range of the first
        release at four times its area. The sign-off at 38f2c82 had shown the same fault as a THD of
        -51.8 dB on one mismatch sample.
-     - thd at every corner and on 4 samples
-     - see the README's thd and thd_mismatch rows. No row yet judges the common mode during a
-       full-scale tone (signoff/pending, cm_full_scale_tone)
+     - cm_tone at every corner (rows cm_tone_n1, cm_tone_out), thd at every corner and on 4 samples
+     - met: with 0.80 and 0.90 Vpp at the output (full scale and +1 dB) at code 26, the common modes
+       stay within -10.7 mV of vcm on n1 and -2.7 mV on out, both at ss_cold in the +1 dB tone. At
+       ss_cold the n1 figure is -10.1 mV at code 20 and -11.4 mV at code 31. Runs:
+       ``signoff sim signoff/wheeltrim.toml cm_tone --corner C --samples 0`` at ca56464 for each of
+       the five corners, and the same with ``--at code=20,31`` at ss_cold, extracted core. THD is in
+       the README's thd and thd_mismatch rows
    * - D2
      - A 2 Vpp differential overload for two cycles loses common-mode control and clips one output.
        At ss_cold the first cycle after release still had the common modes 50 and 63 mV off, and
        they settled by the second.
      - minor
-     - None yet. The recovery testbench holds both inputs at a rail and does not overload the
-       difference.
-     - none (signoff/pending, overload_release)
-     - not judged
+     - No change to the design. The cm_tone testbench drives 2 Vpp differential for two cycles and
+       then releases into the full-scale tone at a zero crossing, which the recovery testbench
+       (inputs held at a rail) does not.
+     - cm_tone at every corner (rows overload_release_n1, overload_release_out)
+     - met: each common mode is back within 5 mV of its settled waveform at most 0.66 us after the
+       release on n1 (ss_cold) and 0.14 us on out (ss_hot), 0.76 us on n1 at code 20. The largest
+       deviation from vcm in the first cycle after the release is -30.6 mV on n1 and 11.8 mV on
+       out, both at ss_hot. Same runs as D1, extracted core
    * - D3
      - The ncm diode's eight extra units were said to be drawn beside MND, but MND is in the drawn
        cmff and the units are in wheeltrim_core, which stays a schematic.
