@@ -1,10 +1,10 @@
 # wheeltrim-gmc
 
 CONFIG := signoff/wheeltrim.toml
-BENCHES := ac reach supply recovery loops cm_tone cell vds function trim thd
+BENCHES := ac reach supply recovery loops cm_tone cell vds function trim thd model
 PYTHON ?= python3
 
-.PHONY: all test check benches signoff dac layout extract mismatch crossings clean $(BENCHES)
+.PHONY: all test check benches signoff dac layout extract model mismatch crossings clean $(BENCHES)
 
 all: test benches
 
@@ -25,7 +25,7 @@ signoff:
 	set -e; for config in $(CONFIGS); do signoff run $$config; done
 
 # what CI runs
-check: test extract dac signoff
+check: test extract dac model signoff
 
 # drawn core, GDS into build/gds
 layout:
@@ -37,6 +37,13 @@ extract: layout
 	signoff extract signoff/cmff.toml cmff
 	$(PYTHON) scripts/merge_fingers.py build/extracted/gm_cell.spice build/merged/gm_cell.spice
 	$(PYTHON) scripts/merge_fingers.py build/extracted/cmff.spice build/merged/cmff.spice
+
+# Verilog-A model, compiled by OpenVAF for ngspice's OSDI loader
+model: build/model/wheeltrim.osdi
+
+build/model/wheeltrim.osdi: model/wheeltrim.va
+	mkdir -p build/model
+	openvaf $< -o $@
 
 # resistor-string DAC netlist, compared with the committed one by signoff
 dac:

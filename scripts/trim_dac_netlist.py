@@ -3,13 +3,12 @@
 
 import argparse
 import math
+import sys
 from pathlib import Path
 
-# tap law
-KMID = 0.500
-RATIO = 1.0215
-CODES = 32
-BITS = 5
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from wheeltrim.dac import BITS, CODES, KMID, RATIO, tap_k  # noqa: E402
 
 # string
 VREF = 1.0
@@ -31,10 +30,6 @@ NMOS_INVERTER = "w=1u l=0.45u ng=1"
 
 WIRE_LOAD = "20f"
 SELECT_LOAD = "15f"
-
-
-def tap_k(code, kmid=KMID, ratio=RATIO):
-    return kmid * ratio ** ((CODES - 1) / 2 - code)
 
 
 def unit_resistance(width, length=UNIT_LENGTH):

@@ -61,6 +61,14 @@ def deck(corner, body, temp=None, vdd=None, params=None):
     return "\n".join(lines + [body, ".end", ""])
 
 
+def block_deck(corner, title, circuit, control, temp=None, vdd=None, includes=()):
+    """A deck of single blocks around the cells under test, with no fixture and no macro."""
+    lines = [f"* {title} at {corner.name}", corner.header_at(temp, vdd), f'.include "{corner.netlist}"',
+             *[f'.include "{path}"' for path in includes], f".param vdd={corner.vdd if vdd is None else vdd:g}",
+             circuit, ".control", control, ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
 def run(corner, name, text, minutes=30):
     """Run one deck in the bench's folder and return its log. Any error raises SimulationError."""
     path = corner.folder / f"{name}.sp"

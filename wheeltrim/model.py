@@ -1,0 +1,135 @@
+"""Parameters of the Verilog-A model (model/wheeltrim.va) from block simulations, and its decks."""
+
+from __future__ import annotations
+
+import math
+import re
+from dataclasses import dataclass
+
+import numpy as np
+from scipy.interpolate import CubicSpline
+from scipy.optimize import brentq
+
+from . import blocks, sim
+from .dac import KMID, RATIO
+
+# tuning law of the design: the replica is a quarter of a cell and carries vref/R at k*vref
+WIDTH_RATIO = 4.0
+VPROG_GRID = np.round(np.arange(0.15, 0.7501, 0.05), 3)
+FIT_SWING = 0.9  # largest |vd| of the shape fit, 1.8 Vpp at a cell's input
+VALID_ERROR = 0.01  # the fit holds where it is within 1 % of the cell's current
+TONE = 2.0e6  # the admittances are read near the cutoff, where they set Q
+
+
+class ModelError(RuntimeError):
+    """The block simulations cannot give the model its parameters."""
+
+
+@dataclass
+class Shape:
+    """Gm and the odd terms of one cell's transfer at each Vprog of the sweep."""
+
+    vprog: np.ndarray
+    gm: np.ndarray
+    a3: np.ndarray
+    a5: np.ndarray
+    a7: np.ndarray
+    valid_swing: np.ndarray  # Vpp differential at the cell's input
+
+    def at(self, vprog):
+        """Gm, its slope and the three shape terms at a Vprog between the swept ones."""
+        splines = [CubicSpline(self.vprog, values) for values in (self.gm, self.a3, self.a5, self.a7)]
+        gm, a3, a5, a7 = (float(spline(vprog)) for spline in splines)
+        return gm, float(splines[0](vprog, 1)), a3, a5, a7
+
+
+def shape(v, a3, a5, a7):
+    return v * (1 - a3 * v**2 - a5 * v**4 - a7 * v**6)
+
+
+def fit_shape(transfer):
+    """Odd fit of each swept Vprog's differential current over +-FIT_SWING."""
+    vd = transfer.vd
+    inside = np.abs(vd) <= FIT_SWING + 1e-9
+    basis = np.vstack([vd, vd**3, vd**5, vd**7]).T
+    rows = []
+    for current in transfer.current:
+        current = current - np.interp(0.0, vd, current)
+        terms = np.linalg.lstsq(basis[inside], current[inside], rcond=None)[0]
+        gm = terms[0]
+        if not gm > 0:
+            raise ModelError("the cell's current does not rise with its input")
+        error = np.abs(basis @ terms - current) / np.maximum(np.abs(current), gm * 0.05)
+        bad = np.abs(vd[error > VALID_ERROR])
+        swing = 2 * (bad.min() - (vd[1] - vd[0]) if bad.size else np.abs(vd).max())
+        rows.append((gm, -terms[1] / gm, -terms[2] / gm, -terms[3] / gm, swing))
+    gm, a3, a5, a7, swing = (np.array(column) for column in zip(*rows))
+    return Shape(transfer.vprog, gm, a3, a5, a7, swing)
+
+
+def tuning_vprog(fitted, code, rref, vref=blocks.VREF, kerr=0.0):
+    """The Vprog at which the replica, a WIDTH_RATIO-th of a cell, carries vref/rref at k*vref."""
+    vtest = KMID * RATIO ** (15.5 - code) * (1 + kerr) * vref
+
+    def excess(vprog):
+        gm, _, a3, a5, a7 = fitted.at(vprog)
+        return gm * shape(vtest, a3, a5, a7) / WIDTH_RATIO - vref / rref
+
+    low, high = fitted.vprog[0], fitted.vprog[-1]
+    if excess(low) > 0 or excess(high) < 0:
+        raise ModelError(f"code {code}: the tuning point lies outside the swept Vprog {low:g} to {high:g} V")
+    return brentq(excess, low, high, xtol=1e-7)
+
+
+def parameters(fitted, small, vprog, rref):
+    """The model card's parameters at one condition, from the fits and the admittances there."""
+    gm, beta, a3, a5, a7 = fitted.at(vprog)
+    omega = 2 * math.pi * small.frequency
+    phase = math.atan2(small.gm.imag, small.gm.real)
+    if not -math.pi / 4 < phase <= 0:
+        raise ModelError(f"the cell's Gm has {math.degrees(phase):.2f} deg of phase at {small.frequency:g} Hz")
+    return {
+        "kmid": KMID, "kstep": RATIO, "vref": blocks.VREF, "rref": rref, "width_ratio": WIDTH_RATIO,
+        "beta": beta, "vos": gm / beta - vprog, "a3": a3, "a5": a5, "a7": a7,
+        "tau": -math.tan(phase) / omega,
+        "go": small.output_admittance.real, "cin": small.input_admittance.imag / omega,
+        "cout": small.output_admittance.imag / omega,
+        "c1": small.integrator1, "c2": small.integrator2,
+        "cload1": small.load1.imag / omega - small.integrator1,
+        "cload2": small.load2.imag / omega - small.integrator2,
+    }
+
+
+def characterise(corner, code, temp=None, vdd=None, tag=""):
+    """Block simulations at one condition, and the model card there for a code."""
+    transfer = blocks.transfer(corner, VPROG_GRID, temp, vdd, name=f"transfer{tag}")
+    fitted = fit_shape(transfer)
+    vprog = tuning_vprog(fitted, code, transfer.rref)
+    small = blocks.small_signal(corner, vprog, TONE, temp, vdd, name=f"small_signal{tag}")
+    return parameters(fitted, small, vprog, transfer.rref), fitted, vprog
+
+
+def card(name, values):
+    text = " ".join(f"{key}={value:.10g}" for key, value in values.items())
+    return f".model {name} wheeltrim_model {text}"
+
+
+def fixture_lines():
+    """The driver's source resistors and the ADC load, as the transistor testbenches have them."""
+    text = (sim.ROOT / "benches" / "fixture.sp").read_text()
+    lines = re.findall(r"(?m)^(?:Rip|Rin|Cadcp|Cadcn)\s.*$", text)
+    if len(lines) != 4:
+        raise ModelError("benches/fixture.sp lacks the driver resistors or the ADC load")
+    return lines
+
+
+def ac_deck(values, code, body, instances=None):
+    """The model between the testbench's driver and ADC load, with a control body."""
+    lines = ["* wheeltrim model", card("wheeltrim", values),
+             f"Vcm vcm 0 {blocks.VCM}",
+             "Vip drv_p2 vcm dc 0 ac 0.5",
+             "Vin drv_n2 vcm dc 0 ac -0.5",
+             *fixture_lines(),
+             f"Nfilter inp inn outp outn vcm wheeltrim code={code}",
+             *(instances or []), body, ".end", ""]
+    return "\n".join(lines)
