@@ -6,7 +6,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from wheeltrim import sim, spectrum, trim  # noqa: E402
+from wheeltrim import production, sim, spectrum, trim  # noqa: E402
 
 FUNDAMENTAL = 200e3
 PERIOD = 1 / FUNDAMENTAL
@@ -62,4 +62,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sim.bench_main(main, "thd", (trim.TrimError, spectrum.RecordError,))
+    sim.bench_main(main, "thd", (production.TrimRefused, spectrum.RecordError))

@@ -7,7 +7,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from wheeltrim import sim, trim  # noqa: E402
+from wheeltrim import production, sim, trim  # noqa: E402
 
 SUPPLIES = (3.0, 3.6)
 TEMPERATURES = (-40.0, 27.0, 125.0)
@@ -65,4 +65,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sim.bench_main(main, "trim", (trim.TrimError,))
+    sim.bench_main(main, "trim", (production.TrimRefused,))

@@ -1,13 +1,9 @@
-"""Code search of the tuning DAC, as a tester runs it at 27 C and 3.3 V."""
+"""Production trim of the transistor filter at 27 C and 3.3 V, and its response at a code."""
 
 from __future__ import annotations
 
-import math
+from . import production, sim
 
-from . import sim
-
-TARGET_MHZ = 2.011
-CODES = range(32)
 TEST_TEMP = 27.0
 TEST_VDD = 3.3
 
@@ -28,8 +24,17 @@ print cutoff_mhz band_max band_min
 """
 
 
-class TrimError(RuntimeError):
-    """The search cannot bracket its target with the codes there are."""
+# The tester reads the tone's gain and phase with the source's own level as reference.
+TONE_BODY = f"""
+.control
+ac lin 1 {production.TONE_MHZ * 1e6:g} {production.TONE_MHZ * 1e6:g}
+let ratio = v(outp)-v(outn)
+let gain_db = db(ratio)
+let phase_deg = 180/pi*ph(ratio)
+print gain_db phase_deg
+.endc
+"""
+READING_SEED = 2700
 
 
 def response(corner, code, temp=None, vdd=None, tag="ac"):
@@ -40,35 +45,27 @@ def response(corner, code, temp=None, vdd=None, tag="ac"):
     return cutoff, band_min, band_max
 
 
-def search(corner, target=TARGET_MHZ, report=print):
-    """The code whose cutoff at the tester's conditions lies nearest the target, on a log scale.
+def tone_readings(corner, seed):
+    """The tester's readings of its tone at each trim code, with reading noise of the stated accuracy.
 
-    Cutoff rises with the code, so the bracket between the end codes is narrowed by false position on
-    the log of the cutoff, which finds the same pair of codes as a bisection in fewer runs. The search
-    refuses to guess when the target lies outside the reach of both end codes.
+    A single-frequency ac analysis stands for the tester's measurement of the tone's gain and phase.
     """
-    measured = {}
+    readings = []
+    for code in production.TRIM_CODES:
+        text = sim.deck(corner, TONE_BODY, temp=TEST_TEMP, vdd=TEST_VDD, params={"code": code})
+        gain, phase = sim.values(sim.run(corner, f"tone_code{code}", text), "gain_db", "phase_deg")
+        readings.append(production.Reading(code, gain, phase, production.TONE_PEAK * 10 ** (gain / 20)))
+    return production.add_noise(readings, seed)
 
-    def cutoff(code):
-        if code not in measured:
-            measured[code] = response(corner, code, TEST_TEMP, TEST_VDD, tag="search")[0]
-            report(f"search: code {code} cutoff {measured[code]:.4f} MHz")
-        return measured[code]
 
-    low, high = CODES[0], CODES[-1]
-    if cutoff(low) > target or cutoff(high) < target:
-        raise TrimError(f"target {target} MHz lies outside the reach {measured[low]:.4f} to {measured[high]:.4f} MHz "
-                        f"of codes {low} and {high}")
-    if cutoff(low) >= cutoff(high):
-        raise TrimError(f"cutoff does not rise with the code ({measured[low]:.4f} MHz at {low}, "
-                        f"{measured[high]:.4f} MHz at {high})")
-    while high - low > 1:
-        span = math.log(cutoff(high) / cutoff(low))
-        guess = low + (high - low) * math.log(target / cutoff(low)) / span
-        middle = min(max(round(guess), low + 1), high - 1)
-        if cutoff(middle) < target:
-            low = middle
-        else:
-            high = middle
-    best = min((low, high), key=lambda code: abs(math.log(cutoff(code) / target)))
-    return best, measured
+def search(corner, report=print):
+    """The code that the production trim picks from this part's tone readings."""
+    # one fixed seed a mismatch sample, so that every bench reads a part with the same noise
+    seed = READING_SEED + int(corner.seed or 0)
+    readings = tone_readings(corner, seed)
+    for reading in readings:
+        report(f"tone: code {reading.code} {reading.gain_db:.4f} dB {reading.phase_deg:.3f} deg")
+    result = production.choose(readings)
+    report(f"fit: gain {result.gain_db:.4f} dB, Q {result.q:.4f}, residual {result.residual:.2f}, "
+           f"predicted cutoff {result.f3_mhz[result.code]:.4f} MHz at code {result.code}")
+    return result.code, result
