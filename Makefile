@@ -4,7 +4,7 @@ CONFIG := signoff/wheeltrim.toml
 BENCHES := ac reach supply recovery loops cm_tone cell vds function trim thd model
 PYTHON ?= python3
 
-.PHONY: all test check benches signoff dac layout extract model mismatch crossings clean $(BENCHES)
+.PHONY: all test check benches signoff dac layout extract osdi mismatch crossings clean $(BENCHES)
 
 all: test benches
 
@@ -15,7 +15,7 @@ test:
 # each bench at the typical corner, as while designing
 benches: $(BENCHES)
 
-$(BENCHES):
+$(BENCHES): build/model/wheeltrim.osdi
 	signoff sim $(CONFIG) $@ --corner tt --samples 0
 
 # whole sign-off, every corner and mismatch sample, on each configuration
@@ -25,7 +25,7 @@ signoff:
 	set -e; for config in $(CONFIGS); do signoff run $$config; done
 
 # what CI runs
-check: test extract dac model signoff
+check: test extract dac osdi signoff
 
 # drawn core, GDS into build/gds
 layout:
@@ -39,7 +39,7 @@ extract: layout
 	$(PYTHON) scripts/merge_fingers.py build/extracted/cmff.spice build/merged/cmff.spice
 
 # Verilog-A model, compiled by OpenVAF for ngspice's OSDI loader
-model: build/model/wheeltrim.osdi
+osdi: build/model/wheeltrim.osdi
 
 build/model/wheeltrim.osdi: model/wheeltrim.va
 	mkdir -p build/model

@@ -9,6 +9,21 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from wheeltrim import blocks, model, sim, trim  # noqa: E402
 
 CODES = (0, 16, 31)
+MID_CODE = 16
+
+
+def code_sweep(corner, values):
+    """The model's cutoff at every code with the mid-code card, written for the datasheet's plot."""
+    lines = [".control", "ac dec 100 1e3 2e7"]
+    for code in range(32):
+        lines += [f"let h{code} = db(v(outp_{code})-v(outn_{code}))", f"meas ac low{code} find h{code} at=1e3",
+                  f"let edge{code} = low{code}-3", f"meas ac f3db{code} when h{code}=edge{code}",
+                  f"let cutoff{code}_mhz = f3db{code}/1e6", f"print cutoff{code}_mhz"]
+    log = sim.run(corner, "model_codes", model.sweep_deck(values, range(32), "\n".join(lines + [".endc"])))
+    cutoffs = sim.values(log, *(f"cutoff{code}_mhz" for code in range(32)))
+    with open(corner.folder / "model_codes.csv", "w") as table:
+        table.write("code,cutoff_mhz\n")
+        table.writelines(f"{code},{cutoff:.6g}\n" for code, cutoff in enumerate(cutoffs))
 
 
 def main():
@@ -30,12 +45,14 @@ def main():
 
         log = sim.run(corner, f"model_code{code}", model.ac_deck(values, code, trim.AC_BODY))
         (modelled,) = sim.values(log, "cutoff_mhz")
-        transistors, _, _ = trim.response(corner, code, tag="transistors")
+        transistors, _, _ = trim.response(corner, code, tag="transistors", record=f"response_code{code}.dat")
         error = 100 * (modelled / transistors - 1)
         print(f"transistor_cutoff_mhz = {transistors:.6g}")
         print(f"model_cutoff_mhz = {modelled:.6g}")
         print(f"signed_cutoff_error_pct = {error:.4g}")
         print(f"cutoff_error_pct = {abs(error):.4g}")
+        if code == MID_CODE:
+            code_sweep(corner, values)
 
 
 if __name__ == "__main__":

@@ -19,6 +19,8 @@ NOISE_BODY = f"""
 .option sparse
 .control
 noise v(outp,outn) vip dec 20 {NOISE_BAND[0]:g} {NOISE_BAND[1]:g} 1
+setplot noise1
+wrdata noise_density.dat onoise_spectrum
 setplot noise2
 let noise_uvrms = 1e6*onoise_total
 print noise_uvrms

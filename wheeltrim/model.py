@@ -133,3 +133,16 @@ def ac_deck(values, code, body, instances=None):
              f"Nfilter inp inn outp outn vcm wheeltrim code={code}",
              *(instances or []), body, ".end", ""]
     return "\n".join(lines)
+
+
+def sweep_deck(values, codes, body):
+    """One model a code, each between its own driver and load, for a sweep of the code in one run."""
+    lines = ["* wheeltrim model over the codes", card("wheeltrim", values), f"Vcm vcm 0 {blocks.VCM}"]
+    fixture = fixture_lines()
+    for code in codes:
+        lines += [f"Vip{code} drv_p2_{code} vcm dc 0 ac 0.5", f"Vin{code} drv_n2_{code} vcm dc 0 ac -0.5"]
+        for line in fixture:
+            line = re.sub(r"\b(drv_p2|drv_n2|inp|inn|outp|outn)\b", rf"\g<1>_{code}", line)
+            lines.append(re.sub(r"^(\S+)", rf"\g<1>_{code}", line))
+        lines.append(f"Nfilter{code} inp_{code} inn_{code} outp_{code} outn_{code} vcm wheeltrim code={code}")
+    return "\n".join(lines + [body, ".end", ""])

@@ -37,9 +37,15 @@ print gain_db phase_deg
 READING_SEED = 2700
 
 
-def response(corner, code, temp=None, vdd=None, tag="ac"):
-    """(cutoff in MHz, lowest and highest gain in dB from 1 kHz to 500 kHz) at one code."""
-    text = sim.deck(corner, AC_BODY, temp=temp, vdd=vdd, params={"code": code})
+def response(corner, code, temp=None, vdd=None, tag="ac", record=None):
+    """(cutoff in MHz, lowest and highest gain in dB from 1 kHz to 500 kHz) at one code.
+
+    With a record name the magnitude response is written there too, for the datasheet's plot.
+    """
+    body = AC_BODY
+    if record:
+        body = body.replace(".endc", f"wrdata {record} h\n.endc")
+    text = sim.deck(corner, body, temp=temp, vdd=vdd, params={"code": code})
     log = sim.run(corner, f"{tag}_code{code}", text)
     cutoff, band_max, band_min = sim.values(log, "cutoff_mhz", "band_max", "band_min")
     return cutoff, band_min, band_max
