@@ -22,23 +22,50 @@ What the tester does
 What the procedure does
 -----------------------
 
-The filter is a biquad, H(s) = G w0^2 / (s^2 + s w0/Q + w0^2). Its pole frequency follows the DAC's
-tap law: Gm is proportional to 1/k(code) with k(code) = 0.5 * 1.0215^(15.5 - code), so f0 rises by
-2.15 % per code. The law is imported from the DAC's netlist generator, so the two cannot drift apart.
-Only three numbers are unknown: G, f0 at one code, and Q. ``fit`` solves for all three together by
+We model the filter as a biquad whose four cells each lag a little. With x = f/f0 and
+L = 1/(1 + j x kappa) the lag of one cell,
+
+    H = G L^2 / (L^2 - x^2 + j x L/Q),
+
+where kappa = w0 tau is the cell's lag at the pole frequency (``LAG``). The pole frequency follows
+the DAC's tap law. Gm is proportional to 1/k(code) with k(code) = 0.5 * 1.0215^(15.5 - code), so f0
+rises by 2.15 % per code. The law comes from ``wheeltrim.dac``, which the DAC's netlist generator
+also uses, so the two cannot drift apart. ``fit`` solves for G, f0 at one code and Q together by
 least squares on the gain and phase of every reading, each weighed by the reading accuracy below.
 
-The code is then chosen on the -3 dB point, not on f0:
-f3 = f0 * sqrt(1 - 1/(2Q^2) + sqrt((1 - 1/(2Q^2))^2 + 1)). Q is about 0.733 at typical and 0.755
-at one corner, not 0.707, so f3 lies 3.5 to 6.3 % above f0. ``choose`` takes the code whose
-predicted f3 lies nearest the 2.011 MHz target on a log scale.
+The code is then chosen on the -3 dB point, not on f0. ``choose`` finds f3/f0 by a root search
+on the fitted response (the closed form of the plain biquad does not hold with the lag) and takes
+the code whose predicted f3 lies nearest the 2.011 MHz target on a log scale. Q and the lag both
+move f3 away from f0:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Q
+     - f3/f0, plain biquad
+     - f3/f0, lag 0.035
+   * - 0.68
+     - 0.960
+     - 1.009
+   * - 0.70
+     - 0.990
+     - 1.041
+   * - 0.707
+     - 1.000
+     - 1.051
+   * - 0.733
+     - 1.035
+     - 1.088
+   * - 0.755
+     - 1.063
+     - 1.117
 
 Two simpler ways trim parts high, and the tests keep both as counter-examples:
 
 * Taking the code at which the tone at the target frequency reads -3 dB ignores G. A part whose
-  passband gain is -0.3 dB is then trimmed 3.3 % high (the next code up, 2.3 % above the target).
-* Fitting a Butterworth shape (Q held at 0.707, f3 = f0) reads the real Q as passband gain:
-  +0.29 dB at Q 0.733 and +0.44 dB at Q 0.755. It lands two codes high (4.5 %) and three codes
+  passband gain is -0.3 dB is then trimmed 3.1 % high (the next code up, 2.3 % above the target).
+* Fitting a Butterworth shape (Q held at 0.707, with the lag) reads the real Q as passband gain:
+  +0.32 dB at Q 0.733 and +0.49 dB at Q 0.755. It lands two codes high (4.5 %) and three codes
   high (6.2 %). The fit lands on the best code in both cases.
 
 ``choose`` refuses, with ``TrimRefused`` (a ``ValueError``) and no code, when:
@@ -51,22 +78,83 @@ Two simpler ways trim parts high, and the tests keep both as counter-examples:
 * the readings do not move with the code (``no_code_response``), or f0 moves by another law,
   such as the wrong sign or half or twice the step (``code_law``). Both are found by refitting
   with the ratio per code left free;
-* the rms residual of the fit is more than 3 times the reading accuracy, so the part is not a
-  biquad (``not_biquad``);
+* the fit's residual is above the limit given below, so the part does not have the model's shape
+  (``not_biquad``);
 * the target lies outside the reach, that is, more than half a step below code 0's f3 or above
   code 31's f3 (``out_of_reach``).
+
+The cells' lag
+--------------
+
+Block simulations of the transconductor at 27 C give each cell's Gm a lag of tau = 4.25, 3.58,
+2.98, 2.46 and 2.03 ns at codes 0, 8, 16, 24 and 31 (tt). Tau falls as Vprog rises with the code,
+so kappa stays between 0.033 and 0.036 at every code. The excess phase at the pole is then the
+same at every code, and the whole response scales with f0. Across process at 27 C the lag spreads
+from about 0.028 to 0.036. We hold it at the design value, 0.035 (tau about 3 ns at f0 about
+1.87 MHz at mid-code).
+
+The lag could also be fitted as a fourth unknown. It is well conditioned (the noisy parts scatter
+0.053 % rms either way), but it does not help on the transistor parts, and it takes up faults. The
+table compares the two on the three transistor parts.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - lag held at 0.035
+     - lag fitted
+   * - tt
+     - residual 7.4, f3 -0.69 %, code 17
+     - lag 0.037, residual 6.9, f3 -0.74 %, code 17
+   * - ss
+     - residual 9.0, f3 -1.52 %, code 26
+     - lag 0.033, residual 8.6, f3 -1.36 %, code 26
+   * - ff
+     - residual 9.8, f3 -0.55 %, code 7
+     - lag 0.042, residual 5.2, f3 -0.36 %, code 7
+
+The residual is in units of the reading accuracy, and f3 is the error of the predicted -3 dB point
+at the right code. The fitted lag picks the same codes, moves f3 by 0.2 % at most, and lands outside
+the process spread at ff. A synthetic part with an extra output pole at 20 MHz is refused with the
+lag held (under another reason, see Misses), but with the lag fitted (0.073) it passes and is
+trimmed three codes (6.3 %) high. Held at the design value, the lag reads parts at the ends of the
+process spread to within 0.8 % (the ``lag`` family below).
+
+Residual limit
+--------------
+
+The fit weighs each reading by the reading accuracy alone, because that is the random part of
+its error. The residual is judged against the reading accuracy and a model tolerance of 0.035 dB
+and 0.2 deg rms (``MODEL_DB_RMS``, ``MODEL_DEG_RMS``), added in quadrature. The part is refused
+when the rms residual in these units, over the readings' degrees of freedom, is above 3
+(``MAX_RESIDUAL``).
+
+The tolerance is what the lagged model misses on the extracted filter. At the tt, ss and ff
+corners its rms error is 0.019, 0.013 and 0.032 dB in gain and 0.12, 0.20 and 0.09 deg in phase,
+4 to 11 times the reading accuracy. Against the limit of 3 these parts land at 0.68 to 0.88. The
+factor of 3 leaves room for mismatch and for corners that have not been simulated. Without the
+lag, the same limit refuses all three (5.0 to 7.3).
+
+The tolerance costs sensitivity. Parts that differ from the model by less than about three times
+what the transistors do are no longer refused, and their code can be off by one. On synthetic
+parts, an output pole at 40 MHz (f3 read 3 % low) or a zero at 40 MHz (3 % high) is still
+refused, but an output pole at 60 MHz (f3 2.0 to 2.6 % low), a zero at 100 MHz (1.1 to 1.5 %
+high) or a cell pole at 100 MHz that stays put (1.2 to 1.6 % low) is trimmed without complaint.
+
+Note that ``Trim.residual`` stays in units of the reading accuracy alone, so a part with exactly
+the model's shape reads about 1 there, and the transistor parts read 7 to 10.
 
 Reading accuracy
 ----------------
 
 The procedure needs readings good to 0.003 dB rms in gain and 0.02 deg rms in phase
 (``READING_DB_RMS`` and ``READING_DEG_RMS``). Each is about 0.035 % of the ratio. At this accuracy
-the predicted -3 dB point scatters by 0.055 % rms (at most 0.23 % in 1000 draws on the 200 noisy
+the predicted -3 dB point scatters by 0.053 % rms (at most 0.22 % in 1000 draws on the 200 noisy
 parts). The code is then the best one, unless the target lies within 0.25 % (``NEAR_BOUNDARY``) of
 the half-step boundary between two codes. There it may be the neighbour, and the trim error is at
 most half a step (1.07 %) plus 0.25 %. The 1000 draws gave no code outside that band. With twice
 the noise (and the fit weighing the readings by twice the accuracy), one of 1000 draws fell outside
-the band and the -3 dB point erred by up to 0.43 %. The transistor testbench adds noise of exactly
+the band and the -3 dB point erred by up to 0.40 %. The transistor testbench adds noise of exactly
 the stated size with a fixed seed (``production.add_noise``).
 
 Fixed errors of the tester's reading path act differently. A gain error common to all codes is
@@ -78,29 +166,72 @@ per degree. The two paths must therefore match to a few hundredths of a degree, 
 Why 2.0 MHz
 -----------
 
-On a perfect biquad, a 1.0 MHz tone would scatter the -3 dB point a little less (0.04 % against
-0.055 % rms). The tone is placed at the target instead. There the part is read where its code is
-decided, and a part that is not quite a biquad shows in the residual. The synthetic cases model
-this with cells whose Gm has a pole of its own (excess phase), fixed while the code moves f0, so
-that Q moves with the code. At 2.0 MHz such parts are trimmed to the best code or refused. At
-1.0 MHz, three of the nine are trimmed one code high without complaint.
+On a part with exactly the model's shape, a 1.0 MHz tone would scatter the -3 dB point a little
+less (0.037 % against 0.050 % rms). The tone is placed at the target instead, so the part is read
+where its code is decided. The ``excess`` family has cells with, besides the design lag, a pole of
+their own at 1000, 400 or 200 MHz that stays put while the code moves f0, so that Q moves with the
+code. Both tones read such parts low, but at 2.0 MHz the error is 0.54 to 0.65 times that at
+1.0 MHz, and the residual is four to seven times larger. At 2.0 MHz one of the nine is trimmed one
+code high, at 1.0 MHz three are.
 
-This is also the procedure's main open point. The design notes (section Signal path) keep C2 a
-little under half of C1 because the transconductors' excess phase adds Q. If that excess phase
-comes from poles that stay put while the code moves Gm, real parts may be refused as not biquads.
-The synthetic model refuses two of three such parts with a cell pole at 400 MHz, and all three at
-200 MHz. The transistor
-testbench will show whether real parts pass the residual check. If they do not, the model needs a
-term for Q moving with the code.
+Transistor parts
+----------------
+
+The extracted filter was read by ngspice .ac at 2.0 MHz, 27 C and 3.3 V at the five trim codes,
+at the tt, ss and ff process corners. The right codes come from .ac sweeps of the -3 dB point. At
+ff the target lies at the boundary between codes 6 and 7 (1.02 % above code 6, 1.08 % below
+code 7), so either is taken. The readings and the swept -3 dB points are typed into
+``tests/cases/trim/transistor.json``, a file written by hand. ``python3 scripts/trim_cases.py
+--table`` prints this table:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - right code
+     - predicted f3
+     - true f3
+     - error
+     - code
+   * - tt
+     - 16
+     - 1.9890 MHz
+     - 2.0028 MHz
+     - -0.69 %
+     - 17
+   * - ss
+     - 25
+     - 1.9795 MHz
+     - 2.0098 MHz
+     - -1.52 %
+     - 26
+   * - ff
+     - 6 or 7
+     - 1.9797 MHz
+     - 1.9906 MHz
+     - -0.55 %
+     - 7
+
+All three pass the residual check, but tt and ss are trimmed one code high, because every -3 dB
+point is predicted low (by 0.1 to 2.4 % over the swept codes). The fitted passband gain is the
+cause. The tt part reads -0.04 dB at 1 kHz, while the fit puts G at +0.04 dB, and ss is fitted at
++0.10 dB. With G held at -0.04 dB, the tt part's -3 dB point is predicted 0.2 % high and its code
+is 16. With the same -0.04 dB assumed at ss and ff, they come to +0.1 % and -0.1 % and codes 25
+and 7. This is the procedure's main open point. A second reading low in the passband would pin G.
+
+For comparison, the plain biquad (no lag) reads the three -3 dB points -0.35, +0.79 and -1.75 %
+off and happens to pick codes 16, 25 and 7, but its residual is 57 to 82 times the reading
+accuracy, and the 1.75 % error at ff is the largest of all.
 
 Synthetic results
 -----------------
 
-``scripts/trim_cases.py`` writes the cases into ``tests/cases/trim/cases.json``, with fixed seeds,
-and ``tests/test_production_trim.py`` checks them (``python3 -m pytest -q
-tests/test_production_trim.py``). The generator finds each expected code from the exact response:
-it solves for the -3 dB point of every code numerically and takes the code nearest the target. It
-does not use the procedure. The families:
+``scripts/trim_cases.py`` writes the synthetic cases into ``tests/cases/trim/cases.json``, with
+fixed seeds, and ``tests/test_production_trim.py`` checks them and the transistor parts
+(``python3 -m pytest -q tests/test_production_trim.py``). Every synthetic part carries the design
+lag, scaled with f0 as on the transistors, unless its family says otherwise. The generator finds
+each expected code from the exact response. It solves for the -3 dB point of every code
+numerically and takes the code nearest the target. It does not use the procedure. The families:
 
 * gain: G from -0.5 to +0.5 dB;
 * q: Q from 0.68 to 0.78;
@@ -110,11 +241,12 @@ does not use the procedure. The families:
 * counter: the counter-example parts;
 * noisy: 200 random parts read with the stated noise. These pass when the code is the best or the
   near-boundary neighbour;
-* excess: cells with a pole of their own at 1000, 400 and 200 MHz, each part read at 2.0 MHz and
-  at 1.0 MHz;
+* lag: cells lagging by 0.028, 0.032 and 0.036 in place of the design's 0.035;
+* excess: cells with a pole of their own at 1000, 400 and 200 MHz besides the design lag, each
+  part read at 2.0 MHz and at 1.0 MHz;
 * refusal: each cause of refusal.
 
-``python3 scripts/trim_cases.py --table`` prints this table:
+The table:
 
 .. list-table::
    :header-rows: 1
@@ -143,22 +275,25 @@ does not use the procedure. The families:
    * - noisy
      - 200
      - 196 exact, 4 neighbour
+   * - lag
+     - 9
+     - 9 exact
    * - excess
      - 9
-     - 5 refused (not_biquad), 4 exact
+     - 8 exact, 1 wrong code 3
    * - excess, 1 MHz tone
      - 9
      - 6 exact, 2 wrong code 3, 1 wrong code 17
    * - refusal
      - 22
-     - 22 refused as expected
+     - 21 refused as expected, 1 refused (code_law)
    * - all
-     - 344
-     - 310 exact, 22 refused as expected, 5 refused (not_biquad), 4 neighbour, 2 wrong code 3, 1 wrong code 17
+     - 353
+     - 323 exact, 21 refused as expected, 4 neighbour, 3 wrong code 3, 1 wrong code 17, 1 refused (code_law)
 
 With exact readings, the tests also check the fitted G to 1e-6 dB, Q to 1e-7, and f0 and f3 of
 every code to 1e-7. Of the 101 cases with exact readings in the families gain, q, reach, boundary
-and random, 94 fail if the procedure uses f0 in place of f3, and all 101 if it uses the code law
+and random, 95 fail if the procedure uses f0 in place of f3, and all 101 if it uses the code law
 with the wrong sign.
 
 Misses
@@ -172,16 +307,23 @@ The following cases stay in the tests as expected failures:
    * - case
      - outcome
      - reason
-   * - excess_400MHz_code16, excess_400MHz_code29
-     - refused (not_biquad), residual 3.8 and 4.6
-     - A cell pole at 400 MHz, fixed while the code moves f0, makes Q move with the code. One Q for
-       every code does not fit that to the reading accuracy.
-   * - excess_200MHz_code02, excess_200MHz_code16, excess_200MHz_code29
-     - refused (not_biquad), residual 5.5 to 9.3
-     - As above, with a cell pole at 200 MHz.
+   * - transistor_tt
+     - code 17 for 16
+     - The fitted G is 0.08 dB above the passband gain, so the -3 dB point is read 0.69 % low.
+   * - transistor_ss
+     - code 26 for 25
+     - The -3 dB point is read 1.52 % low, with G fitted at +0.10 dB.
+   * - excess_200MHz_code02
+     - code 3 for 2
+     - A cell pole at 200 MHz that stays put lies within the model tolerance, and the fit reads f3
+       0.8 % low.
    * - excess_400MHz_code02_tone1MHz
      - code 3 for 2
-     - At 1.0 MHz the cell pole hardly shows in the residual, and the fit reads f3 0.6 % low.
+     - As above at the 1.0 MHz tone, with a cell pole at 400 MHz and f3 read 0.6 % low.
    * - excess_200MHz_code02_tone1MHz, excess_200MHz_code16_tone1MHz
      - code 3 for 2, code 17 for 16
-     - As above, with f3 read 1.2 % low.
+     - As above at the 1.0 MHz tone, with f3 read 1.2 % low.
+   * - refuse_output_pole_20MHz
+     - refused as ``code_law``, not ``not_biquad``
+     - The pole adds the same 5.7 deg at the tone at every code, and a free ratio per code takes it
+       up within the model tolerance. The part is still refused.

@@ -1,10 +1,4 @@
-"""Tests of wheeltrim.production, the production trim from one tone read at a few codes.
-
-The cases are synthetic tester readings written by scripts/trim_cases.py into
-tests/cases/trim/cases.json, with the expected code found there from the exact response.
-Cases the procedure gets wrong stay in, marked as expected failures in MISSES with the reason
-(and listed in the production trim notes, section Misses).
-"""
+"""Tests of the production trim on synthetic and transistor readings."""
 
 import json
 import math
@@ -16,40 +10,46 @@ import numpy as np
 import pytest
 from scipy.optimize import least_squares
 
-from wheeltrim import production
-from wheeltrim.production import (HALF_STEP, NEAR_BOUNDARY, RATIO, TARGET_MHZ, Reading, TrimRefused, add_noise,
+from wheeltrim import dac, production
+from wheeltrim.production import (HALF_STEP, LAG, NEAR_BOUNDARY, RATIO, TARGET_MHZ, Reading, TrimRefused, add_noise,
                                   choose, f3_over_f0, fit)
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "trim" / "cases.json"
 DATA = json.loads(CASES.read_text())
 BY_NAME = {item["name"]: item for item in DATA["cases"]}
+TRANSISTOR = json.loads((ROOT / "tests" / "cases" / "trim" / "transistor.json").read_text())
+PARTS = {item["corner"]: item for item in TRANSISTOR["parts"]}
 
-# Known misses. Cells whose Gm has a pole of its own, fixed while the code moves f0, make Q move with
-# the code, which the biquad fit (one Q for every code) does not hold.
-EXCESS_REFUSED = ("refused as not a biquad: a fixed cell pole makes Q move with the code, and the fit's residual "
-                  "at 2.0 MHz is above 3 times the reading accuracy")
-EXCESS_LOW_TONE = ("wrong code: at a 1.0 MHz tone the fixed cell pole hardly shows in the residual, and the fit "
-                   "reads the -3 dB point about 1.2 % low; the reason the tone is 2.0 MHz")
+# chi-square bound of the residual for reading noise alone, in units of the reading accuracy
+NOISE_ONLY = 3.0
+
+# known misses, each with its reason and the failure it shows
+FIXED_POLE = ("wrong code: a cell pole at {pole} MHz that stays put while the code moves f0 lies within the model "
+              "tolerance, and the fit reads the -3 dB point {error} % low")
 MISSES = {
-    "excess_400MHz_code16": EXCESS_REFUSED,
-    "excess_400MHz_code29": EXCESS_REFUSED,
-    "excess_200MHz_code02": EXCESS_REFUSED,
-    "excess_200MHz_code16": EXCESS_REFUSED,
-    "excess_200MHz_code29": EXCESS_REFUSED,
-    "excess_400MHz_code02_tone1MHz": EXCESS_LOW_TONE.replace("1.2 %", "0.6 %"),
-    "excess_200MHz_code02_tone1MHz": EXCESS_LOW_TONE,
-    "excess_200MHz_code16_tone1MHz": EXCESS_LOW_TONE,
+    "excess_200MHz_code02": (FIXED_POLE.format(pole=200, error=0.8), AssertionError),
+    "excess_400MHz_code02_tone1MHz": (FIXED_POLE.format(pole=400, error=0.6) + " at the 1.0 MHz tone", AssertionError),
+    "excess_200MHz_code02_tone1MHz": (FIXED_POLE.format(pole=200, error=1.2) + " at the 1.0 MHz tone", AssertionError),
+    "excess_200MHz_code16_tone1MHz": (FIXED_POLE.format(pole=200, error=1.2) + " at the 1.0 MHz tone", AssertionError),
+    "refuse_output_pole_20MHz": ("refused as code_law: the 5.7 deg the pole adds at the tone is the same at every "
+                                 "code, and a free ratio per code takes it up within the model tolerance",
+                                 AssertionError),
+    "transistor_tt": ("wrong code 17: the fitted G is 0.08 dB above the passband gain, and the -3 dB point is read "
+                      "0.69 % low", AssertionError),
+    "transistor_ss": ("wrong code 26: the -3 dB point is read 1.52 % low, with G fitted at +0.10 dB", AssertionError),
 }
 
 
+def marked(name):
+    if name not in MISSES:
+        return name
+    reason, failure = MISSES[name]
+    return pytest.param(name, marks=pytest.mark.xfail(reason=reason, raises=failure, strict=True))
+
+
 def names(*families):
-    """Case names of the families, a miss marked with its reason and the failure it shows."""
-    def mark(name):
-        failure = TrimRefused if MISSES[name].startswith("refused") else AssertionError
-        return pytest.mark.xfail(reason=MISSES[name], raises=failure, strict=True)
-    return [pytest.param(item["name"], marks=mark(item["name"])) if item["name"] in MISSES else item["name"]
-            for item in DATA["cases"] if item["family"] in families]
+    return [marked(item["name"]) for item in DATA["cases"] if item["family"] in families]
 
 
 def readings(rows):
@@ -116,6 +116,7 @@ def test_cases_are_what_the_generator_writes(tmp_path):
 
 
 def test_cases_use_the_stated_accuracy_and_tester_constants():
+    assert DATA["lag"] == LAG
     assert DATA["reading_db_rms"] == production.READING_DB_RMS
     assert DATA["reading_deg_rms"] == production.READING_DEG_RMS
     assert DATA["target_mhz"] == TARGET_MHZ == 2.011
@@ -128,9 +129,6 @@ def test_cases_use_the_stated_accuracy_and_tester_constants():
 
 
 def test_code_law_is_the_dacs():
-    sys.path.insert(0, str(ROOT / "scripts"))
-    import trim_dac_netlist as dac
-
     assert production.RATIO == dac.RATIO == 1.0215
     assert production.CODES == dac.CODES == 32 and production.KMID == dac.KMID
     assert [production.tap_k(code) for code in range(32)] == [dac.tap_k(code) for code in range(32)]
@@ -150,11 +148,19 @@ def test_f3_over_f0_against_the_exact_response(name):
     assert f3_over_f0(spec["q"]) == pytest.approx(item["expect"]["f3_mhz"][16] / f0, rel=1e-9)
 
 
+@pytest.mark.parametrize("q", [0.5, 0.68, 1 / math.sqrt(2), 0.733, 0.78, 1.5])
+def test_f3_over_f0_without_lag_is_the_closed_form(q):
+    a = 1 - 1 / (2 * q * q)
+    assert f3_over_f0(q, lag=0.0) == pytest.approx(math.sqrt(a + math.sqrt(a * a + 1)), rel=1e-12)
+
+
 def test_f3_differs_from_f0_by_several_percent():
-    assert f3_over_f0(1 / math.sqrt(2)) == pytest.approx(1.0, abs=1e-12)
-    assert f3_over_f0(0.733) == pytest.approx(1.0353, abs=1e-4)
-    assert f3_over_f0(0.755) == pytest.approx(1.0632, abs=1e-4)
-    assert f3_over_f0(0.68) < 0.98
+    assert f3_over_f0(1 / math.sqrt(2), lag=0.0) == pytest.approx(1.0, abs=1e-12)
+    assert f3_over_f0(1 / math.sqrt(2)) == pytest.approx(1.0512, abs=1e-4)
+    assert f3_over_f0(0.70) == pytest.approx(1.0406, abs=1e-4)
+    assert f3_over_f0(0.733) == pytest.approx(1.0879, abs=1e-4)
+    assert f3_over_f0(0.755) == pytest.approx(1.1166, abs=1e-4)
+    assert f3_over_f0(0.68) == pytest.approx(1.0094, abs=1e-4)
 
 
 def test_tone_level_floor_is_below_the_lowest_response_in_reach():
@@ -166,14 +172,14 @@ def test_tone_level_floor_is_below_the_lowest_response_in_reach():
 # --- Exact readings ----------------------------------------------------------------------------
 
 
-@pytest.mark.parametrize("name", names("gain", "q", "reach", "boundary", "random", "counter", "excess"))
+@pytest.mark.parametrize("name", names("gain", "q", "reach", "boundary", "random", "counter", "lag", "excess"))
 def test_exact_readings_give_the_best_code(name):
     item = BY_NAME[name]
     expect = item["expect"]
     result = trim(item)
     assert result.code == expect["code"]
     if expect["q"] is None:
-        return  # not a biquad: only the code is known
+        return  # another shape than the procedure's: only the code is known
     spec = item["part"]
     assert result.gain_db == pytest.approx(expect["gain_db"], abs=1e-6)
     assert result.q == pytest.approx(expect["q"], abs=1e-7)
@@ -211,8 +217,8 @@ def test_gain_sign_both_ways():
 
 
 def test_gain_error_is_not_trimmed_high():
-    """A part 0.3 dB low would be trimmed 3.5 % high by a tester taking the code whose tone at the target
-    frequency reads -3 dB; the fit reads G and lands on the best code."""
+    """A part 0.3 dB low would be trimmed about 3 % high by a tester taking the code whose tone at the target
+    frequency reads -3 dB, and the fit reads G and lands on the best code."""
     item = BY_NAME["counter_gain_-0.3dB"]
     f3 = item["expect"]["f3_mhz"]
     edge = -10 * math.log10(2)
@@ -229,7 +235,7 @@ def test_gain_error_is_not_trimmed_high():
 
 
 def butterworth_code(item):
-    """A fit of G and f0 with Q held at 0.707, whose -3 dB point is f0: the naive shape."""
+    """A fit of G and f0 with Q held at 0.707, the lag as the procedure has it."""
     rows = readings(item["readings"])
     codes = np.array([r.code for r in rows])
     gains, phases = np.array([r.gain_db for r in rows]), np.array([r.phase_deg for r in rows])
@@ -240,15 +246,15 @@ def butterworth_code(item):
                                (np.degrees(np.angle(h)) - phases) / production.READING_DEG_RMS])
 
     p = least_squares(residuals, [0.0, math.log(2.0)]).x
-    f3 = [production.pole_mhz(math.exp(p[1]), code) for code in range(32)]
+    f3 = [production.pole_mhz(math.exp(p[1]), code) * f3_over_f0(1 / math.sqrt(2)) for code in range(32)]
     return min(range(32), key=lambda code: abs(math.log(f3[code] / TARGET_MHZ))), p[0]
 
 
 @pytest.mark.parametrize("name, high, gain", [("counter_q_0.733", (0.035, 0.05), (0.25, 0.35)),
-                                              ("counter_q_0.755", (0.055, 0.07), (0.4, 0.5))])
+                                              ("counter_q_0.755", (0.055, 0.07), (0.45, 0.55))])
 def test_butterworth_fit_lands_high_the_fit_does_not(name, high, gain):
     """A Butterworth-shape fit reads the part's Q as passband gain and lands two or three codes high
-    (4.5 % and 6.2 %); the fit lands on the best code."""
+    (4.5 % and 6.2 %), and the fit lands on the best code."""
     item = BY_NAME[name]
     f3 = item["expect"]["f3_mhz"]
     naive, naive_gain = butterworth_code(item)
@@ -276,7 +282,7 @@ def test_noisy_readings_give_the_best_code_or_its_near_neighbour(name):
     assert math.log(result.f3_mhz[best] / expect["f3_mhz"][best]) == pytest.approx(0.0, abs=NEAR_BOUNDARY)
     assert result.gain_db == pytest.approx(expect["gain_db"], abs=0.03)
     assert result.q == pytest.approx(expect["q"], abs=0.005)
-    assert result.residual < production.MAX_RESIDUAL
+    assert result.residual < NOISE_ONLY
 
 
 def test_noisy_readings_count():
@@ -326,21 +332,24 @@ def test_stated_accuracy_is_the_limit(monkeypatch):
 # --- Tone frequency --------------------------------------------------------------------------------
 
 
-def test_tone_near_the_target_shows_a_part_that_is_no_biquad():
-    """With the cells' excess phase fixed while the code moves f0, a 2.0 MHz tone either gives the best
-    code or refuses; a 1.0 MHz tone gives wrong codes without complaint."""
-    at_tone, low_tone = [], []
-    for item in DATA["cases"]:
-        if item["family"] != "excess":
-            continue
-        try:
-            outcome = "exact" if trim(item).code == item["expect"]["code"] else "wrong"
-        except TrimRefused as error:
-            assert error.reason == "not_biquad"
-            outcome = "refused"
-        (at_tone if item["tone_mhz"] == production.TONE_MHZ else low_tone).append(outcome)
-    assert "wrong" not in at_tone and at_tone.count("exact") >= 3
-    assert low_tone.count("wrong") >= 2
+def f3_error(item):
+    """Log error of the predicted -3 dB point at the best code, from the fit alone (no refusal)."""
+    best = item["expect"]["code"]
+    result = fit(sorted(readings(item["readings"]), key=lambda r: r.code), item["tone_mhz"])
+    predicted = production.pole_mhz(result.f0_mhz, best) * f3_over_f0(result.q, result.lag)
+    return math.log(predicted / item["expect"]["f3_mhz"][best])
+
+
+def test_tone_near_the_target_reads_a_fixed_cell_pole_better():
+    """A cell pole that stays put while the code moves f0 reads the -3 dB point low at either tone, but at
+    2.0 MHz by at most 0.7 times what 1.0 MHz does, and it shows four to seven times more in the residual."""
+    for pole in (1000, 400, 200):
+        for best in (2, 16, 29):
+            near = BY_NAME[f"excess_{pole}MHz_code{best:02d}"]
+            low = BY_NAME[f"excess_{pole}MHz_code{best:02d}_tone1MHz"]
+            assert f3_error(low) < f3_error(near) < 0
+            assert abs(f3_error(near)) < 0.7 * abs(f3_error(low))
+            assert trim(near).residual > 3.5 * trim(low).residual
 
 
 def test_lower_tone_scatters_less_on_a_perfect_biquad():
@@ -371,6 +380,7 @@ def test_the_tone_and_codes():
     assert production.TONE_MHZ == 2.0
     assert production.TRIM_CODES == (0, 8, 16, 24, 31)
     assert all(item["tone_mhz"] == 2.0 for item in DATA["cases"] if item["family"] != "excess")
+    assert TRANSISTOR["tone_mhz"] == 2.0
 
 
 def test_fixed_reading_errors():
@@ -384,7 +394,7 @@ def test_fixed_reading_errors():
     assert gain.f3_mhz == pytest.approx(exact.f3_mhz, rel=1e-9)
     phase = choose([Reading(r.code, r.gain_db, r.phase_deg - 0.1, r.peak) for r in rows])
     assert math.log(phase.f3_mhz[16] / exact.f3_mhz[16]) == pytest.approx(-0.00114, abs=0.0001)
-    assert phase.residual < production.MAX_RESIDUAL / 2
+    assert phase.residual < NOISE_ONLY / 2
 
 
 # --- Refusals -----------------------------------------------------------------------------------
@@ -469,7 +479,7 @@ def wrong_codes():
 
 
 def test_f0_in_place_of_f3_is_caught(monkeypatch):
-    monkeypatch.setattr(production, "f3_over_f0", lambda q: 1.0)
+    monkeypatch.setattr(production, "f3_over_f0", lambda q, lag=LAG: 1.0)
     assert wrong_codes() > 90  # of 101
 
 
@@ -483,3 +493,99 @@ def test_fit_returns_the_free_ratio():
     result = fit(typical(), ratio=None)
     assert result.ratio == pytest.approx(RATIO, rel=1e-9)
     assert result.q == pytest.approx(0.733, abs=1e-7)
+
+
+# --- Lag and model tolerance ----------------------------------------------------------------------
+
+
+def test_lag_is_the_block_simulation_figure():
+    """Tau about 3 ns at f0 about 1.87 MHz at mid-code."""
+    assert LAG == pytest.approx(2 * math.pi * 1.87e6 * 3e-9, abs=0.001)
+
+
+def test_lag_spread_over_process_moves_the_cutoff_little():
+    """Parts lagging by 0.028 to 0.036 are read by the design lag to within 0.8 %."""
+    for item in DATA["cases"]:
+        if item["family"] == "lag":
+            assert abs(f3_error(item)) < 0.008
+
+
+def transistor_readings(item):
+    return [Reading(r["code"], r["gain_db"], r["phase_deg"], production.TONE_PEAK * 10 ** (r["gain_db"] / 20))
+            for r in item["readings"]]
+
+
+def model_errors(rows, result):
+    codes = np.array([r.code for r in rows])
+    h = production.response(TRANSISTOR["tone_mhz"], result.gain_db,
+                            production.pole_mhz(result.f0_mhz, codes), result.q, result.lag)
+    gain = 20 * np.log10(np.abs(h)) - [r.gain_db for r in rows]
+    phase = np.degrees(np.angle(h)) - [r.phase_deg for r in rows]
+    return np.sqrt(np.mean(gain ** 2)), np.sqrt(np.mean(phase ** 2))
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_model_tolerance_covers_the_transistors(corner):
+    """The lagged fit misses each corner by no more than the model tolerance, far above the reading
+    accuracy. Without the lag the same tolerance would refuse the part."""
+    rows = transistor_readings(PARTS[corner])
+    result = fit(rows)
+    gain_rms, phase_rms = model_errors(rows, result)
+    assert gain_rms < production.MODEL_DB_RMS and phase_rms < production.MODEL_DEG_RMS
+    assert result.residual > 2 * NOISE_ONLY
+    assert result.departure < production.MAX_RESIDUAL / 2
+    assert fit(rows, lag=0.0).departure > production.MAX_RESIDUAL
+
+
+@pytest.mark.parametrize("name", [marked(item["name"]) for item in TRANSISTOR["parts"]])
+def test_transistor_parts_give_their_code(name):
+    item = next(item for item in TRANSISTOR["parts"] if item["name"] == name)
+    assert choose(transistor_readings(item), tone_mhz=TRANSISTOR["tone_mhz"]).code in item["codes"]
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_transistor_parts_are_read_low(corner):
+    """Every corner's -3 dB points are predicted below the .ac sweep's, by up to 2.5 %."""
+    item = PARTS[corner]
+    result = choose(transistor_readings(item))
+    for code, true in item["f3_mhz"].items():
+        assert -0.025 < math.log(result.f3_mhz[int(code)] / true) < 0
+
+
+def test_passband_gain_known_brings_tt_to_its_code():
+    """With G held at the passband gain read at 1 kHz, the tt part's -3 dB point is right to 0.25 %."""
+    item = PARTS["tt"]
+    rows = transistor_readings(item)
+    codes = np.array([r.code for r in rows])
+    gains, phases = np.array([r.gain_db for r in rows]), np.array([r.phase_deg for r in rows])
+
+    def residuals(p):
+        h = production.response(2.0, item["passband_db"], production.pole_mhz(math.exp(p[0]), codes), p[1])
+        return np.concatenate([(20 * np.log10(abs(h)) - gains) / production.READING_DB_RMS,
+                               (np.degrees(np.angle(h)) - phases) / production.READING_DEG_RMS])
+
+    log_f0, q = least_squares(residuals, [math.log(1.9), 0.72]).x
+    f3 = [production.pole_mhz(math.exp(log_f0), code) * f3_over_f0(q) for code in range(32)]
+    assert abs(math.log(f3[16] / item["f3_mhz"]["16"])) < 0.0025
+    assert min(range(32), key=lambda code: abs(math.log(f3[code] / TARGET_MHZ))) == 16
+
+
+def test_fitting_the_lag_is_no_better(monkeypatch):
+    """A fitted lag moves the transistor parts' -3 dB points by 0.2 % at most and picks the same codes,
+    lands at 0.042 for ff, outside the process spread, and takes up an output pole at 20 MHz that the
+    design lag refuses."""
+    for corner, item in PARTS.items():
+        rows = transistor_readings(item)
+        fixed, free = fit(rows), fit(rows, lag=None)
+        shift = math.log(free.f0_mhz * f3_over_f0(free.q, free.lag) / (fixed.f0_mhz * f3_over_f0(fixed.q)))
+        assert abs(shift) < 0.002
+    assert fit(transistor_readings(PARTS["ff"]), lag=None).lag > 0.04
+
+    item = BY_NAME["refuse_output_pole_20MHz"]
+    with pytest.raises(TrimRefused):
+        trim(item)
+    fixed_fit = production.fit
+    monkeypatch.setattr(production, "fit", lambda rows, tone_mhz=2.0, ratio=RATIO, lag=LAG:
+                        fixed_fit(rows, tone_mhz, ratio, None))
+    code = trim(item).code
+    assert math.log(item["expect"]["f3_mhz"][code] / TARGET_MHZ) > 0.05
