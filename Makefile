@@ -4,7 +4,7 @@ CONFIG := signoff/wheeltrim.toml
 BENCHES := ac reach supply recovery loops cm_tone cell vds function trim thd model
 PYTHON ?= python3
 
-.PHONY: all test check benches signoff dac layout extract model mismatch crossings clean $(BENCHES)
+.PHONY: all test check benches signoff dac layout extract model mismatch crossings records clean $(BENCHES)
 
 all: test benches
 
@@ -61,6 +61,19 @@ crossings: extract
 	for corner in $(CROSSINGS); do for bench in cell loops; do \
 	  signoff sim crossings/crossings.toml $$bench --corner $$corner --out build/crossings/$$bench.$$corner > build/crossings_$$bench.$$corner.txt; \
 	done; done
+
+# long records on the model, and its THD against the extracted core at large swings, outside CI
+RECORDS := amplitude.tt amplitude.ss_hot transistors.ss_hot spectrum.tt temperature.tt
+
+# Every run is tried, so that a failed one leaves the others recorded, and the target fails at the end.
+records: extract build/model/wheeltrim.osdi
+	rm -rf build/records
+	status=0; for run in $(RECORDS); do bench=$${run%.*}; corner=$${run#*.}; \
+	  signoff sim records/records.toml $$bench --corner $$corner --out build/records/$$run > build/records_$$run.txt 2>&1 || status=1; \
+	  cat build/records/$$run/spec/$$bench/$$corner/command.log >> build/records_$$run.txt || status=1; \
+	done; \
+	$(PYTHON) scripts/plot_records.py || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build
