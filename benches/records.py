@@ -3,13 +3,15 @@
 
 import argparse
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
+from scipy.interpolate import CubicSpline
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from wheeltrim import model, production, records, sim, spectrum, trim  # noqa: E402
+from wheeltrim import blocks, model, production, records, sim, spectrum, trim  # noqa: E402
 from wheeltrim.records import DATA, FUNDAMENTAL  # noqa: E402
 
 FULL_SCALE = 0.8  # Vpp differential at the output
@@ -28,17 +30,33 @@ def trimmed(corner):
     return code, how
 
 
+@dataclass
+class Card:
+    values: dict
+    tone_gain: float
+    valid_swing: float  # Vpp differential at the output
+    passband_db: float
+    transfer: blocks.Transfer
+    fitted: model.Shape
+    vprog: float
+
+
 def corner_card(corner, code):
-    """Model card at the corner for a code, with its passband gain, tone gain and valid output swing."""
-    values, fitted, vprog = model.characterise(corner, code, tag="_corner")
+    """Model card at the corner for a code, as model.characterise makes it, with the block sweep kept."""
+    transfer = blocks.transfer(corner, model.VPROG_GRID, name="transfer_corner")
+    fitted = model.fit_shape(transfer)
+    vprog = model.tuning_vprog(fitted, code, transfer.rref)
+    small = blocks.small_signal(corner, vprog, model.TONE, name="small_signal_corner")
+    values = model.parameters(fitted, small, vprog, transfer.rref)
     passband, cutoff, tone_gain = records.model_gains(corner, values, code, "corner")
     swing = records.valid_swing(fitted, vprog)
+    valid = records.output_swing(swing, passband)
     print(f"vprog_v = {vprog:.6g}")
     print(f"model_cutoff_mhz = {cutoff:.6g}")
     print(f"model_passband_db = {passband:.4g}")
     print(f"valid_swing_input_vpp = {swing:.4g}")
-    print(f"valid_swing_output_vpp = {records.output_swing(swing, passband):.4g}")
-    return values, tone_gain, records.output_swing(swing, passband)
+    print(f"valid_swing_output_vpp = {valid:.4g}")
+    return Card(values, tone_gain, valid, passband, transfer, fitted, vprog)
 
 
 def model_point(corner, values, code, tone_gain, vpp, periods=None):
@@ -49,10 +67,10 @@ def model_point(corner, values, code, tone_gain, vpp, periods=None):
 
 def amplitude(corner):
     code, how = trimmed(corner)
-    values, tone_gain, valid = corner_card(corner, code)
+    card = corner_card(corner, code)
 
     def point(vpp):
-        return spectrum.harmonics(*model_point(corner, values, code, tone_gain, vpp), FUNDAMENTAL)
+        return spectrum.harmonics(*model_point(corner, card.values, code, card.tone_gain, vpp), FUNDAMENTAL)
 
     results = records.parallel(point, AMPLITUDES)
     print("#  aimed   output    THD      HD3      HD5      HD7")
@@ -65,7 +83,7 @@ def amplitude(corner):
     print(f"thd_full_scale_db = {full['thd_db']:.6g}")
 
     notes = records.about("amplitude", corner, "model")
-    notes.update(code=code, trim=how, valid_swing_output_vpp=f"{valid:.4g}")
+    notes.update(code=code, trim=how, valid_swing_output_vpp=f"{card.valid_swing:.4g}")
     records.write_table(DATA / f"amplitude.{corner.name}.csv", notes,
                         ("aimed_vpp", "vpp", "thd_db", "hd3_db", "hd5_db", "hd7_db"), rows)
 
@@ -83,8 +101,7 @@ def transistors(corner):
     print(f"transistor_trimmed_code = {code}")
     cutoff, _, _ = trim.response(corner, code, trim.TEST_TEMP, trim.TEST_VDD, tag="transistor_test")
     print(f"transistor_test_cutoff_mhz = {cutoff:.6g}")
-    # both are run at the transistors' code, so that the two filters compare at the same Vprog
-    values, model_tone_gain, valid = corner_card(corner, code)
+    card = corner_card(corner, code)
     tone_gain = records.transistor_tone_gain(corner, code)
 
     def transistor(vpp):
@@ -95,13 +112,13 @@ def transistors(corner):
             return None, str(error)
 
     def modelled(vpp):
-        return spectrum.harmonics(*model_point(corner, values, code, model_tone_gain, vpp), FUNDAMENTAL)
+        return spectrum.harmonics(*model_point(corner, card.values, code, card.tone_gain, vpp), FUNDAMENTAL)
 
     measured = records.parallel(transistor, COMPARED)
     predicted = records.parallel(modelled, COMPARED)
 
     rows, failures = [], []
-    print(f"# valid swing of the model at the output: {valid:.3g} Vpp")
+    print(f"# valid swing of the model at the output: {card.valid_swing:.3g} Vpp")
     print("#  aimed   model THD  transistor THD  difference  (dB; output Vpp of the model and the transistors)")
     for vpp, prediction, (result, error) in zip(COMPARED, predicted, measured):
         if result is None:
@@ -125,20 +142,40 @@ def transistors(corner):
 
     notes = records.about("transistors", corner, "model, and the extracted core for the transistor points")
     notes.update(code=code, trim=how, model_trimmed_code=model_code, transistor_test_cutoff_mhz=f"{cutoff:.5g}",
-                 valid_swing_output_vpp=f"{valid:.4g}")
+                 valid_swing_output_vpp=f"{card.valid_swing:.4g}")
     for index, failure in enumerate(failures, start=1):
         notes[f"failed {index}"] = failure
     records.write_table(DATA / f"transistors.{corner.name}.csv", notes,
                         ("aimed_vpp", "model_vpp", "model_thd_db", "model_hd3_db", "model_hd5_db", "transistor_vpp",
                          "transistor_thd_db", "transistor_hd2_db", "transistor_hd3_db", "transistor_hd5_db"), rows)
+    held_cell(card)
     if failures:
         raise sim.SimulationError("transistor run failed at " + "; ".join(failures))
 
 
+def held_cell(card):
+    """The block sweep of one held cell against its shape fit, under a sine at the cell's input."""
+    upper = int(np.searchsorted(card.fitted.vprog, card.vprog))
+    print("# held cell, sine at its input for each output swing: DC sweep against the shape fit")
+    print("#  Vprog   aimed   sweep HD3  fit HD3   sweep HD5  fit HD5")
+    for index in (upper - 1, upper):
+        swept = CubicSpline(card.transfer.vd, card.transfer.current[index])
+        fitted = card.fitted
+
+        def shape(v):
+            return model.shape(v, fitted.a3[index], fitted.a5[index], fitted.a7[index])
+
+        for vpp in COMPARED:
+            peak = vpp / 2 / 10 ** (card.passband_db / 20)
+            sweep3, sweep5 = records.sine_harmonics(swept, peak)
+            fit3, fit5 = records.sine_harmonics(shape, peak)
+            print(f"# {fitted.vprog[index]:5.2f}  {vpp:5.2f}  {sweep3:9.2f}  {fit3:7.2f}  {sweep5:9.2f}  {fit5:7.2f}")
+
+
 def long_spectrum(corner):
     code, how = trimmed(corner)
-    values, tone_gain, _ = corner_card(corner, code)
-    time, vout = model_point(corner, values, code, tone_gain, FULL_SCALE, LONG_PERIODS)
+    card = corner_card(corner, code)
+    time, vout = model_point(corner, card.values, code, card.tone_gain, FULL_SCALE, LONG_PERIODS)
     record = spectrum.check_record(time, vout, [FUNDAMENTAL], count=9)
     result = spectrum.harmonics(time, vout, FUNDAMENTAL)
     floor = records.noise_floor(record)

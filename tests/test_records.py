@@ -10,7 +10,9 @@ import pytest
 
 from wheeltrim import records, spectrum
 from wheeltrim.model import Shape
-from wheeltrim.records import DataError, bin_levels, noise_floor, read_table, write_table
+from scipy.interpolate import CubicSpline
+
+from wheeltrim.records import DataError, bin_levels, noise_floor, read_table, sine_harmonics, write_table
 
 ROOT = Path(__file__).resolve().parents[1]
 F0 = 200e3
@@ -58,6 +60,17 @@ def test_floor_of_white_noise():
 def test_harmonics_do_not_count_in_the_floor():
     clean = noise_floor(record(4))
     assert clean < -250
+
+
+@pytest.mark.parametrize("a3, peak", [(0.05, 0.4), (0.1, 0.8)])
+def test_sine_harmonics_of_a_cubic(a3, peak):
+    expected = 20 * math.log10((a3 * peak**2 / 4) / (1 - 3 * a3 * peak**2 / 4))
+    vd = np.arange(-50, 51) * 0.02
+    swept = CubicSpline(vd, vd - a3 * vd**3)
+    for transfer in (lambda v: v - a3 * v**3, swept):
+        hd3, hd5 = sine_harmonics(transfer, peak)
+        assert hd3 == pytest.approx(expected, abs=1e-6)
+        assert hd5 < -200
 
 
 def test_valid_swing_takes_the_lower_neighbour():

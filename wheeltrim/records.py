@@ -191,6 +191,13 @@ def output_swing(input_swing, passband_db):
     return input_swing * 10 ** (passband_db / 20)
 
 
+def sine_harmonics(transfer, peak, orders=(3, 5), points=1024):
+    """Harmonics of a static transfer (a callable) driven by a sine of this peak, dB relative to the fundamental."""
+    phase = np.arange(points) * 2 * np.pi / points
+    levels = np.abs(np.fft.rfft(transfer(peak * np.sin(phase))))
+    return [20 * math.log10(max(levels[order], 1e-300) / levels[1]) for order in orders]
+
+
 def bin_levels(record):
     """Frequency of each DFT bin above DC and its level in dB relative to the fundamental."""
     fundamental = record.amplitude(record.cycles[0])
