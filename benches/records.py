@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Records too long for CI: THD against swing, the transistor check of large swings, a long spectrum, cutoff over temperature."""
+"""Records on the model that are too long for CI, one sub-command each."""
 
 import argparse
 import sys
@@ -106,7 +106,8 @@ def transistors(corner):
 
     def transistor(vpp):
         try:
-            time, vout = records.transistor_record(corner, code, vpp / 2 / tone_gain, f"transistors_{vpp * 1000:.0f}mvpp")
+            name = f"transistors_{vpp * 1000:.0f}mvpp"
+            time, vout = records.transistor_record(corner, code, vpp / 2 / tone_gain, name)
             return spectrum.harmonics(time, vout, FUNDAMENTAL), None
         except (sim.SimulationError, spectrum.RecordError) as error:
             return None, str(error)
