@@ -46,8 +46,8 @@ def part(gain_db=0.0, q=0.733, best=16, offset=0.0, ratio=RATIO, lag=production.
 
 
 def pole(spec, code):
-    """Pole frequency at a code: Gm is proportional to 1/k(code), at the part's own ratio per code."""
-    return spec["f0_mid_mhz"] * KMID / tap_k(code, KMID, spec["ratio"])
+    """Pole frequency at a code, by the design's code law at the part's own ratio per code."""
+    return float(production.pole_mhz(spec["f0_mid_mhz"], code, spec["ratio"]))
 
 
 def transfer(spec, code, f_mhz):

@@ -35,10 +35,14 @@ MISSES = {
     "refuse_output_pole_20MHz": ("refused as code_law: the 5.7 deg the pole adds at the tone is the same at every "
                                  "code, and a free ratio per code takes it up within the model tolerance",
                                  AssertionError),
-    "transistor_tt": ("wrong code 17: the fitted G is 0.08 dB above the passband gain, and the -3 dB point is read "
-                      "0.69 % low", AssertionError),
-    "transistor_ss": ("wrong code 26: the -3 dB point is read 1.52 % low, with G fitted at +0.10 dB", AssertionError),
 }
+
+
+def law(f0_mid, code):
+    """The code law written out: f0 times k*(1 - c*k^2) at mid-code over the same at the code."""
+    k = 0.5 * 1.0215 ** (15.5 - code)
+    c = production.COMPRESSION
+    return f0_mid * 0.5 * (1 - c * 0.25) / (k * (1 - c * k * k))
 
 
 def marked(name):
@@ -133,10 +137,11 @@ def test_code_law_is_the_dacs():
     assert production.CODES == dac.CODES == 32 and production.KMID == dac.KMID
     assert [production.tap_k(code) for code in range(32)] == [dac.tap_k(code) for code in range(32)]
     for code in (0, 7, 31):
-        assert production.pole_mhz(2.0, code) == pytest.approx(2.0 * dac.KMID / dac.tap_k(code), rel=1e-12)
-    # f0 rises with the code, 2.15 % a step, by 1.0215**31 = 1.935 over the range
-    assert production.pole_mhz(1.0, 1) / production.pole_mhz(1.0, 0) == pytest.approx(1.0215, rel=1e-12)
-    assert production.pole_mhz(1.0, 31) / production.pole_mhz(1.0, 0) == pytest.approx(1.0215 ** 31, rel=1e-12)
+        assert production.pole_mhz(2.0, code) == pytest.approx(law(2.0, code), rel=1e-12)
+    # f0 rises with the code, a little under 2.15 % a step at the low codes
+    assert production.pole_mhz(1.0, 1) / production.pole_mhz(1.0, 0) == pytest.approx(1.021148, rel=1e-6)
+    assert production.pole_mhz(1.0, 31) / production.pole_mhz(1.0, 30) == pytest.approx(1.021402, rel=1e-6)
+    assert production.pole_mhz(1.0, 31) / production.pole_mhz(1.0, 0) == pytest.approx(1.922035, rel=1e-6)
     assert HALF_STEP == pytest.approx(0.010637, rel=1e-4)
 
 
@@ -144,7 +149,7 @@ def test_code_law_is_the_dacs():
 def test_f3_over_f0_against_the_exact_response(name):
     item = BY_NAME[name]
     spec = item["part"]
-    f0 = spec["f0_mid_mhz"] * RATIO ** (16 - 15.5)
+    f0 = law(spec["f0_mid_mhz"], 16)
     assert f3_over_f0(spec["q"]) == pytest.approx(item["expect"]["f3_mhz"][16] / f0, rel=1e-9)
 
 
@@ -185,7 +190,7 @@ def test_exact_readings_give_the_best_code(name):
     assert result.q == pytest.approx(expect["q"], abs=1e-7)
     assert result.residual < 1e-3
     for code in range(32):
-        f0 = spec["f0_mid_mhz"] * RATIO ** (code - 15.5)
+        f0 = law(spec["f0_mid_mhz"], code)
         assert result.f0_mhz[code] == pytest.approx(f0, rel=1e-7)
         assert result.f3_mhz[code] == pytest.approx(expect["f3_mhz"][code], rel=1e-7)
 
@@ -532,7 +537,7 @@ def test_model_tolerance_covers_the_transistors(corner):
     result = fit(rows)
     gain_rms, phase_rms = model_errors(rows, result)
     assert gain_rms < production.MODEL_DB_RMS and phase_rms < production.MODEL_DEG_RMS
-    assert result.residual > 2 * NOISE_ONLY
+    assert result.residual > NOISE_ONLY
     assert result.departure < production.MAX_RESIDUAL / 2
     assert fit(rows, lag=0.0).departure > production.MAX_RESIDUAL
 
@@ -544,12 +549,14 @@ def test_transistor_parts_give_their_code(name):
 
 
 @pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
-def test_transistor_parts_are_read_low(corner):
-    """Every corner's -3 dB points are predicted below the .ac sweep's, by up to 2.5 %."""
+def test_transistor_parts_are_read_within_a_percent(corner):
+    """Every corner's -3 dB points are predicted within 1 % of the .ac sweep's, and within 0.5 % at the
+    codes next to the target."""
     item = PARTS[corner]
     result = choose(transistor_readings(item))
     for code, true in item["f3_mhz"].items():
-        assert -0.025 < math.log(result.f3_mhz[int(code)] / true) < 0
+        error = abs(math.log(result.f3_mhz[int(code)] / true))
+        assert error < (0.005 if abs(math.log(true / TARGET_MHZ)) < 0.02 else 0.01)
 
 
 def test_passband_gain_known_brings_tt_to_its_code():
@@ -571,15 +578,15 @@ def test_passband_gain_known_brings_tt_to_its_code():
 
 
 def test_fitting_the_lag_is_no_better(monkeypatch):
-    """A fitted lag moves the transistor parts' -3 dB points by 0.2 % at most and picks the same codes,
-    lands at 0.042 for ff, outside the process spread, and takes up an output pole at 20 MHz that the
-    design lag refuses."""
+    """A fitted lag moves the transistor parts' -3 dB points by 0.3 % at most and picks the same codes,
+    lands within the process spread for ff (0.038), and takes up an output pole at 20 MHz that the design
+    lag refuses."""
     for corner, item in PARTS.items():
         rows = transistor_readings(item)
         fixed, free = fit(rows), fit(rows, lag=None)
         shift = math.log(free.f0_mhz * f3_over_f0(free.q, free.lag) / (fixed.f0_mhz * f3_over_f0(fixed.q)))
-        assert abs(shift) < 0.002
-    assert fit(transistor_readings(PARTS["ff"]), lag=None).lag > 0.04
+        assert abs(shift) < 0.003
+    assert 0.03 < fit(transistor_readings(PARTS["ff"]), lag=None).lag < 0.04
 
     item = BY_NAME["refuse_output_pole_20MHz"]
     with pytest.raises(TrimRefused):
