@@ -45,7 +45,7 @@ def main():
         print(f"| {name} | {source} | {at_tt.strip()} | {item.get('text', '').replace('|', '/')} | {item['status']} |")
 
 
-SOURCES = {"model": "model against extracted core", "population": "model"}
+SOURCES = {"model": "model against extracted core", "population": "model", "gm_cell": "drawn layout"}
 
 
 def datasheet(report, values, rows, folder, benches, commit):
@@ -58,11 +58,10 @@ def datasheet(report, values, rows, folder, benches, commit):
     print()
     for cell in ("row", "conditions", "limit", "typical (tt)", "over the run", "unit", "source"):
         print(f"   {'*' if cell == 'row' else ' '} - {cell}")
-    for item in report["checks"]["spec"]["items"]:
-        name = item["name"]
-        if "/" in name or name not in rows:
-            continue
-        row = rows[name]
+    items = {item["name"]: item for item in report["checks"]["spec"]["items"]}
+    for name, row in rows.items():
+        item = items.get(name, {})
+        figure = report["figures"].get(f"spec.{name}")
         found = [float(entry["value"]) for entry in values[name]]
         typical = [float(entry["value"]) for entry in values[name]
                    if entry["where"].startswith("tt") and "sample" not in entry["where"]]
@@ -71,12 +70,13 @@ def datasheet(report, values, rows, folder, benches, commit):
             "min" in row) != ("max" in row) else limit
         if row.get("stretch"):
             limit = f"{limit} (stretch)" if limit else "reported"
+        if row.get("statistic"):
+            typical, over = [], f"{row['statistic']} {figure:.4g}" if figure is not None else "not measured"
+        else:
+            over = spread(found) or item.get("status", "not measured")
         bench = benches.get(name)
         source = SOURCES.get(bench) or netlist(folder, bench) or ""
-        cells = [name, row.get("about", "").replace("\n", " "), limit,
-                 spread(typical), spread(found) if found else item.get("status", ""), row.get("unit", ""), source]
-        if row.get("statistic"):
-            cells[3], cells[4] = "", f"{row['statistic']} {item.get('text', '')}"
+        cells = [name, row.get("about", "").replace("\n", " "), limit, spread(typical), over, row.get("unit", ""), source]
         for index, cell in enumerate(cells):
             print(f"   {'*' if index == 0 else ' '} - {cell if cell else ' '}")
 
