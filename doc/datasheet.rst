@@ -1,0 +1,132 @@
+wheeltrim-gmc datasheet
+=======================
+
+wheeltrim-gmc is a second-order gm-C low-pass filter for the ADC input of an automotive sensor
+interface on IHP SG13G2. Its -3 dB cutoff is set to 2.0 MHz by a 5-bit trim code written once at
+27 C and 3.3 V, and a constant-Gm tuning loop holds it within 4 % from -40 to 125 C and from 3.0 to
+3.6 V. It takes a differential input with its common mode at vcm and drives a differential ADC
+input of 0.5 pF a side. Every device is an sg13_hv MOS, a cap_cmim capacitor or an rppd resistor.
+
+Block diagram
+-------------
+
+::
+
+                 vrefp vrefn  trim0..4                    ibias
+                   |     |      |                           |
+              +----+-----+------+----+                 +----+-----+
+              | trim_dac (rppd string,|                | bias_gen |--- nbias, pbias
+              | two 5-bit trees)      |--- vcm         +----------+
+              +--+---------------+----+
+            vtp,vtn              vcm
+              +--+--+     +------+------+
+              |replica|-->| tune_sense  |<-- Vref/R (rppd)
+              +------+    +------+------+
+                                 s
+                           +-----+-----+
+                           | tune_amp  |--- Vprog ----------------+----------+
+                           +-----------+                          |          |
+                                                              +---+---+      |
+                                                              | cmff  |--- pcm, ncm
+                                                              +-------+      |
+    inp/inn --[G1]--> n1 (C1) --[G3]--> out (C2) --> outp/outn (ADC)         |
+                 ^                 |   |                                      |
+                 +---[G2, crossed]-+ [G4, crossed]     every gm_cell takes Vprog, pcm
+          cmfb_dda on n1 and on out drive the M4 loads of their cells
+
+The four transconductors (gm_cell) are pseudo-differential pairs whose input devices work in
+triode at VDS = Vprog, held by FVF-regulated cascodes, so each Gm is beta Vprog. The tuning loop
+drives Vprog until a quarter-width replica, driven by k Vref from the trim DAC, carries Vref/R.
+Each Gm is then 1/(k R) times the width ratio, and the cutoff follows 1/(R C) and the code. A
+common-mode feedforward branch (cmff) sets each cell's load current, and a
+differential-difference amplifier on each integrator corrects the rest of the common mode.
+The design is described in the design notes (doc/design.rst).
+
+Pins
+----
+
+============  =========  ===========================  =============================================
+pin           direction  level                        function
+============  =========  ===========================  =============================================
+vdd, vss      supply     3.0 to 3.6 V                 supply and ground
+inp, inn      input      vcm +- 50 mV common mode     signal, 0.8 Vpp differential full scale
+outp, outn    output     vcm common mode              to the ADC, 0.5 pF a side, no DC load
+vrefp, vrefn  input      2.15 V and 1.15 V            reference from a buffer, 22 uA and 12 uA
+vcm           output     (vrefp + vrefn)/2            common-mode reference, gate loads only
+ibias         input      10 uA into the pin           bias current
+trim0..trim4  input      0 or vdd, static             trim code, trim0 is the LSB
+============  =========  ===========================  =============================================
+
+The macro has no logic and no clock. The trim pins are static levels from the chip's trim
+register, which the tester writes once, and the DAC's own inverters make their complements. The
+sign-off's logic checks (a reset test in Icarus and the OpenROAD flow with its slack at slow and
+fast corners) judge synthesised logic, and there is none here to judge.
+
+Operating conditions
+--------------------
+
+======================  =======================================================
+condition               range
+======================  =======================================================
+supply                  3.0 to 3.6 V
+temperature             -40 to 125 C
+trim                    once at 27 C and 3.3 V
+source                  100 Ohm a side, common mode at vcm
+load                    0.5 pF a side
+reference               Vref = vrefp - vrefn = 1.0 V, 50 Ohm source
+======================  =======================================================
+
+Electrical characteristics
+--------------------------
+
+The table below is every row of the specification and of the project's design review, as the
+sign-off run named in its first line judged it. "typical (tt)" is the tt corner (3.3 V, 27 C,
+typical passives). "over the run" covers the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot,
+where slow MOS run at 3.0 V with slow passives and fast MOS at 3.6 V with fast passives, each at
+-40 and 125 C) and, for rows named _mismatch, the fixed-seed mismatch samples at tt. Rows judged
+after trim use the code that the production trim picked from the part's own tone readings. The
+source says what was simulated: "extracted core" is the filter with gm_cell and cmff extracted from
+their layout and the other blocks as schematics with estimated wire loads, and "model" is the
+Verilog-A model with parameters from block simulations of the extracted gm_cell.
+
+.. include:: datasheet_table.rst
+
+Cutoff before and after trim
+----------------------------
+
+Before trim, at mid-code (16), the cutoff follows the passives: the cutoff_untrimmed row shows the
+corners' spread, and cutoff_untrimmed_spread the mismatch spread at tt. After trim, the cutoff row
+holds every corner at 3.0 and 3.6 V and at -40, 27 and 125 C. The model population (trim_yield_stretch)
+gives the share of parts within 2.0 MHz +-4 % after trim and, for comparison, at mid-code without
+trim. The population is described in doc/population.rst and the trim in doc/trim.rst.
+
+Production trim
+---------------
+
+The tester applies a 0.2 V peak differential tone at 2.0 MHz at 27 C and 3.3 V, reads the gain and
+phase of the output tone at codes 0, 8, 16, 24 and 31, and passes the readings to
+``wheeltrim.production.choose``. It fits passband gain, pole frequency and Q together and returns
+the code whose -3 dB point lies nearest 2.011 MHz, or refuses the part. The readings must be good
+to 0.003 dB and 0.02 deg rms, and the input and output paths must match in phase to a few
+hundredths of a degree.
+
+Plots
+-----
+
+The plots are drawn by ``scripts/plot_datasheet.py`` from the same sign-off run as the table, at
+tt unless they say otherwise.
+
+.. image:: plots/response.png
+.. image:: plots/cutoff_code.png
+.. image:: plots/thd_spectrum.png
+.. image:: plots/noise.png
+.. image:: plots/cutoff_temperature.png
+.. image:: plots/population.png
+
+Layout
+------
+
+gm_cell and cmff are drawn by ``layout/core.py``. The rest of the macro is not drawn yet.
+
+.. image:: ../layout/gm_cell.png
+.. image:: ../layout/cmff.png
