@@ -1,7 +1,7 @@
 # wheeltrim-gmc
 
 CONFIG := signoff/wheeltrim.toml
-BENCHES := ac reach supply recovery loops cm_tone cell vds function trim thd model
+BENCHES := ac reach supply recovery loops cm_tone cell vds function trim thd model population
 PYTHON ?= python3
 
 .PHONY: all test check benches signoff dac layout extract model mismatch crossings clean $(BENCHES)

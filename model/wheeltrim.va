@@ -52,6 +52,10 @@ module wheeltrim_model(inp, inn, outp, outn, vcm);
     (* type="instance" *) parameter real dbeta4 = 0;
     (* type="instance" *) parameter real dc1 = 0;
     (* type="instance" *) parameter real dc2 = 0;
+    (* type="instance" *) parameter real dc1_common = 0;
+    (* type="instance" *) parameter real dc2_common = 0;
+    (* type="instance" *) parameter real drref = 0;
+    (* type="instance" *) parameter real dsense = 0;
 
     real k, vtest, gm_rep, vprog, gm1, gm2, gm3, gm4;
 
@@ -62,10 +66,10 @@ module wheeltrim_model(inp, inn, outp, outn, vcm);
     endfunction
 
     analog begin
-        // the replica's differential current at k*vref equals vref/rref
+        // the replica's differential current at k*vref equals vref/rref, in error by dsense
         k = kmid*pow(kstep, 15.5 - code)*(1 + kerr);
         vtest = k*vref;
-        gm_rep = vref/(rref*shape(vtest, a3, a5, a7));
+        gm_rep = vref*(1 + dsense)/(rref*(1 + drref)*shape(vtest, a3, a5, a7));
         vprog = width_ratio*gm_rep/(beta*(1 + dbeta_rep)) - vos - vos_rep;
 
         gm1 = beta*(1 + dbeta1)*(vprog + vos + vos1);
@@ -88,16 +92,16 @@ module wheeltrim_model(inp, inn, outp, outn, vcm);
         I(n1n, vcm) <+ 0.5*(gm1*V(x1) + gm2*V(x2));
         I(n1p, vcm) <+ 2*go*V(n1p, vcm);
         I(n1n, vcm) <+ 2*go*V(n1n, vcm);
-        I(n1p, gnd) <+ ddt((c1*(1 + dc1) + 2*cout + cin + cload1)*V(n1p, gnd));
-        I(n1n, gnd) <+ ddt((c1*(1 - dc1) + 2*cout + cin + cload1)*V(n1n, gnd));
+        I(n1p, gnd) <+ ddt((c1*(1 + dc1_common + dc1) + 2*cout + cin + cload1)*V(n1p, gnd));
+        I(n1n, gnd) <+ ddt((c1*(1 + dc1_common - dc1) + 2*cout + cin + cload1)*V(n1n, gnd));
 
         // second integrator, damped by G4
         I(outp, vcm) <+ -0.5*(gm3*V(x3) + gm4*V(x4));
         I(outn, vcm) <+ 0.5*(gm3*V(x3) + gm4*V(x4));
         I(outp, vcm) <+ 2*go*V(outp, vcm);
         I(outn, vcm) <+ 2*go*V(outn, vcm);
-        I(outp, gnd) <+ ddt((c2*(1 + dc2) + 2*cout + 2*cin + cload2)*V(outp, gnd));
-        I(outn, gnd) <+ ddt((c2*(1 - dc2) + 2*cout + 2*cin + cload2)*V(outn, gnd));
+        I(outp, gnd) <+ ddt((c2*(1 + dc2_common + dc2) + 2*cout + 2*cin + cload2)*V(outp, gnd));
+        I(outn, gnd) <+ ddt((c2*(1 + dc2_common - dc2) + 2*cout + 2*cin + cload2)*V(outn, gnd));
 
         // G1's input gates
         I(inp, gnd) <+ ddt(cin*V(inp, gnd));

@@ -51,13 +51,18 @@ class Transfer:
     rref: float
 
 
-def _reference_line():
-    """tune_sense's reference resistor, as drawn in its schematic, between two held nodes."""
+def reference_resistor():
+    """tune_sense's reference resistor as drawn in its schematic: the device and its geometry."""
     text = (sim.ROOT / "cells" / "tune_sense.spice").read_text()
     found = re.search(r"(?m)^XR\s+(\S+)\s+(\S+)\s+(\S+)\s+(rppd\s.*?)(\$.*)?$", text)
     if not found:
         raise sim.SimulationError("tune_sense has no reference resistor XR")
-    return f"XRREF rs rp 0 {found[4].strip()}"
+    return found[4].strip()
+
+
+def _reference_line():
+    """The reference resistor between two held nodes."""
+    return f"XRREF rs rp 0 {reference_resistor()}"
 
 
 def transfer(corner, vprogs, temp=None, vdd=None, name="transfer"):
@@ -132,6 +137,18 @@ def _core_lines():
     return lines
 
 
+def integrator_units():
+    """Geometry of every cap_cmim on each integrator node, from wheeltrim_core."""
+    units = {}
+    for line in _core_lines():
+        words = line.split()
+        if len(words) > 3 and words[3] == "cap_cmim" and words[1] in ("n1p", "n1n", "outp", "outn"):
+            units.setdefault(words[1], []).append(" ".join(words[4:]))
+    if sorted(units) != ["n1n", "n1p", "outn", "outp"]:
+        raise sim.SimulationError("wheeltrim_core lacks an integrating capacitor on n1 or out")
+    return units
+
+
 def _loads_subcircuits():
     """The core less its transconductors and tuning loop, and its integrating capacitors alone."""
     kept, integrators = [], []
@@ -149,10 +166,8 @@ def _loads_subcircuits():
                       f".subckt core_integrators {ports}", *integrators, ".ends core_integrators"])
 
 
-def small_signal(corner, vprog, frequency, temp=None, vdd=None, name="small_signal"):
-    """One ac point: a driven cell, a cell with driven outputs, and the rest of each integrator node."""
-    supply = corner.vdd if vdd is None else vdd
-    circuit = BIAS.format(vdd=supply, vcm=VCM, vprog=vprog) + f"""
+def _small_signal_circuit(supply, vprog):
+    return BIAS.format(vdd=supply, vcm=VCM, vprog=vprog) + f"""
 * driven inputs
 Vip inp vcm dc 0 ac 0.5
 Vin inn vcm dc 0 ac -0.5
@@ -182,7 +197,43 @@ Vc2p c2p vcm dc 0 ac 0.5
 Vc2n c2n vcm dc 0 ac -0.5
 Xintegrators vdd 0 ibias vcm vprog c1p c1n c2p c2n core_integrators
 """
-    control = f"""
+
+
+def small_signal_guess(corner, vprog, temp=None, vdd=None, name="small_signal_guess"):
+    """The operating point of the small-signal deck, node by node, as a starting point for others."""
+    supply = corner.vdd if vdd is None else vdd
+    control = f"op\nprint all > {name}.txt"
+    sim.run(corner, name, sim.block_deck(corner, "gm_cell admittances, operating point",
+                                         _small_signal_circuit(supply, vprog), control, temp, vdd))
+    return operating_point(corner.folder / f"{name}.txt")
+
+
+def operating_point(path):
+    """The node voltages that ngspice's print all wrote at an operating point."""
+    return {node: float(value) for node, value in re.findall(r"(?m)^(\S+) = (\S+)\s*$", path.read_text())}
+
+
+def settable(node):
+    """Whether ngspice takes a nodeset on a node of print all."""
+    # The devices' internal nodes and r3_cmc's thermal nodes (dt) are made after ngspice reads nodesets.
+    return not ("#" in node or "(" in node or node.startswith("@") or node.endswith(".dt"))
+
+
+def _nodesets(guess):
+    return "\n".join(f".nodeset v({node})={value}" for node, value in guess.items() if settable(node))
+
+
+def small_signal(corner, vprog, frequency, temp=None, vdd=None, name="small_signal", guess=None):
+    """One ac point: a driven cell, a cell with driven outputs, and the rest of each integrator node.
+
+    With ``guess`` (small_signal_guess at the same condition) Newton's iteration starts from it, which
+    takes a fifth of the transient operating point's time. If it misses, the run is repeated without it.
+    """
+    supply = corner.vdd if vdd is None else vdd
+    circuit = _small_signal_circuit(supply, vprog)
+    if guess:
+        circuit += _nodesets(guess)
+    control = ("optran 1 0 0 20n 20u 0\n" if guess else "") + f"""
 ac lin 1 {frequency} {frequency}
 let gm_re = real(i(Vop)-i(Von))
 let gm_im = imag(i(Vop)-i(Von))
@@ -198,7 +249,17 @@ let yc1_im = imag(-i(Vc1p)/0.5)
 let yc2_im = imag(-i(Vc2p)/0.5)
 print gm_re gm_im yin_re yin_im yout_re yout_im yl1_re yl1_im yl2_re yl2_im yc1_im yc2_im
 """
-    log = sim.run(corner, name, sim.block_deck(corner, "gm_cell admittances", circuit, control, temp, vdd))
+    deck = sim.block_deck(corner, "gm_cell admittances", circuit, control, temp, vdd)
+    if guess:
+        # Newton's iteration may miss, and a transient from the guess can settle in another state or none
+        try:
+            log = sim.run(corner, name, deck)
+        except sim.SimulationError:
+            log = "Transient op started"
+        if "Transient op started" in log:
+            return small_signal(corner, vprog, frequency, temp, vdd, name)
+    else:
+        log = sim.run(corner, name, deck)
     values = dict(zip(
         ("gm_re", "gm_im", "yin_re", "yin_im", "yout_re", "yout_im", "yl1_re", "yl1_im", "yl2_re", "yl2_im",
          "yc1_im", "yc2_im"),

@@ -42,9 +42,9 @@ class Corner:
         if ".temp" not in self._header_text or ".param vdd" not in self._header_text:
             raise SimulationError(f"{self.header} has no .temp or .param vdd line")
 
-    def header_at(self, temp=None, vdd=None):
-        """The corner's model header, moved to another temperature or supply (a tester's conditions)."""
-        text = self._header_text
+    def header_at(self, temp=None, vdd=None, text=None):
+        """The corner's model header, or another header text, moved to another temperature or supply."""
+        text = self._header_text if text is None else text
         if temp is not None:
             text = re.sub(r"(?m)^\.temp\s+\S+", f".temp {temp:g}", text)
         if vdd is not None:
@@ -61,9 +61,12 @@ def deck(corner, body, temp=None, vdd=None, params=None):
     return "\n".join(lines + [body, ".end", ""])
 
 
-def block_deck(corner, title, circuit, control, temp=None, vdd=None, includes=()):
-    """A deck of single blocks around the cells under test, with no fixture and no macro."""
-    lines = [f"* {title} at {corner.name}", corner.header_at(temp, vdd), f'.include "{corner.netlist}"',
+def block_deck(corner, title, circuit, control, temp=None, vdd=None, includes=(), header=None):
+    """A deck of single blocks around the cells under test, with no fixture and no macro.
+
+    ``header`` replaces the corner's model header (a mismatch header, for instance).
+    """
+    lines = [f"* {title} at {corner.name}", corner.header_at(temp, vdd, header), f'.include "{corner.netlist}"',
              *[f'.include "{path}"' for path in includes], f".param vdd={corner.vdd if vdd is None else vdd:g}",
              circuit, ".control", control, ".endc", ".end", ""]
     return "\n".join(lines)

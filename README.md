@@ -160,7 +160,7 @@ run ends in SIGNOFF OPEN or SIGNOFF FAIL, and the macro is not signed off.
 | `crossings/` | the configuration of the crossing corners, run by `make crossings` |
 | `netlists/` | the levels above the leaf cells: `tune.spice` (tuning loop) and `wheeltrim.spice` (top) |
 | `benches/` | ngspice testbenches and the Python command testbenches (`cell.py`, `trim.py`, `thd.py`) that signoff runs; `benches/blocks/` holds the block testbenches of gm_cell and cmff and two standalone block checks that are not part of the sign-off |
-| `wheeltrim/` | product Python: the coherent-sampling FFT (`spectrum.py`), ngspice runs (`sim.py`) and the trim search (`trim.py`) |
+| `wheeltrim/` | product Python: the coherent-sampling FFT (`spectrum.py`), ngspice runs (`sim.py`), the trim search (`trim.py`), the mismatch of block copies (`mismatch.py`) and the model population through the production trim (`population.py`) |
 | `signoff/` | the sign-off configurations (the filter, and gm_cell and cmff drawn alone), the locked limits (an exact copy) and the pending list |
 | `scripts/` | the DAC netlist generator, the finger-joining script for the extracted core, and the results table |
 | `tests/` | tests of the FFT on synthetic records and of the finger-joining script, and the planted faults |
