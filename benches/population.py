@@ -33,8 +33,9 @@ def main():
     trim_cards = population.cards(corner, fits[TEST_TEMP, TEST_VDD], production.TRIM_CODES, TEST_TEMP, TEST_VDD,
                                   "trim")
     codes, refusals = population.trim(corner, parts, trim_cards)
-    for reason, count in sorted(Counter(refusals.values()).items()):
-        print(f"# refused as {reason}: {count}")
+    for reason, count in sorted(Counter(refusal.reason for refusal in refusals.values()).items()):
+        first = min(index for index, refusal in refusals.items() if refusal.reason == reason)
+        print(f"# refused as {reason}: {count} parts, the first (part {first}) with {refusals[first]}")
     print(f"refused_parts = {len(refusals)}")
 
     # judgement over temperature and supply

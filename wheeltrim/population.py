@@ -195,7 +195,7 @@ def reading(response, code):
 def trim(corner, parts, trim_cards):
     """Each part's code from its own tone readings at the trim codes, with reading noise of a fixed seed.
 
-    Returns ({part: code or None}, {part: reason of a refusal}).
+    Returns ({part: code or None}, {part: its refusal, a production.TrimRefused}).
     """
     instances = [(f"p{part.index}c{code}", part.instance(code, TEST_TEMP))
                  for part in parts for code in production.TRIM_CODES]
@@ -209,7 +209,7 @@ def trim(corner, parts, trim_cards):
             codes[part.index] = production.choose(production.add_noise(found, READING_SEED + part.index)).code
         except production.TrimRefused as refusal:
             codes[part.index] = None
-            refusals[part.index] = refusal.reason
+            refusals[part.index] = refusal
     return codes, refusals
 
 
@@ -307,7 +307,8 @@ def table_rows(parts, trims, refusals, results):
     rows = []
     for row, part in enumerate(parts):
         codes = {name: trims[name][part.index] for name in ("trimmed", "reference")}
-        rows.append((part.index, codes["trimmed"], refusals.get(part.index, ""), codes["reference"],
+        refusal = refusals.get(part.index)
+        rows.append((part.index, codes["trimmed"], refusal.reason if refusal else "", codes["reference"],
                      *(results[name][row] for name in ("untrimmed", "trimmed", "reference"))))
     return rows
 
