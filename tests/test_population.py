@@ -66,6 +66,26 @@ def test_unusable_samples_fail(samples):
         Statistics.of(("x", "y"), samples)
 
 
+# readings of the copies
+
+def test_two_vprog_readings_give_beta_and_vos():
+    beta, vos = np.array([2.5e-4, 2.4e-4]), np.array([-3e-3, 1e-3])
+    vprog = (0.315, 0.355)
+    readings = mismatch.Transconductors(vprog, None, None, None, {})
+    values = beta[:, None] * (np.array(vprog)[None, :] + vos[:, None])
+    found_beta, found_vos = readings.lines(values)
+    assert found_beta == pytest.approx(beta) and found_vos == pytest.approx(vos)
+
+
+def test_every_copy_starts_from_the_nominal_copy():
+    nodes = {"xcell1.da": 0.33, "vcmfb1": 2.2, "nbias": 1.07, "xbias.x1": 1.0, "n.xcell1.xj3.nsg13_hv_nmos#di": 0.3,
+             "xcell1.x57.dt": 0.0, "vop1#branch": 1e-6}
+    lines = mismatch._nodesets(nodes, 3, ("xcell", "vcmfb")).splitlines()
+    assert sorted(lines) == sorted([".nodeset v(xcell1.da)=0.33", ".nodeset v(xcell2.da)=0.33",
+                                    ".nodeset v(xcell3.da)=0.33", ".nodeset v(vcmfb1)=2.2", ".nodeset v(vcmfb2)=2.2",
+                                    ".nodeset v(vcmfb3)=2.2", ".nodeset v(nbias)=1.07", ".nodeset v(xbias.x1)=1.0"])
+
+
 # mismatch header
 
 def test_header_takes_the_mismatch_sections_and_the_seed():
