@@ -255,8 +255,8 @@ print gm_re gm_im yin_re yin_im yout_re yout_im yl1_re yl1_im yl2_re yl2_im yc1_
         try:
             log = sim.run(corner, name, deck)
         except sim.SimulationError:
-            log = "Transient op started"
-        if "Transient op started" in log:
+            log = None
+        if log is None or "Transient op started" in log:
             return small_signal(corner, vprog, frequency, temp, vdd, name)
     else:
         log = sim.run(corner, name, deck)
