@@ -131,8 +131,8 @@ Results
 -------
 
 All figures come from ``signoff sim signoff/wheeltrim.toml population --corner tt --samples 0`` at
-commit 58266fe, source model, with block simulations of the extracted gm_cell and cmff and the other
-blocks' schematics. The run took 130 s of CPU time.
+commit e97bc36, source model, with block simulations of the extracted gm_cell and cmff and the other
+blocks' schematics. The run took 130 to 145 s of CPU time over three runs.
 
 Measured statistics
 ~~~~~~~~~~~~~~~~~~~
