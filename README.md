@@ -167,7 +167,7 @@ run ends in SIGNOFF OPEN or SIGNOFF FAIL, and the macro is not signed off.
 | `records/` | the configuration of the long model records, run by `make records` |
 | `netlists/` | the levels above the leaf cells: `tune.spice` (tuning loop) and `wheeltrim.spice` (top) |
 | `benches/` | ngspice testbenches and the Python command testbenches (`cell.py`, `trim.py`, `thd.py`, and `records.py` for `make records`) that signoff runs; `benches/blocks/` holds the block testbenches of gm_cell and cmff and two standalone block checks that are not part of the sign-off |
-| `wheeltrim/` | product Python: the coherent-sampling FFT (`spectrum.py`), ngspice runs (`sim.py`), the trim search (`trim.py`) and the measurements and data files of the records (`records.py`) |
+| `wheeltrim/` | product Python: the coherent-sampling FFT (`spectrum.py`), ngspice runs (`sim.py`), the production trim (`production.py`, `trim.py`), the model's block simulations (`blocks.py`, `model.py`), the mismatch of block copies (`mismatch.py`), the model population (`population.py`) and the records (`records.py`) |
 | `signoff/` | the sign-off configurations (the filter, and gm_cell and cmff drawn alone), the locked limits (an exact copy) and the pending list |
 | `scripts/` | the DAC netlist generator, the finger-joining script for the extracted core, the results table and the plots of the records |
 | `tests/` | tests of the FFT on synthetic records and of the finger-joining script, and the planted faults |
