@@ -120,6 +120,7 @@ tt unless they say otherwise.
 .. image:: plots/cutoff_code.png
 .. image:: plots/thd_spectrum.png
 .. image:: plots/noise.png
+.. image:: plots/cutoff_corners.png
 .. image:: plots/cutoff_temperature.png
 .. image:: plots/population.png
 

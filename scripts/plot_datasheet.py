@@ -136,7 +136,7 @@ def temperature_plot(spec, folder):
         axis.grid(True, alpha=0.3)
     axes[0].set_ylabel("trimmed cutoff (MHz)")
     axes[1].legend(fontsize=7)
-    save(fig, folder, "cutoff_temperature.png")
+    save(fig, folder, "cutoff_corners.png")
 
 
 def population_plot(spec, folder):
