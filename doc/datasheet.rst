@@ -103,7 +103,7 @@ trim. The population is described in doc/population.rst and the trim in doc/trim
 Production trim
 ---------------
 
-The tester applies a 0.2 V peak differential tone at 2.0 MHz at 27 C and 3.3 V, reads the gain and
+The tester applies a 0.2 V peak differential tone at 1.5 MHz at 27 C and 3.3 V, reads the gain and
 phase of the output tone at codes 0, 8, 16, 24 and 31, and passes the readings to
 ``wheeltrim.production.choose``. It fits passband gain, pole frequency and Q together and returns
 the code whose -3 dB point lies nearest 2.011 MHz, or refuses the part. The readings must be good

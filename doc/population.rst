@@ -245,7 +245,7 @@ readings, not in the parts' spread. The cells' excess phase falls as Vprog rises
 testbench (``signoff sim signoff/wheeltrim.toml model --corner tt --samples 0`` at the same commit)
 gives a lag of 4.25 ns at code 0 and 2.03 ns at code 31, which at the fixed 2.0 MHz tone is 3.1 deg
 per cell at code 0 and 1.5 deg at code 31. Q therefore moves with the code, while the procedure fits
-one Q to every code. The production trim notes (section Why 2.0 MHz) already name this case as the
+one Q to every code. The production trim notes (section Tone frequency) already name this case as the
 procedure's main open point. The transistors have the same lag, since the model takes it from their
 own Gm at 2 MHz.
 

@@ -211,8 +211,8 @@ def excess_cases():
     for pole_mhz in (1000.0, 400.0, 200.0):
         for best, offset in ((2, -0.3), (16, 0.0), (29, 0.3)):
             spec = part(q=0.70, best=best, offset=offset, cell_pole_mhz=pole_mhz)
-            for tone in (TONE, 1.0):
-                name = f"excess_{pole_mhz:.0f}MHz_code{best:02d}" + ("" if tone == TONE else "_tone1MHz")
+            for tone in (TONE, 1.0, 2.0):
+                name = f"excess_{pole_mhz:.0f}MHz_code{best:02d}" + ("" if tone == TONE else f"_tone{tone:.0f}MHz")
                 out.append(case(name, "excess", f"cell pole at {pole_mhz:.0f} MHz besides the design lag, Q 0.70, "
                                 f"f3 of code {best} {offset:+.1f} step, tone {tone} MHz", spec, tone=tone))
     return out
@@ -386,15 +386,16 @@ def table(data):
 
 def transistor_table(path=TRANSISTOR):
     """Each transistor part's predicted -3 dB point at its right code against the .ac sweep's, and its code."""
-    lines = [".. list-table::", "   :header-rows: 1", "", "   * - corner", "     - right code", "     - predicted f3",
-             "     - true f3", "     - error", "     - code"]
+    lines = [".. list-table::", "   :header-rows: 1", "", "   * - corner", "     - tone", "     - right code",
+             "     - predicted f3", "     - true f3", "     - error", "     - code"]
     data = json.loads(path.read_text())
     for item in data["parts"]:
         rows = [dict(row, peak=production.TONE_PEAK * 10 ** (row["gain_db"] / 20)) for row in item["readings"]]
         right = item["codes"][0]
-        lines += [f"   * - {item['corner']}", "     - " + " or ".join(map(str, item["codes"]))]
+        lines += [f"   * - {item['corner']}", f"     - {item['tone_mhz']:.1f} MHz",
+                  "     - " + " or ".join(map(str, item["codes"]))]
         try:
-            trim = production.choose(to_readings(rows), tone_mhz=data["tone_mhz"])
+            trim = production.choose(to_readings(rows), tone_mhz=item["tone_mhz"])
         except production.TrimRefused as error:
             lines += ["     -", "     -", "     -", f"     - refused ({error.reason})"]
             continue

@@ -19,7 +19,8 @@ CASES = ROOT / "tests" / "cases" / "trim" / "cases.json"
 DATA = json.loads(CASES.read_text())
 BY_NAME = {item["name"]: item for item in DATA["cases"]}
 TRANSISTOR = json.loads((ROOT / "tests" / "cases" / "trim" / "transistor.json").read_text())
-PARTS = {item["corner"]: item for item in TRANSISTOR["parts"]}
+PARTS = {(item["corner"], item["tone_mhz"]): item for item in TRANSISTOR["parts"]}
+CORNERS = [pytest.param(corner, tone, id=f"{corner}-{tone:g}MHz") for corner, tone in PARTS]
 
 # chi-square bound of the residual for reading noise alone, in units of the reading accuracy
 NOISE_ONLY = 3.0
@@ -28,11 +29,13 @@ NOISE_ONLY = 3.0
 FIXED_POLE = ("wrong code: a cell pole at {pole} MHz that stays put while the code moves f0 lies within the model "
               "tolerance, and the fit reads the -3 dB point {error} % low")
 MISSES = {
-    "excess_200MHz_code02": (FIXED_POLE.format(pole=200, error=0.8), AssertionError),
+    "excess_400MHz_code02": (FIXED_POLE.format(pole=400, error=0.5), AssertionError),
+    "excess_200MHz_code02": (FIXED_POLE.format(pole=200, error=1.0), AssertionError),
+    "excess_200MHz_code02_tone2MHz": (FIXED_POLE.format(pole=200, error=0.8) + " at the 2.0 MHz tone", AssertionError),
     "excess_400MHz_code02_tone1MHz": (FIXED_POLE.format(pole=400, error=0.6) + " at the 1.0 MHz tone", AssertionError),
     "excess_200MHz_code02_tone1MHz": (FIXED_POLE.format(pole=200, error=1.2) + " at the 1.0 MHz tone", AssertionError),
     "excess_200MHz_code16_tone1MHz": (FIXED_POLE.format(pole=200, error=1.2) + " at the 1.0 MHz tone", AssertionError),
-    "refuse_output_pole_20MHz": ("refused as code_law: the 5.7 deg the pole adds at the tone is the same at every "
+    "refuse_output_pole_20MHz": ("refused as code_law: the 4.3 deg the pole adds at the tone is the same at every "
                                  "code, and a free ratio per code takes it up within the model tolerance",
                                  AssertionError),
 }
@@ -168,10 +171,10 @@ def test_f3_differs_from_f0_by_several_percent():
     assert f3_over_f0(0.68) == pytest.approx(1.0094, abs=1e-4)
 
 
-def test_tone_level_floor_is_below_the_lowest_response_in_reach():
-    lowest = min(r["gain_db"] for item in DATA["cases"] if item["family"] in ("reach", "random", "noisy")
-                 for r in item["readings"])
-    assert lowest > production.MIN_TONE_DB + 5
+def test_tone_level_floor_and_full_scale_clear_every_response_in_reach():
+    rows = [r for item in DATA["cases"] if item["family"] in ("reach", "random", "noisy") for r in item["readings"]]
+    assert min(r["gain_db"] for r in rows) > production.MIN_TONE_DB + 10
+    assert max(r["peak"] for r in rows) < 0.6 * production.FULL_SCALE
 
 
 # --- Exact readings ----------------------------------------------------------------------------
@@ -255,11 +258,11 @@ def butterworth_code(item):
     return min(range(32), key=lambda code: abs(math.log(f3[code] / TARGET_MHZ))), p[0]
 
 
-@pytest.mark.parametrize("name, high, gain", [("counter_q_0.733", (0.035, 0.05), (0.25, 0.35)),
-                                              ("counter_q_0.755", (0.055, 0.07), (0.45, 0.55))])
+@pytest.mark.parametrize("name, high, gain", [("counter_q_0.733", (0.018, 0.03), (0.2, 0.3)),
+                                              ("counter_q_0.755", (0.033, 0.047), (0.3, 0.42))])
 def test_butterworth_fit_lands_high_the_fit_does_not(name, high, gain):
-    """A Butterworth-shape fit reads the part's Q as passband gain and lands two or three codes high
-    (4.5 % and 6.2 %), and the fit lands on the best code."""
+    """A Butterworth-shape fit reads the part's Q as passband gain and lands one or two codes high
+    (2.3 % and 4.0 %), and the fit lands on the best code."""
     item = BY_NAME[name]
     f3 = item["expect"]["f3_mhz"]
     naive, naive_gain = butterworth_code(item)
@@ -319,19 +322,20 @@ def f3_errors(draws, seed):
 
 def test_stated_accuracy_is_the_limit(monkeypatch):
     """At the stated accuracy the -3 dB point is good to NEAR_BOUNDARY over 1000 draws, so a code is
-    off by one only for a target that near a boundary. At twice these figures it is not, and a code
-    falls outside the band."""
+    off by one only for a target that near a boundary. At twice these figures it is not. A code outside
+    the band also needs the target near a boundary, and at the 1.5 MHz tone the 1000 draws do not meet
+    one, so only the -3 dB error is checked there."""
     errors, outside = f3_errors(5, seed=1)
     assert outside == 0
     assert np.max(np.abs(errors)) < NEAR_BOUNDARY
-    assert 0.0004 < np.std(errors) < 0.0007  # about 0.055 % rms
+    assert 0.00033 < np.std(errors) < 0.00055  # about 0.042 % rms
 
     monkeypatch.setattr(production, "READING_DB_RMS", 2 * production.READING_DB_RMS)
     monkeypatch.setattr(production, "READING_DEG_RMS", 2 * production.READING_DEG_RMS)
     errors, outside = f3_errors(5, seed=2)
-    assert outside >= 1
-    assert np.max(np.abs(errors)) > 1.5 * NEAR_BOUNDARY
-    assert 0.0008 < np.std(errors) < 0.0014
+    assert np.sum(np.abs(errors) > NEAR_BOUNDARY) >= 1
+    assert np.max(np.abs(errors)) > 1.2 * NEAR_BOUNDARY
+    assert 0.0007 < np.std(errors) < 0.0011  # about 0.083 % rms
 
 
 # --- Tone frequency --------------------------------------------------------------------------------
@@ -345,24 +349,28 @@ def f3_error(item):
     return math.log(predicted / item["expect"]["f3_mhz"][best])
 
 
-def test_tone_near_the_target_reads_a_fixed_cell_pole_better():
-    """A cell pole that stays put while the code moves f0 reads the -3 dB point low at either tone, but at
-    2.0 MHz by at most 0.7 times what 1.0 MHz does, and it shows four to seven times more in the residual."""
+def test_higher_tone_reads_a_fixed_cell_pole_better():
+    """A cell pole that stays put while the code moves f0 reads the -3 dB point low at every tone, less so
+    the higher the tone. At 1.5 MHz the error is 0.77 to 0.84 times that at 1.0 MHz and 1.3 to 1.4 times
+    that at 2.0 MHz, and the residual 2.4 to 3.2 times that at 1.0 MHz and about half that at 2.0 MHz."""
     for pole in (1000, 400, 200):
         for best in (2, 16, 29):
-            near = BY_NAME[f"excess_{pole}MHz_code{best:02d}"]
+            tone = BY_NAME[f"excess_{pole}MHz_code{best:02d}"]
             low = BY_NAME[f"excess_{pole}MHz_code{best:02d}_tone1MHz"]
-            assert f3_error(low) < f3_error(near) < 0
-            assert abs(f3_error(near)) < 0.7 * abs(f3_error(low))
-            assert trim(near).residual > 3.5 * trim(low).residual
+            high = BY_NAME[f"excess_{pole}MHz_code{best:02d}_tone2MHz"]
+            assert f3_error(low) < f3_error(tone) < f3_error(high) < 0
+            assert 0.7 < f3_error(tone) / f3_error(low) < 0.9
+            assert 1.2 < f3_error(tone) / f3_error(high) < 1.5
+            assert 2.2 < trim(tone).residual / trim(low).residual < 3.6
+            assert 0.4 < trim(tone).residual / trim(high).residual < 0.7
 
 
 def test_lower_tone_scatters_less_on_a_perfect_biquad():
-    """On a perfect biquad a 1.0 MHz tone would scatter the -3 dB point less than 2.0 MHz does (about
-    0.04 % against 0.055 % rms): the 2.0 MHz tone is chosen for parts that are not quite biquads."""
+    """On a perfect biquad the -3 dB point scatters about 0.037 % rms at a 1.0 MHz tone, 0.039 % at
+    1.5 MHz and 0.049 % at 2.0 MHz."""
     rng = np.random.default_rng(3)
     scatter = {}
-    for tone in (1.0, 2.0):
+    for tone in (1.0, 1.5, 2.0):
         errors = []
         for item in DATA["cases"]:
             if item["family"] != "noisy":
@@ -377,20 +385,20 @@ def test_lower_tone_scatters_less_on_a_perfect_biquad():
             result = choose(add_noise(rows, rng), tone_mhz=tone)
             errors.append(math.log(result.f3_mhz[best] / item["expect"]["f3_mhz"][best]))
         scatter[tone] = np.std(errors)
-    assert 0.0003 < scatter[1.0] < 0.0005 and 0.00045 < scatter[2.0] < 0.00065
-    assert scatter[1.0] < scatter[2.0]
+    assert 0.0003 < scatter[1.0] < 0.00045 and 0.0003 < scatter[1.5] < 0.00047 and 0.0004 < scatter[2.0] < 0.0006
+    assert scatter[1.0] < scatter[2.0] and scatter[1.5] < scatter[2.0]
 
 
 def test_the_tone_and_codes():
-    assert production.TONE_MHZ == 2.0
+    assert production.TONE_MHZ == 1.5
     assert production.TRIM_CODES == (0, 8, 16, 24, 31)
-    assert all(item["tone_mhz"] == 2.0 for item in DATA["cases"] if item["family"] != "excess")
-    assert TRANSISTOR["tone_mhz"] == 2.0
+    assert all(item["tone_mhz"] == 1.5 for item in DATA["cases"] if item["family"] != "excess")
+    assert sorted(PARTS) == sorted((corner, tone) for corner in ("tt", "ss", "ff") for tone in (1.5, 2.0))
 
 
 def test_fixed_reading_errors():
     """A gain error common to all codes is read as G and moves nothing else; a phase error common to all
-    codes (a delay between the tester's input and output paths) biases the -3 dB point by about 1.1 %
+    codes (a delay between the tester's input and output paths) biases the -3 dB point by about 1.4 %
     per degree without showing in the residual, so the paths must match to the reading accuracy."""
     rows = typical()
     exact = choose(rows)
@@ -398,7 +406,7 @@ def test_fixed_reading_errors():
     assert gain.gain_db == pytest.approx(exact.gain_db - 0.4, abs=1e-6)
     assert gain.f3_mhz == pytest.approx(exact.f3_mhz, rel=1e-9)
     phase = choose([Reading(r.code, r.gain_db, r.phase_deg - 0.1, r.peak) for r in rows])
-    assert math.log(phase.f3_mhz[16] / exact.f3_mhz[16]) == pytest.approx(-0.00114, abs=0.0001)
+    assert math.log(phase.f3_mhz[16] / exact.f3_mhz[16]) == pytest.approx(-0.00136, abs=0.0001)
     assert phase.residual < NOISE_ONLY / 2
 
 
@@ -520,54 +528,70 @@ def transistor_readings(item):
             for r in item["readings"]]
 
 
-def model_errors(rows, result):
+def model_errors(item, result):
+    rows = transistor_readings(item)
     codes = np.array([r.code for r in rows])
-    h = production.response(TRANSISTOR["tone_mhz"], result.gain_db,
-                            production.pole_mhz(result.f0_mhz, codes), result.q, result.lag)
+    h = production.response(item["tone_mhz"], result.gain_db, production.pole_mhz(result.f0_mhz, codes), result.q,
+                            result.lag)
     gain = 20 * np.log10(np.abs(h)) - [r.gain_db for r in rows]
     phase = np.degrees(np.angle(h)) - [r.phase_deg for r in rows]
     return np.sqrt(np.mean(gain ** 2)), np.sqrt(np.mean(phase ** 2))
 
 
-@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
-def test_model_tolerance_covers_the_transistors(corner):
-    """The lagged fit misses each corner by no more than the model tolerance, far above the reading
-    accuracy. Without the lag the same tolerance would refuse the part."""
-    rows = transistor_readings(PARTS[corner])
-    result = fit(rows)
-    gain_rms, phase_rms = model_errors(rows, result)
+@pytest.mark.parametrize("corner, tone", CORNERS)
+def test_model_tolerance_covers_the_transistors(corner, tone):
+    """The lagged fit misses each part by no more than the model tolerance, and by more than reading noise
+    alone (about 1). At 1.5 MHz the miss is smaller than at 2.0 MHz, and tt and ff read only about 2."""
+    item = PARTS[corner, tone]
+    result = fit(transistor_readings(item), tone)
+    gain_rms, phase_rms = model_errors(item, result)
     assert gain_rms < production.MODEL_DB_RMS and phase_rms < production.MODEL_DEG_RMS
-    assert result.residual > NOISE_ONLY
+    assert result.residual > (NOISE_ONLY if tone == 2.0 or corner == "ss" else 1.5)
     assert result.departure < production.MAX_RESIDUAL / 2
-    assert fit(rows, lag=0.0).departure > production.MAX_RESIDUAL
+
+
+def test_without_the_lag_the_tolerance_refuses_most_corners():
+    """At 2.0 MHz the lag-free fit is refused at every corner. At 1.5 MHz the lag shows less at the tone,
+    and ff passes without it (about 2.3), reading its -3 dB point 2.7 % low."""
+    for (corner, tone), item in PARTS.items():
+        departure = fit(transistor_readings(item), tone, lag=0.0).departure
+        if (corner, tone) == ("ff", 1.5):
+            assert 2.0 < departure < production.MAX_RESIDUAL
+        else:
+            assert departure > production.MAX_RESIDUAL
+    item = PARTS["ff", 1.5]
+    plain = fit(transistor_readings(item), 1.5, lag=0.0)
+    predicted = production.pole_mhz(plain.f0_mhz, 6) * f3_over_f0(plain.q, 0.0)
+    assert -0.035 < math.log(predicted / item["f3_mhz"]["6"]) < -0.02
 
 
 @pytest.mark.parametrize("name", [marked(item["name"]) for item in TRANSISTOR["parts"]])
 def test_transistor_parts_give_their_code(name):
     item = next(item for item in TRANSISTOR["parts"] if item["name"] == name)
-    assert choose(transistor_readings(item), tone_mhz=TRANSISTOR["tone_mhz"]).code in item["codes"]
+    assert choose(transistor_readings(item), tone_mhz=item["tone_mhz"]).code in item["codes"]
 
 
-@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
-def test_transistor_parts_are_read_within_a_percent(corner):
-    """Every corner's -3 dB points are predicted within 1 % of the .ac sweep's, and within 0.5 % at the
+@pytest.mark.parametrize("corner, tone", CORNERS)
+def test_transistor_parts_are_read_within_a_percent(corner, tone):
+    """Every part's -3 dB points are predicted within 1 % of the .ac sweep's, and within 0.5 % at the
     codes next to the target."""
-    item = PARTS[corner]
-    result = choose(transistor_readings(item))
+    item = PARTS[corner, tone]
+    result = choose(transistor_readings(item), tone_mhz=tone)
     for code, true in item["f3_mhz"].items():
         error = abs(math.log(result.f3_mhz[int(code)] / true))
         assert error < (0.005 if abs(math.log(true / TARGET_MHZ)) < 0.02 else 0.01)
 
 
-def test_passband_gain_known_brings_tt_to_its_code():
+@pytest.mark.parametrize("tone", [1.5, 2.0])
+def test_passband_gain_known_brings_tt_to_its_code(tone):
     """With G held at the passband gain read at 1 kHz, the tt part's -3 dB point is right to 0.25 %."""
-    item = PARTS["tt"]
+    item = PARTS["tt", tone]
     rows = transistor_readings(item)
     codes = np.array([r.code for r in rows])
     gains, phases = np.array([r.gain_db for r in rows]), np.array([r.phase_deg for r in rows])
 
     def residuals(p):
-        h = production.response(2.0, item["passband_db"], production.pole_mhz(math.exp(p[0]), codes), p[1])
+        h = production.response(tone, item["passband_db"], production.pole_mhz(math.exp(p[0]), codes), p[1])
         return np.concatenate([(20 * np.log10(abs(h)) - gains) / production.READING_DB_RMS,
                                (np.degrees(np.angle(h)) - phases) / production.READING_DEG_RMS])
 
@@ -578,21 +602,24 @@ def test_passband_gain_known_brings_tt_to_its_code():
 
 
 def test_fitting_the_lag_is_no_better(monkeypatch):
-    """A fitted lag moves the transistor parts' -3 dB points by 0.3 % at most and picks the same codes,
-    lands within the process spread for ff (0.038), and takes up an output pole at 20 MHz that the design
-    lag refuses."""
-    for corner, item in PARTS.items():
+    """A fitted lag moves the transistor parts' -3 dB points by 0.3 % at most (0.17 % at 1.5 MHz) and picks
+    the same codes, lands within the process spread for ff (0.037 to 0.038), and takes up an output pole at
+    20 MHz that the design lag refuses, trimming it two codes (4.2 %) high."""
+    for (corner, tone), item in PARTS.items():
         rows = transistor_readings(item)
-        fixed, free = fit(rows), fit(rows, lag=None)
+        fixed, free = fit(rows, tone), fit(rows, tone, lag=None)
         shift = math.log(free.f0_mhz * f3_over_f0(free.q, free.lag) / (fixed.f0_mhz * f3_over_f0(fixed.q)))
-        assert abs(shift) < 0.003
-    assert 0.03 < fit(transistor_readings(PARTS["ff"]), lag=None).lag < 0.04
+        assert abs(shift) < (0.002 if tone == 1.5 else 0.003)
+        f3 = [production.pole_mhz(free.f0_mhz, code) * f3_over_f0(free.q, free.lag) for code in range(32)]
+        assert min(range(32), key=lambda code: abs(math.log(f3[code] / TARGET_MHZ))) == item["codes"][0]
+    for tone in (1.5, 2.0):
+        assert 0.03 < fit(transistor_readings(PARTS["ff", tone]), tone, lag=None).lag < 0.04
 
     item = BY_NAME["refuse_output_pole_20MHz"]
     with pytest.raises(TrimRefused):
         trim(item)
     fixed_fit = production.fit
-    monkeypatch.setattr(production, "fit", lambda rows, tone_mhz=2.0, ratio=RATIO, lag=LAG:
+    monkeypatch.setattr(production, "fit", lambda rows, tone_mhz=production.TONE_MHZ, ratio=RATIO, lag=LAG:
                         fixed_fit(rows, tone_mhz, ratio, None))
     code = trim(item).code
-    assert math.log(item["expect"]["f3_mhz"][code] / TARGET_MHZ) > 0.05
+    assert 0.03 < math.log(item["expect"]["f3_mhz"][code] / TARGET_MHZ) < 0.055

@@ -14,7 +14,11 @@ MID_CODE = (CODES - 1) / 2  # tap_k(MID_CODE) == KMID
 
 # tester program
 TARGET_MHZ = 2.011
-TONE_MHZ = 2.0
+# The tone sits below the target. With every reading near the pole, the fitted G takes up a Gm error
+# common to every code (a VDS offset of a cell or of the replica) and the code moves. In the population
+# testbench at tt 99.5 % of parts hold their band with a 1.5 MHz tone, against 98.5 % at 2.0 MHz (see
+# the production trim notes, section Tone frequency).
+TONE_MHZ = 1.5
 TRIM_CODES = (0, 8, 16, 24, 31)
 HALF_STEP = math.log(RATIO) / 2
 
@@ -36,8 +40,8 @@ READING_DB_RMS = 0.003
 READING_DEG_RMS = 0.02
 NEAR_BOUNDARY = 0.0025  # on a log scale, about a quarter of HALF_STEP
 
-# The lagged biquad still misses the extracted filter by up to 0.032 dB and 0.2 deg rms over the tt,
-# ss and ff corners, so this tolerance is added in quadrature to the reading accuracy before the
+# The lagged biquad still misses the extracted filter read at 2.0 MHz by up to 0.032 dB and 0.2 deg rms
+# over the tt, ss and ff corners, so this tolerance is added in quadrature to the reading accuracy before the
 # residual is judged.
 MODEL_DB_RMS = 0.035
 MODEL_DEG_RMS = 0.2
