@@ -51,29 +51,22 @@ Trim
 ----
 
 Each record trims the model as the tester would trim a part, at 27 C and 3.3 V at the record's
-process corner. The model reads the 2.0 MHz tone at codes 0, 8, 16, 24 and 31, each code with its
+process corner. The model reads the 1.5 MHz tone at codes 0, 8, 16, 24 and 31, each code with its
 own card, and the readings get the transistor testbench's reading noise and seed.
 
-At commit f766981 the production procedure refused the model's readings, and the transistors'
-readings as well, both as not a biquad:
+At commit b346893 the procedure accepted the model's readings and the transistors' at both corners:
 
-=========  =================  ===========================
-corner     filter             rms residual of the fit
-=========  =================  ===========================
-tt         model              75.7 times the accuracy
-ss_hot     model              88.4 times the accuracy
-ss_hot     extracted core     82.1 times the accuracy
-=========  =================  ===========================
+=========  =================  ====================================================================
+corner     filter             fit
+=========  =================  ====================================================================
+tt         model              G -0.061 dB, Q 0.721, residual 3.2, code 16 (predicted 2.0154 MHz)
+ss_hot     model              G -0.053 dB, Q 0.706, residual 4.1, code 25 (predicted 2.0257 MHz)
+ss_hot     extracted core     code 25, 2.0098 MHz at 27 C and 3.3 V on its .ac sweep
+=========  =================  ====================================================================
 
-At ss_hot the model reads within 0.03 dB and 0.8 deg of the extracted core at every code, so the
-refusal is the procedure's and not the model's. It looks like the case that the production trim
-notes describe in section Misses, where the cells' own excess phase makes Q move with the code and
-the biquad fit cannot follow. When the procedure refuses,
-the records take the code whose -3 dB point on the model lies nearest the 2.011 MHz target, found
-by the search that the sign-off used before the production procedure. That gives code 16 at tt and
-25 at ss_hot, the same codes as the sign-off's transistor trim. The extracted core reads
-2.0098 MHz at code 25 at 27 C and 3.3 V with slow passives. Once the procedure accepts these
-readings, the records use its code with no change.
+These are the sign-off's codes at the same corners. In an earlier run (f766981), before the cells'
+lag and the replica's compression were in the procedure's model, it refused all three readings as
+not a biquad (residuals 76 to 88 times the reading accuracy).
 
 THD against output swing
 ------------------------
@@ -271,8 +264,8 @@ section Results), close to the model's 1.9598 to 2.0376 MHz.
 Runs
 ----
 
-Every figure and table above comes from one ``make records`` at commit f766981, with no local
-changes, on the extracted core (gm_cell and cmff as extracted, fingers joined, every other block
+Every figure and table above comes from one ``make records`` at commit b346893, with local
+changes to two documents only (the design review and the pending list), on the extracted core (gm_cell and cmff as extracted, fingers joined, every other block
 as its schematic) for the block simulations and the transistor points.
 
 .. list-table::
@@ -295,6 +288,5 @@ as its schematic) for the block simulations and the transistor points.
      - tt at 3.0 and 3.6 V
      - model
 
-Two results of this run are failures and stand as such: the production procedure refused the tone
-readings of both the model and the extracted core, and the model's THD at 1.6 Vpp at ss_hot is
+One result of this run is a failure and stands as such: the model's THD at 1.6 Vpp at ss_hot is
 8.45 dB better than the transistors'.
