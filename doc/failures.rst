@@ -274,6 +274,67 @@ the aim stays missed. What remains to cut is in the DDAs,
 whose dummy diodes and tails carry 0.4 ICM each, and cutting them lowers the DDA's output pole
 while the common-mode loop has little phase to spare (entries above).
 
+Model's cell sweep fails at the cold corners
+--------------------------------------------
+
+Cause: the model testbench's DC sweep of gm_cell starts at the lowest Vprog (0.15 V), and at
+ss_cold and ff_cold ngspice's transient operating point stopped there on a timestep too small
+(nbias, pbias). The first point of each sweep also came from that transient point and sat off the
+DC solution by tens of microamperes.
+
+Fix: gmin and source stepping ahead of the transient operating point in that deck, and the sweep
+starts one step below zero and drops its first point. The nominal cell is odd in its input, so the
+sweep runs from 0 to 1 V and is mirrored.
+
+Production trim refuses every real part
+---------------------------------------
+
+Cause: the first procedure fitted a plain biquad with one Q. Each cell's Gm lags by 2 to 4 ns (about
+2 deg at 2 MHz), and with it the extracted filter departs from a plain biquad by 57 to 82 times the
+reading accuracy, so the trim and thd testbenches stopped at every corner, and the model population
+was refused whole.
+
+Fix: the procedure's model lags every cell by omega0 tau = 0.035 (tau falls as Vprog rises with the
+code, so the lag at the pole is the same at every code), and the residual is judged against the
+reading accuracy plus a model tolerance of 0.035 dB and 0.2 deg (doc/trim.rst).
+
+Production trim one code high
+-----------------------------
+
+Cause: with the lag in place, tt and ss were still trimmed one code high (17 and 26). All five
+readings sit near the pole, so the fitted passband gain trades against the slope of the code law.
+The law was the DAC's geometric one, while the replica's third-order term at k Vref makes f0 rise a
+little less at the low codes. The fit put G 0.08 to 0.14 dB too high and read the -3 dB points 0.7
+to 1.5 % low.
+
+Fix: the code law carries the replica's compression (coefficient 0.017 per square volt, chosen on
+the three extracted parts, so those parts are not an independent check of it). The three parts
+then get their codes with errors of -0.24 to +0.26 %.
+
+Model population at 98.5 %
+--------------------------
+
+Cause: with the tone at 2.0 MHz, 3 of the 200 model parts left 1.92 to 2.08 MHz (trimmed spread
+0.91 % at 27 C against 0.59 % for each part's best code). Each part's VDS offsets add a Gm error
+that is the same at every code, so its law departs a little from the design's, and with every
+reading near the pole the fitted gain takes that up.
+
+Fix: the tone moves to 1.5 MHz, where the high codes read nearer the passband and pin the gain.
+The population reaches 99.5 % (spread 0.70 %), and the three extracted parts read at 1.5 MHz get
+their codes with errors of -0.00 to +0.29 %.
+
+Model THD 8.5 dB too good at 1.6 Vpp
+------------------------------------
+
+Cause: at ss_hot, the model's THD follows a transistor transient of the whole filter within 0.2 dB
+up to 1.2 Vpp, but at 1.6 Vpp it reads -44.0 dB against the transistors' -35.5 dB, whose fifth
+harmonic jumps from -72 to -40 dB between 1.2 and 1.6 Vpp. The model's shape is fitted on a DC sweep
+of one cell with its outputs held at vcm, so it cannot show what the outputs' own swing does to the
+cells' loads and cascodes and to the common-mode loops.
+
+Fix: none yet. The model's THD is stated as valid to 1.2 Vpp at ss_hot (doc/records.rst). A sweep
+with the outputs swinging would be the next step.
+
 Margins still short of their aims
 ---------------------------------
 

@@ -66,3 +66,11 @@ causes. No attempt on this aim was made after the change.
 
 The sign-off's own 8 samples reach 13.9 mV of common-mode shift and a lowest trimmed cutoff of
 1.9442 MHz in the same commit (README), so the 30 samples widen the common-mode shift by 1.7 mV.
+
+Drift between samples
+---------------------
+
+The trim logs of the same run also give each sample's drift after trim (read again from
+``build/mismatch/trim`` at c74f6ee). From 27 to -40 C the cutoff rises by 1.39 % on average with a
+sigma of 0.24 % between samples at 3.0 V (0.25 % at 3.6 V). From 27 to 125 C it falls by 2.20 %
+with a sigma of 0.23 %. The model population's drift (doc/population.rst) is compared with these.

@@ -103,7 +103,7 @@ every temperature. The 200 parts come from numpy seed 2031.
 Trim and judgement
 ~~~~~~~~~~~~~~~~~~
 
-The tester is simulated as the production procedure describes it. Each part is read at the 2.0 MHz
+The tester is simulated as the production procedure describes it. Each part is read at the 1.5 MHz
 tone at codes 0, 8, 16, 24 and 31, with the model card of that code at 27 C and 3.3 V. A card per
 code is needed, because the cells' excess phase and node capacitances move with Vprog, and one card
 would read them as fixed. The gain and phase of the output over the source's tone become a reading,
@@ -130,9 +130,11 @@ reference code. The testbench reads the file back and stops if a field is missin
 Results
 -------
 
-All figures come from ``signoff sim signoff/wheeltrim.toml population --corner tt --samples 0`` at
-commit e97bc36, source model, with block simulations of the extracted gm_cell and cmff and the other
-blocks' schematics. The run took 130 to 145 s of CPU time over three runs.
+The statistics come from ``signoff sim signoff/wheeltrim.toml population --corner tt --samples 0`` at
+commit e97bc36, and the yields from the same command at b346893 (production trim with the 1.5 MHz
+tone), source model, with block simulations of the extracted gm_cell and cmff and the other blocks'
+schematics. The statistics, untrimmed and reference figures are the same in both runs, because the
+seeds and the blocks did not change. The run took 130 to 145 s of CPU time.
 
 Measured statistics
 ~~~~~~~~~~~~~~~~~~~
@@ -224,10 +226,10 @@ Yield
      - cutoff over the nine conditions
      - spread at 27 C, 3.3 V (sigma/mean)
    * - production trim
-     - 0 %
-     - 200 (not_biquad)
-     -
-     -
+     - 99.5 %
+     - 0
+     - 1.9263 to 2.0811 MHz
+     - 0.70 %
    * - untrimmed, code 16
      - 88 %
      -
@@ -239,15 +241,11 @@ Yield
      - 1.9325 to 2.0697 MHz
      - 0.59 %
 
-The stretch row misses by the whole of its 99 %. The procedure refuses every part as not a biquad, the
-first with an rms residual of 75.4 times the reading accuracy against at most 3. The cause is in the
-readings, not in the parts' spread. The cells' excess phase falls as Vprog rises. The model
-testbench (``signoff sim signoff/wheeltrim.toml model --corner tt --samples 0`` at the same commit)
-gives a lag of 4.25 ns at code 0 and 2.03 ns at code 31, which at the fixed 2.0 MHz tone is 3.1 deg
-per cell at code 0 and 1.5 deg at code 31. Q therefore moves with the code, while the procedure fits
-one Q to every code. The production trim notes (section Tone frequency) already name this case as the
-procedure's main open point. The transistors have the same lag, since the model takes it from their
-own Gm at 2 MHz.
+The stretch row is met: 199 of the 200 parts hold 1.92 to 2.08 MHz at all nine conditions after the
+production trim, and none is refused. The one loss reaches 2.0811 MHz at -40 C. With the tone at
+2.0 MHz the same population gave 98.5 % (three losses, spread 0.91 %), and with the first procedure,
+which fitted a plain biquad, every part was refused as not a biquad (doc/failures.rst). The trim
+rescues the 24 parts that fail at mid-code (88 % untrimmed).
 
 The reference set shows that the spread itself leaves room. With each part on the code nearest the
 target, every part passes, with 12.5 kHz to spare at the low end (125 C) and 10.3 kHz at the high end
@@ -257,17 +255,18 @@ fail, 18 of them high.
 Drift from 27 to -40 C
 ~~~~~~~~~~~~~~~~~~~~~~
 
-Between parts, the cutoff's drift from 27 to -40 C at 3.3 V has a sigma of 0.27 % (0.274 % on the
-reference codes, 0.269 % at code 16), about a mean of +1.50 %. The drift to 125 C is -2.30 % with a
-sigma of 0.26 to 0.27 %. No part was trimmed, so the testbench prints no drift for the trimmed set.
+Between parts, the cutoff's drift from 27 to -40 C at 3.3 V has a sigma of 0.27 % (0.273 % on the
+trimmed codes, 0.274 % on the reference codes, 0.269 % at code 16), about a mean of +1.50 %. The drift
+to 125 C is -2.30 % with a sigma of 0.26 to 0.27 %.
 
-The transistors showed a sigma of 0.93 % for the same drift on the 30 samples of ``make mismatch``
-(Mismatch records). The model population carries about a quarter of it. Its untrimmed spread at
-27 C, 1.25 %, is close to the transistors' 1.30 % on the same 30 samples, so the static mismatch is
-there and what is missing drifts. The cells' Vos hardly move, and the errors that do move are the
-replica's Vos and the sense path. Blocks outside the copies
-(bias_gen, cmff and the DDAs, shared by every cell) and the mismatch at 3.0 and 3.6 V, which is taken
-from 3.3 V, are not in the population. We have not found which of them, if any, carries the rest.
+The transistors' 30 mismatch samples of ``make mismatch`` at c74f6ee (Mismatch records), read again
+from that run's logs, drift from 27 to -40 C by +1.39 % with a sigma of 0.24 % at 3.0 V (0.25 % at
+3.6 V), and to 125 C by -2.20 % with a sigma of 0.23 %. The model population's drift spread, 0.27 %,
+is within a tenth of a percent of the transistors'. An earlier design was quoted with a drift sigma of
+0.93 %; that figure does not hold for the present design and was not reproduced here. The untrimmed
+spread at 27 C, 1.25 %, is close to the transistors' 1.30 % on the same 30 samples. The population
+leaves out the mismatch of bias_gen, cmff and the DDAs (shared by every cell), and takes the mismatch
+at 3.0 and 3.6 V from 3.3 V.
 
 Notes
 -----
