@@ -74,3 +74,44 @@ The trim logs of the same run also give each sample's drift after trim (read aga
 ``build/mismatch/trim`` at c74f6ee). From 27 to -40 C the cutoff rises by 1.39 % on average with a
 sigma of 0.24 % between samples at 3.0 V (0.25 % at 3.6 V). From 27 to 125 C it falls by 2.20 %
 with a sigma of 0.23 %. The model population's drift (doc/population.rst) is compared with these.
+
+Production trim on 30 samples
+-----------------------------
+
+The trim testbench was run again on the same 30 samples with the production trim (one 1.5 MHz tone
+read at five codes, doc/trim.rst) in place of the .ac search, with ``signoff sim
+signoff/wheeltrim.toml trim --corner tt --samples 30 -j 5`` at 7b503d5 (extracted core). Every
+sample meets the cutoff and passband rows. 27 samples get the same code as the .ac search at
+c74f6ee, and three are one code off:
+
+.. list-table::
+   :header-rows: 1
+
+   * - sample
+     - production code
+     - .ac search code
+     - trimmed cutoff over supply and temperature
+     - fit
+   * - 2
+     - 15
+     - 16
+     - 1.932 to 2.013 MHz
+     - G -0.038 dB, residual 3.95
+   * - 21
+     - 17
+     - 16
+     - 1.987 to 2.066 MHz
+     - G -0.030 dB, residual 2.22
+   * - 29
+     - 14
+     - 15
+     - 1.927 to 2.015 MHz
+     - G -0.168 dB, residual 8.73
+
+The lowest trimmed cutoff is now 1.9268 MHz (sample 29), against 1.9397 MHz with the .ac search,
+so the 1.94 MHz aimed at for 30 samples is missed by more. The locked limit of 1.92 MHz is met. The
+codes span 14 to 17, passband gain -0.147 to +0.099 dB and noise 139.9 to 144.1 uVrms. Sample 29
+has the largest passband gain error of the set and the largest residual, and its -3 dB point was
+predicted about 2 % high. The population testbench shows the same mechanism on the model: a part's
+own VDS offsets add a Gm error that is the same at every code, and its law departs a little from
+the design's (doc/population.rst).
