@@ -313,3 +313,54 @@ below are in the design at c74f6ee.
        it loses capacitance as vcmfb nears vdd - abs(VTP) in overload. Not changed in this release.
      - doc/design.rst
      - reported
+
+Review of the third release's plan
+----------------------------------
+
+The plan for the model, the production trim and the population went to a reviewer with the
+specification and the changed plan. Three of its findings concern this release (P2 and P3 are in
+the table of the first release). The results name the run that made them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 14 16
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - result
+   * - P1
+     - A one-tone trim that fits a Butterworth shape reads the filter's real Q (about 0.733 at tt,
+       0.755 at ff_cold) as +0.3 to +0.55 dB of passband gain and trims 3.4 to 5.9 % high. A part
+       with -0.3 dB of passband gain is trimmed 3.5 % high by a trim that ignores the gain (S2).
+     - serious
+     - The production trim fits passband gain, pole frequency and Q together from the gain and
+       phase of one tone read at five codes, with each cell's lag and the replica's compression in
+       its model, and picks the code on the -3 dB point. It refuses missing or clipped tones, a
+       response that does not follow the code, a part that is not the model's shape and a target
+       out of reach.
+     - tests/test_production_trim.py (synthetic parts with gain errors of -0.5 to +0.5 dB, Q of
+       0.68 to 0.78, reading noise, each refusal, and three extracted parts), and the trim and thd
+       testbenches, which trim every corner and mismatch sample this way
+     - RESULT_P1
+   * - P4
+     - A model population with nominal temperature coefficients cannot show the drift between parts
+       that the transistors show, and a fault caught only by the stretch yield row gates nothing.
+     - serious
+     - Each model part carries a VDS offset per cell and per replica (Gm = beta (Vprog + Vos)),
+       measured with the tap, capacitor, resistor and sense-path errors on copies of the blocks
+       at -40, 27 and 125 C in the population testbench itself. The model takes its tuning law
+       (width ratio 4, the DAC's tap law) from the design and only device behaviour from block
+       simulations, so the replica fault replica_three_fingers is caught by model_cutoff.
+     - population (row trim_yield_stretch), model (row model_cutoff), fault replica_three_fingers
+     - RESULT_P4
+   * - P5
+     - A cubic fitted on a small sweep cannot show M1 leaving triode near 1.6 Vpp at ss_hot, so a
+       model THD plot up to 1.6 Vpp would read too good.
+     - minor
+     - The model's shape is fitted to seventh order over +-0.9 V of the cell's input at each
+       corner, and its THD is checked against transistor transients at 0.8 to 1.6 Vpp at ss_hot.
+     - ``make records`` (doc/records.rst, section THD against output swing)
+     - RESULT_P5

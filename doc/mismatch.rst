@@ -80,7 +80,7 @@ Production trim on 30 samples
 
 The trim testbench was run again on the same 30 samples with the production trim (one 1.5 MHz tone
 read at five codes, doc/trim.rst) in place of the .ac search, with ``signoff sim
-signoff/wheeltrim.toml trim --corner tt --samples 30 -j 5`` at 7b503d5 (extracted core). Every
+signoff/wheeltrim.toml trim --corner tt --samples 30 -j 5`` at b346893 (extracted core). Every
 sample meets the cutoff and passband rows. 27 samples get the same code as the .ac search at
 c74f6ee, and three are one code off:
 
