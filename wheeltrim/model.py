@@ -15,7 +15,7 @@ from .dac import KMID, RATIO
 
 # tuning law of the design: the replica is a quarter of a cell and carries vref/R at k*vref
 WIDTH_RATIO = 4.0
-VPROG_GRID = np.round(np.arange(0.15, 0.7501, 0.05), 3)
+VPROG_GRID = np.round(np.arange(0.15, 0.8501, 0.05), 3)  # code 31 at ff_hot sits near 0.76 V
 FIT_SWING = 0.9  # largest |vd| of the shape fit, 1.8 Vpp at a cell's input
 VALID_ERROR = 0.01  # the fit holds where it is within 1 % of the cell's current
 TONE = 2.0e6  # the admittances are read near the cutoff, where they set Q
