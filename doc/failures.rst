@@ -286,6 +286,17 @@ Fix: gmin and source stepping ahead of the transient operating point in that dec
 starts one step below zero and drops its first point. The nominal cell is odd in its input, so the
 sweep runs from 0 to 1 V and is mirrored.
 
+Model testbench stops at ff_hot
+-------------------------------
+
+Cause: the first whole sign-off with the model testbench (``bash .ci/run`` in a clean clone at
+7b503d5) stopped at ff_hot, code 31. Fast MOS at 125 C need the highest Vprog, near 0.76 V at code 31, and the cell's
+sweep ended at 0.75 V, so the tuning point lay outside the fit. The planted fault on the replica
+then counted as not caught, because its row failed without the fault too.
+
+Fix: the sweep runs to 0.85 V (e84b09b). ``signoff sim`` of the model testbench at each corner then
+meets the row at every corner and code, 0.09 to 0.29 %.
+
 Production trim refuses every real part
 ---------------------------------------
 
