@@ -118,10 +118,10 @@ Second review of the plan
      - A one-tone trim reads a passband gain error as a cutoff error, and the trim testbench's .ac
        search hides it.
      - serious
-     - Not built yet. The production trim from one measured tone, solving for gain and cutoff at
-       several codes, comes with the third release.
-     - pending (production_trim)
-     - not built yet
+     - The production trim solves for passband gain, pole frequency and Q together from one tone
+       read at five codes (P1 below).
+     - tests/test_production_trim.py (a -0.3 dB part among the counter-examples), trim and thd
+     - fixed: the -0.3 dB part gets its best code. See P1 for the corners
 
 Review of the changed plan
 --------------------------
@@ -317,9 +317,9 @@ below are in the design at c74f6ee.
 Review of the third release's plan
 ----------------------------------
 
-The plan for the model, the production trim and the population went to a reviewer with the
-specification and the changed plan. Three of its findings concern this release (P2 and P3 are in
-the table of the first release). The results name the run that made them.
+The review of the plan gave five findings on the model, the production trim and the population,
+P1 to P5. P2 and P3 are in the table of the first release, and the other three are below. The
+results name the run that made them.
 
 .. list-table::
    :header-rows: 1
@@ -344,7 +344,10 @@ the table of the first release). The results name the run that made them.
      - tests/test_production_trim.py (synthetic parts with gain errors of -0.5 to +0.5 dB, Q of
        0.68 to 0.78, reading noise, each refusal, and three extracted parts), and the trim and thd
        testbenches, which trim every corner and mismatch sample this way
-     - RESULT_P1
+     - met: every corner trims to the code of the .ac search (16 at tt, 25 with slow passives, 6 with
+       fast passives), fitted gain -0.030 to -0.055 dB, and cutoff 1.941 to 2.038 MHz after trim
+       (``bash .ci/run`` at e84b09b). 30 mismatch samples reach 1.927 MHz, three of them one code off
+       (doc/mismatch.rst). Synthetic cases as in doc/trim.rst
    * - P4
      - A model population with nominal temperature coefficients cannot show the drift between parts
        that the transistors show, and a fault caught only by the stretch yield row gates nothing.
@@ -355,7 +358,9 @@ the table of the first release). The results name the run that made them.
        (width ratio 4, the DAC's tap law) from the design and only device behaviour from block
        simulations, so the replica fault replica_three_fingers is caught by model_cutoff.
      - population (row trim_yield_stretch), model (row model_cutoff), fault replica_three_fingers
-     - RESULT_P4
+     - met: 99.5 % of 200 parts after trim, 88 % untrimmed at mid-code; drift sigma from 27 to -40 C
+       0.27 % on the model against 0.24 % on the transistors' 30 samples; model_cutoff 0.09 to 0.29 %,
+       and 50.3 to 50.8 % with the fault, which is caught (``bash .ci/run`` at e84b09b)
    * - P5
      - A cubic fitted on a small sweep cannot show M1 leaving triode near 1.6 Vpp at ss_hot, so a
        model THD plot up to 1.6 Vpp would read too good.
@@ -363,4 +368,7 @@ the table of the first release). The results name the run that made them.
      - The model's shape is fitted to seventh order over +-0.9 V of the cell's input at each
        corner, and its THD is checked against transistor transients at 0.8 to 1.6 Vpp at ss_hot.
      - ``make records`` (doc/records.rst, section THD against output swing)
-     - RESULT_P5
+     - missed above 1.2 Vpp: at ss_hot the model follows the transistors within 0.2 dB to 1.2 Vpp, and
+       reads -44.0 dB against -35.5 dB at 1.6 Vpp. The fit holds over the whole sweep, so the cause is
+       the held outputs of the block sweep (doc/failures.rst). The model's THD is stated as valid to
+       1.2 Vpp (``make records`` at b346893)

@@ -61,7 +61,113 @@ transistors' magnitude responses and the model's cutoff at every code for the da
 Results
 -------
 
-RESULTS_MODEL
+From the sign-off run of ``bash .ci/run`` in a clean clone at e84b09b (model testbench, every corner;
+the transistors are the extracted core):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - code
+     - Vprog
+     - transistors
+     - model
+     - error
+   * - tt
+     - 0
+     - 0.241 V
+     - 1.4333 MHz
+     - 1.4370 MHz
+     - +0.26 %
+   * - tt
+     - 16
+     - 0.335 V
+     - 2.0028 MHz
+     - 2.0073 MHz
+     - +0.23 %
+   * - tt
+     - 31
+     - 0.459 V
+     - 2.7478 MHz
+     - 2.7521 MHz
+     - +0.16 %
+   * - ss_cold
+     - 0
+     - 0.158 V
+     - 1.2135 MHz
+     - 1.2171 MHz
+     - +0.29 %
+   * - ss_cold
+     - 16
+     - 0.220 V
+     - 1.6869 MHz
+     - 1.6918 MHz
+     - +0.29 %
+   * - ss_cold
+     - 31
+     - 0.304 V
+     - 2.3080 MHz
+     - 2.3142 MHz
+     - +0.27 %
+   * - ss_hot
+     - 0
+     - 0.371 V
+     - 1.1590 MHz
+     - 1.1620 MHz
+     - +0.26 %
+   * - ss_hot
+     - 16
+     - 0.516 V
+     - 1.6252 MHz
+     - 1.6280 MHz
+     - +0.18 %
+   * - ss_hot
+     - 31
+     - 0.744 V
+     - 2.2345 MHz
+     - 2.2377 MHz
+     - +0.14 %
+   * - ff_cold
+     - 0
+     - 0.165 V
+     - 1.7872 MHz
+     - 1.7902 MHz
+     - +0.17 %
+   * - ff_cold
+     - 16
+     - 0.231 V
+     - 2.4922 MHz
+     - 2.4967 MHz
+     - +0.18 %
+   * - ff_cold
+     - 31
+     - 0.318 V
+     - 3.4162 MHz
+     - 3.4218 MHz
+     - +0.16 %
+   * - ff_hot
+     - 0
+     - 0.399 V
+     - 1.7137 MHz
+     - 1.7170 MHz
+     - +0.20 %
+   * - ff_hot
+     - 16
+     - 0.553 V
+     - 2.4046 MHz
+     - 2.4072 MHz
+     - +0.11 %
+   * - ff_hot
+     - 31
+     - 0.789 V
+     - 3.3113 MHz
+     - 3.3084 MHz
+     - -0.09 %
+
+The model errs high by 0.09 to 0.29 % everywhere, against the row's 2 %. With the replica's input
+devices planted at three fingers instead of two (fault replica_three_fingers), the transistors'
+cutoff falls by a third and the model's does not, so the same run reads 50.3 to 50.8 % at every
+corner and code and the fault is caught.
 
 The valid swing that the bench prints is where the shape fit stays within 1 % of the cell's DC
 current. That is not a THD bound: at ss_hot the model's THD follows the transistors' to 1.2 Vpp
