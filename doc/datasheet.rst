@@ -94,11 +94,14 @@ Verilog-A model with parameters from block simulations of the extracted gm_cell.
 Cutoff before and after trim
 ----------------------------
 
-Before trim, at mid-code (16), the cutoff follows the passives: the cutoff_untrimmed row shows the
-corners' spread, and cutoff_untrimmed_spread the mismatch spread at tt. After trim, the cutoff row
-holds every corner at 3.0 and 3.6 V and at -40, 27 and 125 C. The model population (trim_yield_stretch)
-gives the share of parts within 2.0 MHz +-4 % after trim and, for comparison, at mid-code without
-trim. The population is described in doc/population.rst and the trim in doc/trim.rst.
+Before trim, at mid-code (16), the cutoff follows the passives: 2.003 MHz at tt and 1.62 to
+2.49 MHz over the corners, with a mismatch spread (sigma/mean, 8 samples at tt) of 1.53 %. The
+untrimmed differential output offset is 10.3 mV (3 sigma, 8 samples). After trim at 27 C and
+3.3 V, the cutoff lies within 1.941 to 2.038 MHz at every corner, at 3.0 and 3.6 V and at -40, 27
+and 125 C, and within 1.932 to 2.058 MHz over the 8 mismatch samples. Of a population of 200
+model parts at tt, 88 % lie within 2.0 MHz +-4 % over temperature and supply at mid-code, and
+99.5 % after the production trim (doc/population.rst). All of these come from the run named in the
+table above.
 
 Production trim
 ---------------
@@ -114,7 +117,10 @@ Plots
 -----
 
 The plots are drawn by ``scripts/plot_datasheet.py`` from the same sign-off run as the table, at
-tt unless they say otherwise.
+tt unless they say otherwise. In the trimmed cutoff against temperature, ss_cold and ss_hot
+coincide, because both trim the same process at 27 C and are judged at the same temperatures and
+supplies (and so do ff_cold and ff_hot). The model's trimmed cutoff from -40 to 125 C in 15 C steps
+and its THD against output swing are records of ``make records`` (doc/records.rst).
 
 .. image:: plots/response.png
 .. image:: plots/cutoff_code.png
@@ -127,7 +133,10 @@ tt unless they say otherwise.
 Layout
 ------
 
-gm_cell and cmff are drawn by ``layout/core.py``. The rest of the macro is not drawn yet.
+gm_cell and cmff are drawn by ``layout/core.py``, pass DRC and LVS, and are extracted into every
+filter testbench. gm_cell takes 24,972 um2 (188.8 by 132.3 um) and cmff 9,999 um2 (110.8 by
+90.3 um). The rest of the macro (the other three cells, the integrating and lag capacitors, the
+DAC, the tuning loop and the DDAs) is not drawn yet, so the macro's area is not known.
 
 .. image:: ../layout/gm_cell.png
 .. image:: ../layout/cmff.png

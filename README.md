@@ -8,14 +8,20 @@ cascodes, a shared common-mode feedforward branch, two differential-difference c
 feedback amplifiers and a constant-Gm tuning loop with a 5-bit resistor-string DAC. Every device
 is an sg13_hv MOS, a cap_cmim or an rppd resistor.
 
-This is the second release. The transconductor (gm_cell) and the common-mode feedforward branch
-(cmff) are drawn by `layout/core.py`, pass DRC and LVS in their own configurations, and their
-extractions replace the schematics in every filter testbench. The filter testbenches take Magic's
-extraction with each device's fingers joined into one multi-finger instance
-(`scripts/merge_fingers.py`), which signoff matches against the schematic and Magic's wiring
-capacitance before it simulates it. The other blocks are still
-schematics with estimated wire loads. The design is described in `doc/design.rst` and the layout
-in `doc/layout.rst`.
+This is the third release. The whole filter is transistors, with the transconductor (gm_cell) and
+the common-mode feedforward branch (cmff) drawn by `layout/core.py` and simulated from Magic's
+extraction in every filter testbench. A Verilog-A model of the filter (`model/wheeltrim.va`) takes
+its parameters from block simulations of the extracted gm_cell at each corner and is held to the
+transistors' cutoff. The tester's production trim (`wheeltrim/production.py`) picks the code from
+one tone read at five codes, and the testbenches trim every corner and mismatch sample with it. The
+datasheet is [doc/datasheet.rst](doc/datasheet.rst). The design is described in `doc/design.rst`, the layout in
+`doc/layout.rst`, the model in `doc/model.rst`, the trim in `doc/trim.rst` and the model population
+in `doc/population.rst`.
+
+The macro has no logic. Its trim pins are static levels from the chip's trim register, set once by
+the tester, and the DAC's own inverters make their complements. The sign-off's logic checks (a
+reset test in Icarus that fails on any unknown output, and the OpenROAD flow with its slack at slow
+and fast corners) judge synthesised logic, so they have nothing to judge here.
 
 ## Block diagram
 
@@ -46,20 +52,24 @@ in `doc/layout.rst`.
 ## Results
 
 The figures come from one run of `bash .ci/run` (which runs `signoff run` on each configuration) in
-a clean clone at commit c74f6ee, with CI=true and an empty HOME. "extracted core" means that the
-testbench simulated Magic's extraction of gm_cell and cmff (capacitance only, fingers joined) with
-every other block as its schematic. The five corners are tt (3.3 V, 27 C), ss_cold and ss_hot (3.0 V,
--40 and 125 C, slow passives) and ff_cold and ff_hot (3.6 V, -40 and 125 C, fast passives). Mismatch
-rows use fixed-seed samples at tt. The trim testbench trims at 27 C and 3.3 V and judges at 3.0 and
-3.6 V and at -40, 27 and 125 C. The table was printed by `scripts/results_table.py` from that run's
-report. Rows after model_cutoff are the project's own, from the design review.
+a clean clone at commit e84b09b, with CI=true and an empty HOME. It took 1199 s (20.0 minutes) on
+8 cores and ended with rc 0. "extracted core" means that the testbench simulated Magic's extraction
+of gm_cell and cmff (capacitance only, fingers joined) with every other block as its schematic. The
+five corners are tt (3.3 V, 27 C), ss_cold and ss_hot (3.0 V, -40 and 125 C, slow passives) and
+ff_cold and ff_hot (3.6 V, -40 and 125 C, fast passives). Mismatch rows use fixed-seed samples at tt.
+The trim and thd testbenches trim each part with the production procedure at 27 C and 3.3 V, and
+the trim testbench judges it at 3.0 and 3.6 V and at -40, 27 and 125 C. model_cutoff compares the
+Verilog-A model with the extracted core at codes 0, 16 and 31. The table was printed by
+`scripts/results_table.py` from that run's report. Rows after model_cutoff are the project's own,
+from the design review. The datasheet's electrical table (`doc/datasheet.rst`) lists the same rows
+with their conditions, limits and sources.
 
 | row | netlist | at tt | worst over the run | status |
 |---|---|---|---|---|
 | cutoff | extracted core | 1.957 to 2.033 MHz | 1.94145 MHz (at least 1.92, at most 2.08) at ff_cold; 30 values from 1.9414 to 2.038 | pass |
-| cutoff_mismatch | extracted core |  | 2.05762 MHz (at least 1.92, at most 2.08) at tt sample 3; 48 values from 1.9442 to 2.0576 | pass |
+| cutoff_mismatch | extracted core |  | 1.932 MHz (at least 1.92, at most 2.08) at tt sample 2; 48 values from 1.932 to 2.0576 | pass |
 | passband_gain | extracted core | -0.05321 to -0.001845 dB | -0.0594979 dB (at least -0.5, at most 0.5) at ff_cold; 60 values from -0.059498 to 0.017933 | pass |
-| passband_gain_mismatch | extracted core |  | -0.0919146 dB (at least -0.5, at most 0.5) at tt sample 3; 96 values from -0.091915 to 0.036827 | pass |
+| passband_gain_mismatch | extracted core |  | -0.0919146 dB (at least -0.5, at most 0.5) at tt sample 3; 96 values from -0.091915 to 0.037732 | pass |
 | reach_low | extracted core | 1.433 MHz | 1.433257 MHz (at most 1.5) at tt | pass |
 | reach_high | extracted core | 2.748 MHz | 2.747787 MHz (at least 2.7) at tt | pass |
 | thd | extracted core | -63.92 dB | -56.9437 dB (at most -46) at ss_hot; 5 values from -68.117 to -56.944 | pass |
@@ -74,7 +84,7 @@ report. Rows after model_cutoff are the project's own, from the design review.
 | tune_loop_stability | extracted core | 93.12 to 95.61 deg | 89.94568 deg (at least 60) at ff_hot; 10 values from 89.946 to 105.88 | pass |
 | cmfb_stability | extracted core | 69.37 to 86.65 deg | 65.0219 deg (at least 60) at ff_hot; 20 values from 65.022 to 94.536 | pass |
 | cell_loop_stability | extracted core | 0.05258 to 0.5684 dB | 0.69145 dB (at most 1) at ff_hot; 392 values from 0.047552 to 0.69145 | pass |
-| model_cutoff |  |  | there is no [[bench]] named model yet | fail |
+| model_cutoff | extracted core | 0.1589 to 0.2625 % | 0.2939 % (at most 2) at ss_cold; 15 values from 0.08713 to 0.2939 | pass |
 | cm_shift_error | extracted core | -10.78 to 11.52 mV | 16.0474 mV (at least -20, at most 20) at ff_hot; 20 values from -13.014 to 16.047 | pass |
 | cm_shift_error_mismatch | extracted core |  | 13.92906 mV (at least -20, at most 20) at tt sample 1; 32 values from -13.383 to 13.929 | pass |
 | m4_share | extracted core | 53.42 to 59.85 % | 67.55751 % (at least 25, at most 75) at ff_hot; 20 values from 43.836 to 67.558 | pass |
@@ -89,20 +99,24 @@ report. Rows after model_cutoff are the project's own, from the design review.
 | recovery_inputs_high | extracted core | 1.806 us | 2.06895 us (at most 20) at ss_hot; 5 values from 1.6134 to 2.069 | pass |
 | cm_pulse_n1 | extracted core | 0.5165 us | 0.838268 us (at most 2) at ss_hot; 5 values from 0.33307 to 0.83827 | pass |
 | cm_pulse_out | extracted core | 0.1745 us | 0.3189 us (at most 2) at ss_hot; 5 values from 0.10841 to 0.3189 | pass |
+| cm_tone_n1 | extracted core | -0.2079 to 1.025 mV | -10.73853 mV (at least -20, at most 20) at ss_cold; 20 values from -10.739 to 2.6467 | pass |
+| cm_tone_out | extracted core | -0.07005 to 0.2904 mV | -2.685276 mV (at least -20, at most 20) at ss_cold; 20 values from -2.6853 to 1.8226 | pass |
+| overload_release_n1 | extracted core | 0.4 us | 0.66 us (at most 5) at ss_cold; 5 values from 0.2 to 0.66 | pass |
+| overload_release_out | extracted core | 0.06 us | 0.14 us (at most 5) at ss_hot; 5 values from 0 to 0.14 | pass |
 
-The run ended in SIGNOFF OPEN: model_cutoff waits for the third release's model, and the planted
-fault halved_tune_cc is still not caught (both in `signoff/pending`). gm_cell and cmff signed off
-PASS in their own configurations.
+The run ended in SIGNOFF OPEN for wheeltrim: every row passes, and the only open item is the planted
+fault halved_tune_cc, which is still not caught (`signoff/pending`). The planted fault
+replica_three_fingers (the replica's input devices at three fingers instead of two) is caught by
+model_cutoff at 50.3 to 50.8 %. gm_cell and cmff signed off PASS in their own configurations.
 
-Reported figures at tt, from the same run: the untrimmed mid-code cutoff is 2.003 MHz, its mismatch
-spread (sigma/mean over 8 samples) 1.53 %, and the untrimmed differential output offset 10.3 mV (3
-sigma over 8 samples). It was 4.0 mV at 5f95b15, on other draws: the extraction is now simulated
-with joined fingers, which gives each device the kit's full length mismatch (doc/failures.rst), and
-the DDAs' new devices changed every sample's draws, so the two are not a like-for-like pair. THD
-at tt is -63.9 dB, which meets the -55 dB stretch row. The supply current at tt is 1.01 mA. The
-trimmed codes were 16 at tt (15 to 17 over the mismatch samples), 25 with slow passives and 6 with
-fast passives. The 30-sample records of `make mismatch` are in `doc/mismatch.rst`, and the crossing
-corners in `doc/crossings.rst`.
+Stretch and reported rows at tt, from the same run: THD -63.9 dB (stretch row, at most -55 dB, met);
+the model population's yield after the production trim 99.5 % of 200 parts (stretch row, at least
+99 %, met), against 88 % untrimmed at mid-code; the untrimmed mid-code cutoff 2.003 MHz (1.62 to
+2.49 MHz over the corners) with a mismatch spread of 1.53 % (sigma/mean, 8 samples); and the
+untrimmed differential output offset 10.3 mV (3 sigma, 8 samples). The trimmed codes are 16 at tt,
+25 with slow passives and 6 with fast passives, the same as an .ac search gives. Longer records are
+in `doc/mismatch.rst` (30 samples), `doc/crossings.rst`, `doc/records.rst` (the model's THD against
+swing, a long spectrum and the trimmed cutoff against temperature) and `doc/population.rst`.
 
 gm_cell and cmff, from `signoff run signoff/gm_cell.toml` and `signoff/cmff.toml` in the same run:
 
@@ -117,9 +131,8 @@ on each net): da 105 fF, db 108 fF, ga 84 fF, gb 81 fF, x 136 fF, outn 38 fF, ou
 ![gm_cell](layout/gm_cell.png)
 ![cmff](layout/cmff.png)
 
-Rows that are not met or not built yet are listed, with their best figure and reason, in
-`signoff/pending`, which CI prints. The clean-clone run took 18.8 minutes on 8 cores (1130 s wall,
-about 131 CPU minutes), against 75 minutes at 5f95b15 (see doc/failures.rst for why).
+Rows that are not met are listed, with their best figure and reason, in `signoff/pending`, which
+CI prints.
 
 ## Commands
 
@@ -152,10 +165,26 @@ at ss_hot (`records/records.toml`, described with their results in `doc/records.
 
     make records
 
-The project needs `signoff`, the tested sign-off command on this machine (read `signoff help`),
-ngspice 45 with the IHP SG13G2 PDK under `PDK_ROOT`, and Python 3 with numpy and scipy (and matplotlib for the plots of the records). Only a
-last line of SIGNOFF PASS from `signoff run` is signed off. While the pending list has rows, the
-run ends in SIGNOFF OPEN or SIGNOFF FAIL, and the macro is not signed off.
+Compile the Verilog-A model, and draw the datasheet's plots from a finished sign-off:
+
+    make osdi
+    python3 scripts/plot_datasheet.py build/signoff/wheeltrim doc/plots
+    python3 scripts/results_table.py build/signoff/wheeltrim --rst COMMIT > doc/datasheet_table.rst
+
+## Tools
+
+The project needs these tools. `.ci/run` checks that signoff, ngspice, OpenVAF and the PDK are there, and installs the Python packages.
+
+| tool | used for |
+|---|---|
+| `signoff` | the project's sign-off, the tested command on this machine (read `signoff help`). Only a last line of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN or SIGNOFF FAIL is not |
+| ngspice 45 | every simulation, with the PDK's OSDI models and the compiled Verilog-A model |
+| OpenVAF | compiles `model/wheeltrim.va` for ngspice (`make osdi`) |
+| IHP SG13G2 PDK | under `PDK_ROOT`: device models, PCells and the DRC and LVS decks |
+| KLayout (its Python module, `$PYTHON_EXE`) | draws gm_cell and cmff (`layout/core.py`) |
+| Magic and Netgen | extraction and LVS, run by `signoff extract` and `signoff run` |
+| Python 3 with numpy, scipy, matplotlib and pytest | testbench scripts, the production trim, the plots and the tests |
+| make | the targets above |
 
 ## Layout of the repository
 
@@ -166,13 +195,11 @@ run ends in SIGNOFF OPEN or SIGNOFF FAIL, and the macro is not signed off.
 | `crossings/` | the configuration of the crossing corners, run by `make crossings` |
 | `records/` | the configuration of the long model records, run by `make records` |
 | `netlists/` | the levels above the leaf cells: `tune.spice` (tuning loop) and `wheeltrim.spice` (top) |
-| `benches/` | ngspice testbenches and the Python command testbenches (`cell.py`, `trim.py`, `thd.py`, and `records.py` for `make records`) that signoff runs; `benches/blocks/` holds the block testbenches of gm_cell and cmff and two standalone block checks that are not part of the sign-off |
+| `model/` | the Verilog-A model of the filter and its tuning loop |
+| `benches/` | ngspice testbenches and the Python command testbenches (`cell.py`, `trim.py`, `thd.py`, `model.py`, `population.py`, and `records.py` for `make records`) that signoff runs; `benches/blocks/` holds the block testbenches of gm_cell and cmff and two standalone block checks that are not part of the sign-off |
 | `wheeltrim/` | product Python: the coherent-sampling FFT (`spectrum.py`), ngspice runs (`sim.py`), the production trim (`production.py`, `trim.py`), the model's block simulations (`blocks.py`, `model.py`), the mismatch of block copies (`mismatch.py`), the model population (`population.py`) and the records (`records.py`) |
 | `signoff/` | the sign-off configurations (the filter, and gm_cell and cmff drawn alone), the locked limits (an exact copy) and the pending list |
-| `scripts/` | the DAC netlist generator, the finger-joining script for the extracted core, the results table and the plots of the records |
-| `tests/` | tests of the FFT on synthetic records and of the finger-joining script, and the planted faults |
-| `doc/` | design, layout, design review, failures, crossings, mismatch and model records, and their plots in `doc/plots/` |
+| `scripts/` | the DAC netlist generator, the finger-joining script for the extracted core, the generator of the trim's synthetic cases, the results and datasheet tables, and the plots of the datasheet and the records |
+| `tests/` | tests of the FFT, the finger-joining script, the production trim, the population's statistics and the records, their cases in `tests/cases/`, and the planted faults |
+| `doc/` | datasheet, design, model, trim, population, layout, design review, failures, crossings, mismatch and model records, and their plots in `doc/plots/` |
 
-The macro has no synthesised logic. The trim code arrives as five static levels from the chip's
-trim register, and the DAC's own inverters make the complements, so the logic checks of the flow
-do not apply.
