@@ -140,10 +140,10 @@ Review of the changed plan
      - The trim judges each code by its -3 dB point against 1 kHz, which a tester cannot measure
        from one tone.
      - serious
-     - Same as S2, third release. The reviewer's suggestion (phase of one tone, one computed code
-       step) is kept for that work.
-     - pending (production_trim)
-     - not built yet
+     - Same as S2. The production trim reads the gain and phase of one tone at five codes and
+       computes each code's -3 dB point from the fit and the DAC's code law (P1).
+     - tests/test_production_trim.py, trim and thd
+     - fixed: see P1
    * - C2
      - Code 31 sat 2.2 % above the 2.7 MHz reach limit before parasitics, and 0.17 pF more per node
        would have missed it.

@@ -71,6 +71,10 @@ not a biquad (residuals 76 to 88 times the reading accuracy).
 THD against output swing
 ------------------------
 
+This record and the next answer case P5 of the design review: a shape fitted on a small sweep
+cannot show M1 leaving triode near 1.6 Vpp at ss_hot, so the model's THD is checked against the
+transistors there.
+
 .. list-table::
    :header-rows: 1
 
