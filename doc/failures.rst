@@ -346,13 +346,32 @@ cells' loads and cascodes and to the common-mode loops.
 Fix: none yet. The model's THD is stated as valid to 1.2 Vpp at ss_hot (doc/records.rst). A sweep
 with the outputs swinging would be the next step.
 
+Trimmed cutoff of 30 samples short of its aim
+---------------------------------------------
+
+Cause: with the production trim, the 30 mismatch samples reach 1.9268 MHz (sample 29, one code
+below an .ac search's code), against the 1.94 MHz aimed at and the locked 1.92 MHz (doc/mismatch.rst).
+A part's own VDS offsets bend its code law, which the fit's passband gain takes up.
+
+Attempts, each a change to the procedure in a scratch copy of 6fc914e, with ``signoff sim
+signoff/wheeltrim.toml trim --corner tt --samples 30 -j 3`` and the noise analysis left out of the
+testbench (so only the cutoff and passband rows were judged):
+
+1. Nine codes read (0, 4, 8 to 28, 31) in place of five: 1.9268 MHz, sample 29 unchanged.
+2. The tone at 1.2 MHz in place of 1.5 MHz: 1.9268 MHz, sample 29 unchanged.
+3. The compression coefficient at 0.025 in place of 0.017: 1.9152 MHz (sample 9), which misses the
+   locked limit.
+
+None was kept. The aim stays missed at 1.9268 MHz, and the locked limit is met.
+
 Margins still short of their aims
 ---------------------------------
 
-The aims for the extracted core were a tenth of each limit as margin. Two stay missed after three
+The aims for the extracted core were a tenth of each limit as margin. Three stay missed after three
 recorded attempts each (above), and their rows still pass their locked limits:
 
 * cmfb_stability, aim 66 deg, limit 60: 65.0 deg at ff_hot after the third attempt.
 * supply_current, aim 1.08 mA, limit 1.2: 1.121 mA with the ff process at 3.3 V and 27 C.
+* cutoff_mismatch on 30 samples, aim 1.94 MHz, limit 1.92: 1.9268 MHz with the production trim.
 
 The whole run's worst figures are in the README.

@@ -109,7 +109,7 @@ c74f6ee, and three are one code off:
      - G -0.168 dB, residual 8.73
 
 The lowest trimmed cutoff is now 1.9268 MHz (sample 29), against 1.9397 MHz with the .ac search,
-so the 1.94 MHz aimed at for 30 samples is missed by more. The locked limit of 1.92 MHz is met. The
+so the 1.94 MHz aimed at for 30 samples is missed by more. The locked limit of 1.92 MHz is met. Three attempts on the procedure did not raise it (doc/failures.rst). The
 codes span 14 to 17, passband gain -0.147 to +0.099 dB and noise 139.9 to 144.1 uVrms. Sample 29
 has the largest passband gain error of the set and the largest residual, and its -3 dB point was
 predicted about 2 % high. The population testbench shows the same mechanism on the model: a part's
