@@ -100,7 +100,7 @@ wrdata {name}.dat idiff iref
     vd = np.concatenate([-rising[:0:-1], rising])
     half = half - half[:, :1]
     current = np.hstack([-half[:, :0:-1], half])
-    iref = data[0, 3]
+    iref = data[1, 3]  # first kept point; the transient operating point is dropped above
     if not iref > 0:
         raise sim.SimulationError(f"{name}: no current in the reference resistor")
     return Transfer(vprogs, vd, current, VREF / iref)
