@@ -30,9 +30,8 @@ def main():
     parts = population.draw_parts(statistics, measured.nominal_capacitance)
 
     # production trim from each part's own tone readings
-    trim_cards = population.cards(corner, fits[TEST_TEMP, TEST_VDD], production.TRIM_CODES, TEST_TEMP, TEST_VDD,
-                                  "trim")
-    codes, refusals = population.trim(corner, parts, trim_cards)
+    trim_cards = {}
+    codes, refusals = population.trim(corner, parts, fits[TEST_TEMP, TEST_VDD], trim_cards)
     for reason, count in sorted(Counter(refusal.reason for refusal in refusals.values()).items()):
         first = min(index for index, refusal in refusals.items() if refusal.reason == reason)
         print(f"# refused as {reason}: {count} parts, the first (part {first}) with {refusals[first]}")

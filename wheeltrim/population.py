@@ -192,24 +192,47 @@ def reading(response, code):
     return production.Reading(code, gain, math.degrees(np.angle(response)), production.TONE_PEAK * abs(response))
 
 
-def trim(corner, parts, trim_cards):
-    """Each part's code from its own tone readings at the trim codes, with reading noise of a fixed seed.
+def trim(corner, parts, fitted, known):
+    """Each part's code from its own tone readings, pass by pass as the production trim asks for them, with
+    reading noise from one generator a part.
 
+    ``known`` holds the cards at TEST_TEMP and TEST_VDD built so far, and gains those of the codes read.
     Returns ({part: code or None}, {part: its refusal, a production.TrimRefused}).
     """
-    instances = [(f"p{part.index}c{code}", part.instance(code, TEST_TEMP))
-                 for part in parts for code in production.TRIM_CODES]
-    tone = production.TONE_MHZ * 1e6
-    _, response = responses(corner, "tone readings", trim_cards, instances, f"lin 1 {tone:g} {tone:g}", "tone")
-    response = response[:, 0].reshape(len(parts), len(production.TRIM_CODES))
+    readings = {part.index: [] for part in parts}
+    generators = {part.index: np.random.default_rng(READING_SEED + part.index) for part in parts}
     codes, refusals = {}, {}
-    for part, row in zip(parts, response):
-        found = [reading(value, code) for value, code in zip(row, production.TRIM_CODES)]
-        try:
-            codes[part.index] = production.choose(production.add_noise(found, READING_SEED + part.index)).code
-        except production.TrimRefused as refusal:
-            codes[part.index] = None
-            refusals[part.index] = refusal
+    pending = list(parts)
+    tone = production.TONE_MHZ * 1e6
+    rounds = 0
+    while pending:
+        wanted = {}
+        for part in pending:
+            try:
+                more = production.next_codes(readings[part.index])
+                if not more:
+                    codes[part.index] = production.choose(readings[part.index]).code
+            except production.TrimRefused as refusal:
+                codes[part.index] = None
+                refusals[part.index] = refusal
+                continue
+            if more:
+                wanted[part.index] = more
+        if not wanted:
+            break
+        needed = sorted({code for more in wanted.values() for code in more})
+        known.update(cards(corner, fitted, needed, TEST_TEMP, TEST_VDD, "trim", known))
+        by_index = {part.index: part for part in pending}
+        instances = [(f"p{index}c{code}", by_index[index].instance(code, TEST_TEMP))
+                     for index, more in wanted.items() for code in more]
+        _, response = responses(corner, "tone readings", {code: known[code] for code in needed}, instances,
+                                f"lin 1 {tone:g} {tone:g}", f"tone_{rounds}")
+        values = iter(response[:, 0])
+        for index, more in wanted.items():
+            found = [reading(next(values), code) for code in more]
+            readings[index] += production.add_noise(found, generators[index])
+        pending = [by_index[index] for index in wanted]
+        rounds += 1
     return codes, refusals
 
 

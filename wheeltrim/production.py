@@ -19,7 +19,8 @@ TARGET_MHZ = 2.011
 # testbench at tt 99.5 % of parts hold their band with a 1.5 MHz tone, against 98.5 % at 2.0 MHz (see
 # the production trim notes, section Tone frequency).
 TONE_MHZ = 1.5
-TRIM_CODES = (0, 8, 16, 24, 31)
+FIRST_CODES = (0, 8, 16, 24, 31)
+MAX_PASSES = 3
 HALF_STEP = math.log(RATIO) / 2
 
 # Excess lag of every cell as omega0*tau. Block simulation of the transconductor at 27 C gives tau
@@ -196,8 +197,47 @@ def _check(readings, tone_peak, full_scale):
                                          f"is {full_scale:g} V")
 
 
+def next_codes(readings, tone_mhz=TONE_MHZ, target_mhz=TARGET_MHZ, tone_peak=TONE_PEAK, full_scale=FULL_SCALE):
+    """The codes the tester must still read before ``choose`` decides; empty when the readings suffice.
+
+    The first pass reads FIRST_CODES. Each later pass reads the candidate code and its two neighbours,
+    until the code chosen from every reading so far has both neighbours read, or MAX_PASSES passes are done.
+    """
+    read = {r.code for r in readings}
+    missing = tuple(code for code in FIRST_CODES if code not in read)
+    if missing:
+        return missing
+    if _passes(readings) >= MAX_PASSES:
+        return ()
+    code = _decide(readings, tone_mhz, target_mhz, tone_peak, full_scale).code
+    return tuple(c for c in (code - 1, code, code + 1) if 0 <= c < CODES and c not in read)
+
+
+def _passes(readings):
+    extra = len({r.code for r in readings} - set(FIRST_CODES))
+    return 1 + math.ceil(extra / 3)
+
+
+def trim(read, tone_mhz=TONE_MHZ, target_mhz=TARGET_MHZ, tone_peak=TONE_PEAK, full_scale=FULL_SCALE):
+    """The tester's program: ``read(codes)`` returns a Reading of the tone at each code, pass by pass."""
+    readings = []
+    while codes := next_codes(readings, tone_mhz, target_mhz, tone_peak, full_scale):
+        readings += read(codes)
+    return choose(readings, tone_mhz, target_mhz, tone_peak, full_scale)
+
+
 def choose(readings, tone_mhz=TONE_MHZ, target_mhz=TARGET_MHZ, tone_peak=TONE_PEAK, full_scale=FULL_SCALE):
-    """The code whose predicted -3 dB point lies nearest ``target_mhz`` on a log scale, as a Trim."""
+    """The code whose predicted -3 dB point lies nearest ``target_mhz`` on a log scale, as a Trim.
+
+    Every code that ``next_codes`` asks for must be read first.
+    """
+    wanted = next_codes(readings, tone_mhz, target_mhz, tone_peak, full_scale)
+    if wanted:
+        raise TrimRefused("too_few_codes", f"codes {list(wanted)} are still to be read")
+    return _decide(readings, tone_mhz, target_mhz, tone_peak, full_scale)
+
+
+def _decide(readings, tone_mhz, target_mhz, tone_peak, full_scale):
     readings = sorted(readings, key=lambda r: r.code)
     _check(readings, tone_peak, full_scale)
 

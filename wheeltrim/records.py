@@ -138,12 +138,16 @@ def model_trim(corner, report=print):
         gain, phase = sim.values(log, "gain_db", "phase_deg")
         return production.Reading(code, gain, phase, production.TONE_PEAK * 10 ** (gain / 20))
 
-    seed = trim.READING_SEED + int(corner.seed or 0)
-    readings = production.add_noise(parallel(reading, production.TRIM_CODES), seed)
-    for item in readings:
-        report(f"# model tone: code {item.code} {item.gain_db:.4f} dB {item.phase_deg:.3f} deg")
+    rng = np.random.default_rng(trim.READING_SEED + int(corner.seed or 0))
+
+    def read(codes):
+        readings = production.add_noise(parallel(reading, codes), rng)
+        for item in readings:
+            report(f"# model tone: code {item.code} {item.gain_db:.4f} dB {item.phase_deg:.3f} deg")
+        return readings
+
     try:
-        result = production.choose(readings)
+        result = production.trim(read)
     except production.TrimRefused as refusal:
         report(f"# model production trim refused: {refusal}")
         reason = refusal.reason

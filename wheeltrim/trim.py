@@ -2,6 +2,8 @@
 
 from __future__ import annotations
 
+import numpy as np
+
 from . import production, sim
 
 TEST_TEMP = 27.0
@@ -51,27 +53,31 @@ def response(corner, code, temp=None, vdd=None, tag="ac", record=None):
     return cutoff, band_min, band_max
 
 
-def tone_readings(corner, seed):
-    """The tester's readings of its tone at each trim code, with reading noise of the stated accuracy.
+def tone_reading(corner, code):
+    """The tester's reading of its tone at one code, without reading noise.
 
     A single-frequency ac analysis stands for the tester's measurement of the tone's gain and phase.
     """
-    readings = []
-    for code in production.TRIM_CODES:
-        text = sim.deck(corner, TONE_BODY, temp=TEST_TEMP, vdd=TEST_VDD, params={"code": code})
-        gain, phase = sim.values(sim.run(corner, f"tone_code{code}", text), "gain_db", "phase_deg")
-        readings.append(production.Reading(code, gain, phase, production.TONE_PEAK * 10 ** (gain / 20)))
-    return production.add_noise(readings, seed)
+    text = sim.deck(corner, TONE_BODY, temp=TEST_TEMP, vdd=TEST_VDD, params={"code": code})
+    gain, phase = sim.values(sim.run(corner, f"tone_code{code}", text), "gain_db", "phase_deg")
+    return production.Reading(code, gain, phase, production.TONE_PEAK * 10 ** (gain / 20))
 
 
 def search(corner, report=print):
-    """The code that the production trim picks from this part's tone readings."""
-    # one fixed seed a mismatch sample, so that every bench reads a part with the same noise
-    seed = READING_SEED + int(corner.seed or 0)
-    readings = tone_readings(corner, seed)
-    for reading in readings:
-        report(f"tone: code {reading.code} {reading.gain_db:.4f} dB {reading.phase_deg:.3f} deg")
-    result = production.choose(readings)
+    """The code that the production trim picks from this part's tone readings, and the Trim.
+
+    Reading noise of the stated accuracy is added from one generator a mismatch sample, seeded from the
+    sample, so that every bench reads a part with the same noise.
+    """
+    rng = np.random.default_rng(READING_SEED + int(corner.seed or 0))
+
+    def read(codes):
+        readings = production.add_noise([tone_reading(corner, code) for code in codes], rng)
+        for reading in readings:
+            report(f"tone: code {reading.code} {reading.gain_db:.4f} dB {reading.phase_deg:.3f} deg")
+        return readings
+
+    result = production.trim(read)
     report(f"fit: gain {result.gain_db:.4f} dB, Q {result.q:.4f}, residual {result.residual:.2f}, "
            f"predicted cutoff {result.f3_mhz[result.code]:.4f} MHz at code {result.code}")
     return result.code, result
