@@ -1,4 +1,4 @@
-"""Production trim of the cutoff from one tone read at a few codes."""
+"""Production trim of the cutoff from one tone read at the codes that the procedure asks for."""
 
 from __future__ import annotations
 
@@ -11,42 +11,65 @@ from scipy.optimize import brentq, least_squares
 from wheeltrim.dac import CODES, KMID, RATIO, tap_k
 
 MID_CODE = (CODES - 1) / 2  # tap_k(MID_CODE) == KMID
+DB = 20 / math.log(10)
 
 # tester program
 TARGET_MHZ = 2.011
-# The tone sits below the target. With every reading near the pole, the fitted G takes up a Gm error
-# common to every code (a VDS offset of a cell or of the replica) and the code moves. In the population
-# testbench at tt 99.5 % of parts hold their band with a 1.5 MHz tone, against 98.5 % at 2.0 MHz (see
-# the production trim notes, section Tone frequency).
-TONE_MHZ = 1.5
+TONE_MHZ = 0.5
 FIRST_CODES = (0, 8, 16, 24, 31)
 MAX_PASSES = 3
 HALF_STEP = math.log(RATIO) / 2
 
-# Excess lag of every cell as omega0*tau. Block simulation of the transconductor at 27 C gives tau
-# about 3 ns at f0 about 1.87 MHz at mid-code. Tau falls as Vprog rises with the code, so the lag stays
-# within 0.033 to 0.036 at every code and the response keeps its shape as f0 moves.
-LAG = 0.035
-
 # The replica carries its current at k*vref, where its own third-order term lowers its Gm, so the pole
 # frequency moves a little less than 1/k at the high-k (low) codes. The coefficient is in 1/V^2 of
-# k*vref. Block simulation gives the cell 0.034 at tt, but 0.017 is what brings the tone fits of the
-# extracted filter at 27 C and 3.3 V (tt, ss and ff) to their .ac -3 dB points within 0.3 %, so the
-# three transistor cases of the tests are not independent of this value.
+# k*vref. What the replica's compression leaves of the design's law is in Nominal.law.
 VREF = 1.0
 COMPRESSION = 0.017
 
 # reading accuracy
 READING_DB_RMS = 0.003
 READING_DEG_RMS = 0.02
-NEAR_BOUNDARY = 0.0025  # on a log scale, about a quarter of HALF_STEP
 
-# The lagged biquad still misses the extracted filter read at 2.0 MHz by up to 0.032 dB and 0.2 deg rms
-# over the tt, ss and ff corners, so this tolerance is added in quadrature to the reading accuracy before the
-# residual is judged.
-MODEL_DB_RMS = 0.035
-MODEL_DEG_RMS = 0.2
-MAX_RESIDUAL = 3.0  # rms, in units of both together
+
+@dataclass(frozen=True)
+class Nominal:
+    """The design's own response at one process corner at 27 C and 3.3 V.
+
+    Each quantity is a line in kappa = k(code)/KMID - 1, from the lagged biquad fitted to every code's own
+    .ac response with the gain held at the 1 kHz gain: the pole frequency at MID_CODE, Q, the lag, the 1 kHz
+    gain in dB, the bend of ln f0 beyond pole_mhz, and the log error of the lagged biquad's -3 dB point.
+    """
+
+    f0_mhz: float
+    q: tuple[float, float]
+    lag: tuple[float, float]
+    gain_db: tuple[float, float]
+    law: float
+    bias: float
+
+
+# Nominal extracted filter at ss with slow passives, tt, and ff with fast passives (see the production trim
+# notes, section Design shape). A part is placed between them by its own pole frequency.
+DESIGN = (
+    Nominal(1.58013, (0.70688, 0.00063), (0.02981, 0.00236), (-0.03703, -0.01117), 0.00207, 0.00118),
+    Nominal(1.86724, (0.71661, 0.00078), (0.03339, 0.00228), (-0.03876, -0.01003), -0.00028, 0.00111),
+    Nominal(2.24127, (0.72823, 0.00101), (0.03771, 0.00220), (-0.04062, -0.00904), -0.00294, 0.00097),
+)
+
+# A part's own offsets move its gain, Q and pole frequency about the nominal by an amount that scales as
+# 1/Vprog, which goes as k. Sigmas of each deviation at mid-code, from transistor mismatch samples at tt.
+GAIN_DEVIATION = 0.0034  # relative, of the passband gain (G1 against G2)
+Q_DEVIATION = 0.0028  # relative, of Q (G2 and G3 against G4)
+LAW_DEVIATION = 0.0084  # of ln f0 per unit kappa (cells against the replica)
+# What the offsets leave of the nominal gain and Q (the cells' beta mismatch, the nominal's own error)
+NOMINAL_GAIN_DB = 0.006
+NOMINAL_Q = 0.0006
+
+# residual limit, in units of the reading accuracy and model tolerance together
+MODEL_DB_RMS = 0.01
+MODEL_DEG_RMS = 0.06
+MAX_RESIDUAL = 3.0
+MAX_PULL = 4.0  # largest prior term, in sigmas, of a part that still looks like the design
 
 # reading checks
 MIN_CODES = 4
@@ -55,14 +78,15 @@ TONE_PEAK = 0.2  # peak differential volts, as FULL_SCALE
 FULL_SCALE = 0.4
 MIN_TONE_DB = -20.0
 STILL = 5.0  # in units of the reading accuracy
-LAW_TOLERANCE = 0.1 * math.log(RATIO)
+LAW_TOLERANCE = 0.25 * math.log(RATIO)
+LAG = 0.0334  # design lag at tt, for the law check's plain fit
 
 
 class TrimRefused(ValueError):
     """The readings give no trustworthy code. ``reason`` is one of REASONS."""
 
     REASONS = ("too_few_codes", "missing_tone", "clipped", "no_code_response", "code_law", "not_biquad",
-               "out_of_reach")
+               "unlike_design", "out_of_reach")
 
     def __init__(self, reason, message):
         assert reason in self.REASONS, reason
@@ -82,23 +106,30 @@ class Reading:
 
 @dataclass(frozen=True)
 class Fit:
-    gain_db: float  # passband gain G
+    nominal_gain_db: float  # the part's nominal passband gain, at kappa = 0 without its offsets
+    nominal_q: float
     f0_mhz: float  # pole frequency at MID_CODE
-    q: float
-    ratio: float  # pole frequency ratio per code
-    lag: float  # omega0*tau of every cell
-    residual: float  # rms, in units of the reading accuracy
-    departure: float  # rms, in units of the reading accuracy and model tolerance together
+    gain_deviation: float
+    q_deviation: float
+    law_deviation: float
+    residual: float  # rms of the readings' errors, in units of the reading accuracy
+    departure: float  # the same, in units of the reading accuracy and model tolerance together
+    pull: float  # largest prior term, in sigmas
 
 
 @dataclass(frozen=True)
 class Trim:
     code: int
-    gain_db: float
+    gain_db: float  # passband gain at the code
     q: float
     f0_mhz: tuple[float, ...]  # pole frequency of every code 0..31
     f3_mhz: tuple[float, ...]  # predicted -3 dB point of every code 0..31
     residual: float
+    codes: tuple[int, ...]  # the codes read
+
+
+def kappa(code):
+    return tap_k(np.asarray(code, dtype=float), KMID, RATIO) / KMID - 1
 
 
 def pole_mhz(f0_mid_mhz, code, ratio=RATIO, compression=COMPRESSION):
@@ -122,57 +153,115 @@ def f3_over_f0(q, lag=LAG):
     return brentq(excess, 0.05, 20.0, xtol=1e-14, rtol=1e-15)
 
 
+def nominal(f0_mhz, design=DESIGN):
+    """The design's nominal at a pole frequency, interpolated on log f0 between the corners and held beyond."""
+    at = math.log(f0_mhz)
+    corners = [math.log(item.f0_mhz) for item in design]
+
+    def line(values):
+        return tuple(float(np.interp(at, corners, [value[index] for value in values])) for index in range(2))
+
+    return Nominal(f0_mhz, line([item.q for item in design]), line([item.lag for item in design]),
+                   line([item.gain_db for item in design]),
+                   float(np.interp(at, corners, [item.law for item in design])),
+                   float(np.interp(at, corners, [item.bias for item in design])))
+
+
 def _wrap(degrees):
     return (np.asarray(degrees) + 180.0) % 360.0 - 180.0
 
 
-def fit(readings, tone_mhz=TONE_MHZ, ratio=RATIO, lag=LAG):
-    """Least-squares fit of G, f0 and Q to every reading, f0 following the code law at ``ratio``.
+def shape(parameters, codes):
+    """(gain in dB, pole frequency, Q, lag) at each code, and the nominal there, for fit parameters
+    (nominal gain, nominal Q, log f0 at MID_CODE, gain, Q and law deviations)."""
+    gain, q, log_f0, gain_deviation, q_deviation, law_deviation = parameters
+    design = nominal(math.exp(log_f0))
+    bend = kappa(codes)
+    scale = 1 + bend  # 1/Vprog, relative to mid-code
+    gains = gain + design.gain_db[1] * bend + DB * gain_deviation * scale
+    qs = q + design.q[1] * bend + q * q_deviation * scale
+    poles = pole_mhz(math.exp(log_f0), codes) * np.exp((design.law + law_deviation) * bend)
+    lags = design.lag[0] + design.lag[1] * bend
+    return gains, poles, qs, lags, design
 
-    ``ratio=None`` fits the ratio per code too, and ``lag=None`` the lag.
-    """
-    db_rms, deg_rms = READING_DB_RMS, READING_DEG_RMS
+
+def fit(readings, tone_mhz=TONE_MHZ):
+    """The part's nominal gain, Q, pole frequency and its three deviations, by least squares on every reading
+    with the design's spread as prior."""
     codes = np.array([r.code for r in readings], dtype=float)
     gains = np.array([r.gain_db for r in readings])
     phases = np.array([r.phase_deg for r in readings])
 
-    # start from the biquad at Q 0.72, each phase alone giving x = tone/f0
-    q0 = 0.72
-    cot = 1 / np.tan(np.radians(np.clip(-_wrap(phases) % 360, 1.0, 179.0)))
-    x = (-cot / q0 + np.sqrt((cot / q0) ** 2 + 4)) / 2
-    log_f0 = np.log(tone_mhz / x)
-    if ratio is None:
-        slope, log_mid = np.polyfit(codes - MID_CODE, log_f0, 1)
-        start, lower, upper = [0.0, log_mid, q0, slope], [-20.0, -np.inf, 0.2, -0.5], [20.0, np.inf, 5.0, 0.5]
-    else:
-        start = [0.0, np.mean(log_f0 - (codes - MID_CODE) * math.log(ratio)), q0]
-        lower, upper = [-20.0, -np.inf, 0.2], [20.0, np.inf, 5.0]
-    if lag is None:
-        start, lower, upper = start + [LAG], lower + [0.0], upper + [0.2]
-    start = list(np.clip(start, np.array(lower) + 1e-6, np.array(upper) - 1e-6))
+    # start at the nominal whose pole frequency the phase of the middle reading gives
+    middle = int(np.argmin(np.abs(codes - MID_CODE)))
+    start_f0 = brentq(lambda f0: math.degrees(np.angle(response(tone_mhz, 0.0, pole_mhz(f0, codes[middle]),
+                                                                 nominal(f0).q[0], nominal(f0).lag[0])))
+                      - _wrap(phases[middle]), tone_mhz / 1.8, tone_mhz / 0.15)
+    design = nominal(start_f0)
+    start = [design.gain_db[0], design.q[0], math.log(start_f0), 0.0, 0.0, 0.0]
 
-    def unpack(p):
-        law = math.exp(p[3]) if ratio is None else ratio
-        return law, p[-1] if lag is None else lag
+    def errors(parameters):
+        gain, pole, q, lag, _ = shape(parameters, codes)
+        h = response(tone_mhz, gain, pole, q, lag)
+        return 20 * np.log10(np.abs(h)) - gains, _wrap(np.degrees(np.angle(h)) - phases)
+
+    def priors(parameters):
+        gain, q, log_f0, gain_deviation, q_deviation, law_deviation = parameters
+        design = nominal(math.exp(log_f0))
+        return np.array([(gain - design.gain_db[0]) / NOMINAL_GAIN_DB, (q - design.q[0]) / NOMINAL_Q,
+                         gain_deviation / GAIN_DEVIATION, q_deviation / Q_DEVIATION, law_deviation / LAW_DEVIATION])
+
+    def residuals(parameters):
+        gain_error, phase_error = errors(parameters)
+        return np.concatenate([gain_error / READING_DB_RMS, phase_error / READING_DEG_RMS, priors(parameters)])
+
+    solution = least_squares(residuals, start, x_scale="jac", xtol=1e-12, ftol=1e-12)
+    gain_error, phase_error = errors(solution.x)
+    count = 2 * len(readings)
+    wide_db, wide_deg = math.hypot(READING_DB_RMS, MODEL_DB_RMS), math.hypot(READING_DEG_RMS, MODEL_DEG_RMS)
+    departure = np.sum((gain_error / wide_db) ** 2) + np.sum((phase_error / wide_deg) ** 2)
+    plain = np.sum((gain_error / READING_DB_RMS) ** 2) + np.sum((phase_error / READING_DEG_RMS) ** 2)
+    values = [float(value) for value in solution.x]
+    return Fit(nominal_gain_db=values[0], nominal_q=values[1], f0_mhz=math.exp(values[2]),
+               gain_deviation=values[3], q_deviation=values[4], law_deviation=values[5],
+               residual=math.sqrt(plain / count), departure=math.sqrt(departure / count),
+               pull=float(np.max(np.abs(priors(solution.x)))))
+
+
+def predict(result):
+    """Pole frequency, -3 dB point, gain and Q of every code from a Fit."""
+    parameters = (result.nominal_gain_db, result.nominal_q, math.log(result.f0_mhz), result.gain_deviation,
+                  result.q_deviation, result.law_deviation)
+    codes = np.arange(CODES)
+    gains, poles, qs, lags, design = shape(parameters, codes)
+    f3 = np.array([pole * f3_over_f0(q, lag) for pole, q, lag in zip(poles, qs, lags)]) * math.exp(-design.bias)
+    return poles, f3, gains, qs
+
+
+def law_fit(readings, tone_mhz=TONE_MHZ):
+    """Plain lagged biquad with the ratio per code left free: (ratio, rms departure), for the law checks."""
+    codes = np.array([r.code for r in readings], dtype=float)
+    gains = np.array([r.gain_db for r in readings])
+    phases = np.array([r.phase_deg for r in readings])
+    cot = 1 / np.tan(np.radians(np.clip(-_wrap(phases) % 360, 1.0, 179.0)))
+    x = (-cot / 0.72 + np.sqrt((cot / 0.72) ** 2 + 4)) / 2
+    slope, log_mid = np.polyfit(codes - MID_CODE, np.log(tone_mhz / x), 1)
+    start = [0.0, log_mid, 0.72, float(np.clip(slope, -0.49, 0.49))]
 
     def errors(p):
-        law, cell = unpack(p)
-        h = response(tone_mhz, p[0], pole_mhz(math.exp(p[1]), codes, law), p[2], cell)
+        h = response(tone_mhz, p[0], np.exp(p[1] + (codes - MID_CODE) * p[3]), p[2])
         return 20 * np.log10(np.abs(h)) - gains, _wrap(np.degrees(np.angle(h)) - phases)
 
     def residuals(p):
         gain_error, phase_error = errors(p)
-        return np.concatenate([gain_error / db_rms, phase_error / deg_rms])
+        return np.concatenate([gain_error / READING_DB_RMS, phase_error / READING_DEG_RMS])
 
-    solution = least_squares(residuals, start, bounds=(lower, upper), x_scale="jac", xtol=1e-12, ftol=1e-12)
-    freedom = max(2 * len(readings) - len(start), 1)
+    solution = least_squares(residuals, start, bounds=([-20.0, -np.inf, 0.2, -0.5], [20.0, np.inf, 5.0, 0.5]),
+                             x_scale="jac")
     gain_error, phase_error = errors(solution.x)
-    wide_db, wide_deg = math.hypot(db_rms, MODEL_DB_RMS), math.hypot(deg_rms, MODEL_DEG_RMS)
+    wide_db, wide_deg = math.hypot(READING_DB_RMS, MODEL_DB_RMS), math.hypot(READING_DEG_RMS, MODEL_DEG_RMS)
     departure = np.sum((gain_error / wide_db) ** 2) + np.sum((phase_error / wide_deg) ** 2)
-    law, cell = unpack(solution.x)
-    return Fit(gain_db=float(solution.x[0]), f0_mhz=math.exp(solution.x[1]), q=float(solution.x[2]), ratio=law,
-               lag=float(cell), residual=math.sqrt(np.sum(solution.fun ** 2) / freedom),
-               departure=math.sqrt(departure / freedom))
+    return math.exp(solution.x[3]), math.sqrt(departure / max(2 * len(readings) - 4, 1))
 
 
 def _check(readings, tone_peak, full_scale):
@@ -247,25 +336,30 @@ def _decide(readings, tone_mhz, target_mhz, tone_peak, full_scale):
             and np.ptp(_wrap(np.array(phases) - phases[0])) < STILL * READING_DEG_RMS):
         raise TrimRefused("no_code_response", "the readings are the same at every code")
 
+    # The plain fit with a free ratio tells a wrong law of the DAC from a wrong shape of the part.
+    ratio, plain = law_fit(readings, tone_mhz)
+    if abs(math.log(ratio)) < LAW_TOLERANCE:
+        raise TrimRefused("no_code_response", f"the pole frequency moves {ratio:.5f} times per code")
+    if abs(math.log(ratio / RATIO)) > LAW_TOLERANCE:
+        raise TrimRefused("code_law", f"the pole frequency moves {ratio:.5f} times per code, "
+                                      f"the DAC's law is {RATIO}")
+
     result = fit(readings, tone_mhz)
     if result.departure > MAX_RESIDUAL:
-        free = fit(readings, tone_mhz, ratio=None)
-        if free.departure <= MAX_RESIDUAL and abs(math.log(free.ratio)) < LAW_TOLERANCE:
-            raise TrimRefused("no_code_response", f"the pole frequency moves {free.ratio:.5f} times per code")
-        if free.departure <= MAX_RESIDUAL and abs(math.log(free.ratio / RATIO)) > LAW_TOLERANCE:
-            raise TrimRefused("code_law", f"the pole frequency moves {free.ratio:.5f} times per code, "
-                                          f"the DAC's law is {RATIO}")
         raise TrimRefused("not_biquad", f"rms residual {result.departure:.1f} times the reading accuracy and "
                                         f"model tolerance together (at most {MAX_RESIDUAL:g})")
+    if result.pull > MAX_PULL:
+        raise TrimRefused("unlike_design", f"the part's gain, Q or code law lies {result.pull:.1f} sigma from "
+                                           f"the design's (at most {MAX_PULL:g})")
 
-    f0 = tuple(float(pole_mhz(result.f0_mhz, code)) for code in range(CODES))
-    shape = f3_over_f0(result.q, result.lag)
-    f3 = tuple(value * shape for value in f0)
+    poles, f3, gains, qs = predict(result)
     if math.log(f3[0] / target_mhz) > HALF_STEP or math.log(target_mhz / f3[-1]) > HALF_STEP:
         raise TrimRefused("out_of_reach", f"target {target_mhz} MHz outside the reach {f3[0]:.4f} to "
                                           f"{f3[-1]:.4f} MHz")
     code = min(range(CODES), key=lambda c: abs(math.log(f3[c] / target_mhz)))
-    return Trim(code=code, gain_db=result.gain_db, q=result.q, f0_mhz=f0, f3_mhz=f3, residual=result.residual)
+    return Trim(code=code, gain_db=float(gains[code]), q=float(qs[code]), f0_mhz=tuple(float(v) for v in poles),
+                f3_mhz=tuple(float(v) for v in f3), residual=result.residual,
+                codes=tuple(r.code for r in readings))
 
 
 def add_noise(readings, rng, db_rms=None, deg_rms=None):
