@@ -4,7 +4,20 @@ CONFIG := signoff/wheeltrim.toml
 BENCHES := ac reach supply recovery loops cm_tone cell vds function trim thd model population
 PYTHON ?= python3
 
+# built views
+CORE := gm_cell cmff
+GDS := $(CORE:%=build/gds/%.gds)
+EXTRACTED := $(CORE:%=build/extracted/%.spice)
+MERGED := $(CORE:%=build/merged/%.spice)
+DAC := build/dac/trim_dac.spice
+OSDI := build/model/wheeltrim.osdi
+
+# The filter benches read the drawn core and its joined extraction (signoff sim extracts the GDS again to
+# compare) and the model. The DAC netlist is read only by signoff run, which compares it with the committed one.
+BENCH_VIEWS := $(GDS) $(MERGED) $(OSDI)
+
 .PHONY: all test check benches signoff dac layout extract osdi mismatch crossings records clean $(BENCHES)
+.DELETE_ON_ERROR:
 
 all: test benches
 
@@ -15,58 +28,66 @@ test:
 # each bench at the typical corner, as while designing
 benches: $(BENCHES)
 
-$(BENCHES): build/model/wheeltrim.osdi
+$(BENCHES): $(BENCH_VIEWS)
 	signoff sim $(CONFIG) $@ --corner tt --samples 0
 
 # whole sign-off, every corner and mismatch sample, on each configuration
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-signoff:
+signoff: $(BENCH_VIEWS) $(DAC)
 	set -e; for config in $(CONFIGS); do signoff run $$config; done
 
 # what CI runs
-check: test extract dac osdi signoff
+check: test signoff
 
 # drawn core, GDS into build/gds
-layout:
+layout: $(GDS)
+
+# The script draws both cells in one run.
+$(GDS) &: layout/core.py $(CORE:%=cells/%.spice)
 	$${PYTHON_EXE:-python3} layout/core.py build/gds
 
 # Magic's extraction of the drawn core (signoff extract), its fingers joined for the filter benches
-extract: layout
-	signoff extract signoff/gm_cell.toml gm_cell
-	signoff extract signoff/cmff.toml cmff
-	$(PYTHON) scripts/merge_fingers.py build/extracted/gm_cell.spice build/merged/gm_cell.spice
-	$(PYTHON) scripts/merge_fingers.py build/extracted/cmff.spice build/merged/cmff.spice
+extract: $(MERGED)
+
+$(EXTRACTED): build/extracted/%.spice: build/gds/%.gds cells/%.spice signoff/%.toml signoff/%.limits.toml
+	signoff extract signoff/$*.toml $*
+
+$(MERGED): build/merged/%.spice: build/extracted/%.spice scripts/merge_fingers.py
+	$(PYTHON) scripts/merge_fingers.py $< $@
 
 # Verilog-A model, compiled by OpenVAF for ngspice's OSDI loader
-osdi: build/model/wheeltrim.osdi
+osdi: $(OSDI)
 
-build/model/wheeltrim.osdi: model/wheeltrim.va
+$(OSDI): model/wheeltrim.va
 	mkdir -p build/model
 	openvaf $< -o $@
 
 # resistor-string DAC netlist, compared with the committed one by signoff
-dac:
+dac: $(DAC)
+
+$(DAC): scripts/trim_dac_netlist.py wheeltrim/dac.py
 	mkdir -p build/dac
-	$(PYTHON) scripts/trim_dac_netlist.py --out build/dac/trim_dac.spice
+	$(PYTHON) scripts/trim_dac_netlist.py --out $@
 
 # ac, trim and thd at tt on 30 fixed-seed samples, outside CI
-mismatch: extract
+mismatch: $(BENCH_VIEWS)
 	for bench in ac trim thd; do signoff sim $(CONFIG) $$bench --corner tt --samples 30 --out build/mismatch/$$bench > build/mismatch_$$bench.txt; done
 
 # cell and loops at three crossings of the sign-off corners, outside CI
 CROSSINGS := slow_mos_fast_passives_cold fast_mos_slow_passives_hot fs_fast_passives_hot
 
-crossings: extract
-	for corner in $(CROSSINGS); do for bench in cell loops; do \
-	  signoff sim crossings/crossings.toml $$bench --corner $$corner --out build/crossings/$$bench.$$corner > build/crossings_$$bench.$$corner.txt; \
-	done; done
+crossings: $(GDS) $(MERGED)
+	status=0; for corner in $(CROSSINGS); do for bench in cell loops; do \
+	  signoff sim crossings/crossings.toml $$bench --corner $$corner --out build/crossings/$$bench.$$corner > build/crossings_$$bench.$$corner.txt || status=1; \
+	done; done; \
+	exit $$status
 
 # long records on the model, and its THD against the extracted core at large swings, outside CI
 RECORDS := amplitude.tt amplitude.ss_hot transistors.ss_hot spectrum.tt temperature.tt
 
 # Every run is tried, so that a failed one leaves the others recorded, and the target fails at the end.
-records: extract build/model/wheeltrim.osdi
+records: $(BENCH_VIEWS)
 	rm -rf build/records
 	status=0; for run in $(RECORDS); do bench=$${run%.*}; corner=$${run#*.}; \
 	  signoff sim records/records.toml $$bench --corner $$corner --out build/records/$$run > build/records_$$run.txt 2>&1 || status=1; \
