@@ -34,6 +34,16 @@ def main():
     code, _ = trim.search(corner)
     print(f"trimmed_code = {code}")
 
+    # code error at the test conditions
+    cutoffs = {}
+    for neighbour in trim.neighbours(code):
+        cutoffs[neighbour], _, _ = trim.response(corner, neighbour, trim.TEST_TEMP, trim.TEST_VDD, tag="test")
+        print(f"# cutoff at {trim.TEST_TEMP:g} C and {trim.TEST_VDD:g} V, code {neighbour}: {cutoffs[neighbour]:.6g} MHz")
+    best = trim.nearest_code(cutoffs, production.TARGET_MHZ)
+    print(f"# nearest to {production.TARGET_MHZ:g} MHz: code {best}")
+    print(f"cutoff_test_mhz = {cutoffs[code]:.6g}")
+    print(f"code_error = {code - best}")
+
     for vdd in SUPPLIES:
         for temp in TEMPERATURES:
             cutoff, gain_low, gain_high = trim.response(corner, code, temp, vdd, tag=f"judge_{vdd:g}V_{temp:g}C")

@@ -2,9 +2,12 @@
 
 from __future__ import annotations
 
+import math
+
 import numpy as np
 
 from . import production, sim
+from .dac import CODES
 
 TEST_TEMP = 27.0
 TEST_VDD = 3.3
@@ -81,3 +84,15 @@ def search(corner, report=print):
     report(f"fit: gain {result.gain_db:.4f} dB, Q {result.q:.4f}, residual {result.residual:.2f}, "
            f"predicted cutoff {result.f3_mhz[result.code]:.4f} MHz at code {result.code}")
     return result.code, result
+
+
+def neighbours(code):
+    """The code and its two neighbours, inside the DAC's range."""
+    return [c for c in (code - 1, code, code + 1) if 0 <= c < CODES]
+
+
+def nearest_code(cutoffs, target_mhz):
+    """The code whose cutoff lies nearest the target on a log scale, from {code: cutoff in MHz}."""
+    if not cutoffs:
+        raise ValueError("no cutoff to choose from")
+    return min(sorted(cutoffs), key=lambda code: abs(math.log(cutoffs[code] / target_mhz)))
