@@ -70,9 +70,28 @@ $(DAC): scripts/trim_dac_netlist.py wheeltrim/dac.py
 	mkdir -p build/dac
 	$(PYTHON) scripts/trim_dac_netlist.py --out $@
 
-# ac, trim and thd at tt on 30 fixed-seed samples, outside CI
+# trim, ac, vds and thd at tt on 30 of the sign-off's samples and on 30 of another seed, outside CI
+MISMATCH_BENCHES := trim ac vds thd
+MISMATCH_SAMPLES := 30
+MISMATCH_SEED := 7919
+JOBS ?=
+
+# Every run is tried, so that a failed one leaves the others recorded, and the target fails at the end.
 mismatch: $(BENCH_VIEWS)
-	for bench in ac trim thd; do signoff sim $(CONFIG) $$bench --corner tt --samples 30 --out build/mismatch/$$bench > build/mismatch_$$bench.txt; done
+	rm -rf build/mismatch
+	mkdir -p build/mismatch
+	status=0; for draw in signoff seed$(MISMATCH_SEED); do \
+	  case $$draw in signoff) seed="";; *) seed="--seed $(MISMATCH_SEED)";; esac; \
+	  for bench in $(MISMATCH_BENCHES); do \
+	    signoff sim $(CONFIG) $$bench --corner tt --samples $(MISMATCH_SAMPLES) $$seed $(if $(JOBS),-j $(JOBS)) \
+	      --out build/mismatch/$$draw/$$bench > build/mismatch/$$draw.$$bench.txt 2>&1 || status=1; \
+	  done; \
+	done; \
+	$(PYTHON) scripts/mismatch_summary.py --samples $(MISMATCH_SAMPLES) \
+	  signoff=build/mismatch/signoff/trim seed$(MISMATCH_SEED)=build/mismatch/seed$(MISMATCH_SEED)/trim \
+	  > build/mismatch/summary.txt || status=1; \
+	cat build/mismatch/summary.txt; \
+	exit $$status
 
 # cell and loops at three crossings of the sign-off corners, outside CI
 CROSSINGS := slow_mos_fast_passives_cold fast_mos_slow_passives_hot fs_fast_passives_hot
