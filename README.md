@@ -136,12 +136,19 @@ CI prints.
 
 ## Commands
 
-Run each testbench of the filter at the typical corner:
+Run each testbench of the filter at the typical corner, or one of them by its name:
 
     make benches
+    make trim
 
-Run the tests, as CI does (the FFT and merge tests, the layout, its extraction with joined fingers
-and the DAC netlist, then `signoff run` on each configuration in `signoff/`):
+Each target builds what it reads. In a fresh clone the first run draws the core, extracts it, joins
+its fingers and compiles the model, and later runs rebuild only what has changed since. The trim
+testbench also prints `code_error`, the chosen code less the code among it and its two neighbours
+whose .ac cutoff at 27 C and 3.3 V lies nearest the trim target.
+
+Run the tests, as CI does (the FFT, merge, trim and summary tests, then `signoff run` on each
+configuration in `signoff/`, after the layout, its extraction with joined fingers, the DAC netlist
+and the model are built):
 
     make check
 
@@ -152,12 +159,24 @@ Draw the core into `build/gds`, extract it into `build/extracted` and join its f
     make extract
     $PYTHON_EXE layout/render.py build/gds layout
 
-Records that are too long for CI: the ac, trim and thd testbenches on 30 mismatch samples at tt,
+Records that are too long for CI: the trim, ac, vds and thd testbenches at tt on 30 of the
+sign-off's mismatch samples and on 30 samples of a second seed (`MISMATCH_SEED` in the Makefile),
 and the cell and loops testbenches at three crossings of the sign-off corners
 (`crossings/crossings.toml`, kept out of `signoff/`):
 
-    make mismatch
+    make mismatch JOBS=3
     make crossings
+
+`make mismatch` writes each run into `build/mismatch/DRAWS/BENCH` with its log in
+`build/mismatch/DRAWS.BENCH.txt`, where DRAWS is `signoff` or `seed7919`. It then reads every
+sample's trim log and prints, for each set of draws, the lowest and highest trimmed cutoff, each
+part's own extremes over supply and temperature with their mean, sigma and 3-sigma margin against
+1.92 and 2.08 MHz, the parts with a code error, and the drift from 27 C (`build/mismatch/summary.txt`).
+JOBS is optional and left to signoff when it is not given. The summary runs on any trim run with
+samples, and fails on a missing sample, a line it cannot read or a missing figure:
+
+    signoff sim signoff/wheeltrim.toml trim --corner tt --samples 3 --seed 77 -j 3 --out build/try/mm
+    python3 scripts/mismatch_summary.py --samples 3 seed77=build/try/mm
 
 Records on the Verilog-A model that are too long for CI (THD against swing, a 64-period spectrum,
 the trimmed cutoff from -40 to 125 C) and the model's THD against the extracted core at large swings
