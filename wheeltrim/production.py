@@ -78,7 +78,7 @@ TONE_PEAK = 0.2  # peak differential volts, as FULL_SCALE
 FULL_SCALE = 0.4
 MIN_TONE_DB = -20.0
 STILL = 5.0  # in units of the reading accuracy
-LAW_TOLERANCE = 0.25 * math.log(RATIO)
+LAW_TOLERANCE = 0.4 * math.log(RATIO)
 LAG = 0.0334  # design lag at tt, for the law check's plain fit
 
 
@@ -336,19 +336,18 @@ def _decide(readings, tone_mhz, target_mhz, tone_peak, full_scale):
             and np.ptp(_wrap(np.array(phases) - phases[0])) < STILL * READING_DEG_RMS):
         raise TrimRefused("no_code_response", "the readings are the same at every code")
 
-    # The plain fit with a free ratio tells a wrong law of the DAC from a wrong shape of the part.
-    ratio, plain = law_fit(readings, tone_mhz)
-    if abs(math.log(ratio)) < LAW_TOLERANCE:
-        raise TrimRefused("no_code_response", f"the pole frequency moves {ratio:.5f} times per code")
-    if abs(math.log(ratio / RATIO)) > LAW_TOLERANCE:
-        raise TrimRefused("code_law", f"the pole frequency moves {ratio:.5f} times per code, "
-                                      f"the DAC's law is {RATIO}")
-
     result = fit(readings, tone_mhz)
-    if result.departure > MAX_RESIDUAL:
-        raise TrimRefused("not_biquad", f"rms residual {result.departure:.1f} times the reading accuracy and "
-                                        f"model tolerance together (at most {MAX_RESIDUAL:g})")
-    if result.pull > MAX_PULL:
+    if result.departure > MAX_RESIDUAL or result.pull > MAX_PULL:
+        # A plain fit with a free ratio tells a wrong law of the DAC from a wrong shape of the part.
+        ratio, plain = law_fit(readings, tone_mhz)
+        if plain <= MAX_RESIDUAL and abs(math.log(ratio)) < LAW_TOLERANCE:
+            raise TrimRefused("no_code_response", f"the pole frequency moves {ratio:.5f} times per code")
+        if plain <= MAX_RESIDUAL and abs(math.log(ratio / RATIO)) > LAW_TOLERANCE:
+            raise TrimRefused("code_law", f"the pole frequency moves {ratio:.5f} times per code, "
+                                          f"the DAC's law is {RATIO}")
+        if result.departure > MAX_RESIDUAL:
+            raise TrimRefused("not_biquad", f"rms residual {result.departure:.1f} times the reading accuracy and "
+                                            f"model tolerance together (at most {MAX_RESIDUAL:g})")
         raise TrimRefused("unlike_design", f"the part's gain, Q or code law lies {result.pull:.1f} sigma from "
                                            f"the design's (at most {MAX_PULL:g})")
 
