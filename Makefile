@@ -16,7 +16,7 @@ OSDI := build/model/wheeltrim.osdi
 # compare) and the model. The DAC netlist is read only by signoff run, which compares it with the committed one.
 BENCH_VIEWS := $(GDS) $(MERGED) $(OSDI)
 
-.PHONY: all test check benches signoff dac layout extract osdi mismatch crossings records clean $(BENCHES)
+.PHONY: all test check benches signoff dac layout extract osdi mismatch crossings records trim-design clean $(BENCHES)
 .DELETE_ON_ERROR:
 
 all: test benches
@@ -106,6 +106,16 @@ crossings: $(GDS) $(MERGED)
 RECORDS := amplitude.tt amplitude.ss_hot transistors.ss_hot spectrum.tt temperature.tt
 
 # Every run is tried, so that a failed one leaves the others recorded, and the target fails at the end.
+# Tone sweeps at every code for the production trim's design shape (nominal corners of process and
+# passives) and its transistor test parts (mismatch samples), outside CI. The script prints the design
+# shape and rewrites tests/cases/trim/transistor.json.
+trim-design: $(BENCH_VIEWS)
+	rm -rf build/trim_design
+	signoff sim records/trim_design.toml tone_sweep --samples 0 --out build/trim_design/nominal > build/trim_design_nominal.txt
+	signoff sim records/trim_design.toml tone_sweep --corner tt --samples 12 --seed 700 --out build/trim_design/mismatch > build/trim_design_mismatch.txt
+	signoff sim records/trim_design.toml tone_sweep --corner ss,ff --samples 6 --seed 600 --out build/trim_design/corners > build/trim_design_corners.txt
+	$(PYTHON) scripts/trim_design.py build/trim_design/nominal build/trim_design/mismatch build/trim_design/corners --commit $$(git rev-parse --short HEAD)
+
 records: $(BENCH_VIEWS)
 	rm -rf build/records
 	status=0; for run in $(RECORDS); do bench=$${run%.*}; corner=$${run#*.}; \

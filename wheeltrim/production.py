@@ -14,7 +14,7 @@ MID_CODE = (CODES - 1) / 2  # tap_k(MID_CODE) == KMID
 DB = 20 / math.log(10)
 
 # tester program
-TARGET_MHZ = 2.011
+TARGET_MHZ = 2.008
 TONE_MHZ = 0.5
 FIRST_CODES = (0, 8, 16, 24, 31)
 MAX_PASSES = 3
