@@ -194,9 +194,9 @@ def counter_cases():
     """Parts whose law bends and whose gain tilts across the codes, as mismatched transistor parts do: a fit
     with the design's law and one gain for every code trims them a code off."""
     out = []
-    for name, best, offset, values in (("bent_law_low", 14, 0.3, (-0.006, 0.0, 0.024)),
-                                       ("bent_law_high", 17, -0.3, (0.006, 0.0, -0.024)),
-                                       ("gain_tilt", 16, 0.35, (-0.009, 0.004, 0.0))):
+    for name, best, offset, values in (("bent_law_fast", 16, 0.4, (0.0068, 0.0056, 0.025)),
+                                       ("bent_law_slow", 16, -0.4, (-0.0068, -0.0056, -0.025)),
+                                       ("gain_tilt", 16, -0.45, (-0.009, 0.004, 0.0))):
         out.append(case(f"counter_{name}", "counter", f"gain, Q and law deviations {values}, f3 of code {best} "
                         f"{offset:+.2f} step", part(best=best, offset=offset, deviations=values)))
     return out
@@ -381,6 +381,13 @@ def near_boundary(expect, code):
         return False
     gap = abs(math.log(f3[code] / TARGET)) - abs(math.log(f3[best] / TARGET))
     return gap <= 2 * ACCURACY
+
+
+def near_reach(expect):
+    """The target lies within ACCURACY of the reach's half-step limit."""
+    f3 = expect["f3_mhz"]
+    ends = (math.log(f3[0] / TARGET), math.log(TARGET / f3[-1]))
+    return any(abs(end - production.HALF_STEP) <= ACCURACY for end in ends)
 
 
 def table(data):

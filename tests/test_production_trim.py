@@ -11,48 +11,38 @@ import pytest
 from scipy.optimize import least_squares
 
 from wheeltrim import dac, production
-from wheeltrim.production import (HALF_STEP, LAG, NEAR_BOUNDARY, RATIO, TARGET_MHZ, Reading, TrimRefused, add_noise,
-                                  choose, f3_over_f0, fit)
+from wheeltrim.production import (FIRST_CODES, HALF_STEP, MAX_PASSES, RATIO, TARGET_MHZ, Reading, TrimRefused,
+                                  add_noise, choose, f3_over_f0, next_codes)
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from scripts import trim_cases, trim_design  # noqa: E402
+
 CASES = ROOT / "tests" / "cases" / "trim" / "cases.json"
 DATA = json.loads(CASES.read_text())
 BY_NAME = {item["name"]: item for item in DATA["cases"]}
 TRANSISTOR = json.loads((ROOT / "tests" / "cases" / "trim" / "transistor.json").read_text())
-PARTS = {(item["corner"], item["tone_mhz"]): item for item in TRANSISTOR["parts"]}
-CORNERS = [pytest.param(corner, tone, id=f"{corner}-{tone:g}MHz") for corner, tone in PARTS]
+ACCURACY = trim_cases.ACCURACY
 
-# chi-square bound of the residual for reading noise alone, in units of the reading accuracy
-NOISE_ONLY = 3.0
-
-# known misses, each with its reason and the failure it shows
+# known misses, each with its reason
 FIXED_POLE = ("wrong code: a cell pole at {pole} MHz that stays put while the code moves f0 lies within the model "
-              "tolerance, and the fit reads the -3 dB point {error} % low")
+              "tolerance, and the -3 dB point is read {error} % low")
+LAG = ("wrong code: the MOS corner moves the lag {lag} from the design's at this pole frequency, the -3 dB point is "
+       "read {error} % {side} and the target lies 0.3 step from the code")
 MISSES = {
-    "excess_400MHz_code02": (FIXED_POLE.format(pole=400, error=0.5), AssertionError),
-    "excess_200MHz_code02": (FIXED_POLE.format(pole=200, error=1.0), AssertionError),
-    "excess_200MHz_code02_tone2MHz": (FIXED_POLE.format(pole=200, error=0.8) + " at the 2.0 MHz tone", AssertionError),
-    "excess_400MHz_code02_tone1MHz": (FIXED_POLE.format(pole=400, error=0.6) + " at the 1.0 MHz tone", AssertionError),
-    "excess_200MHz_code02_tone1MHz": (FIXED_POLE.format(pole=200, error=1.2) + " at the 1.0 MHz tone", AssertionError),
-    "excess_200MHz_code16_tone1MHz": (FIXED_POLE.format(pole=200, error=1.2) + " at the 1.0 MHz tone", AssertionError),
-    "refuse_output_pole_20MHz": ("refused as code_law: the 4.3 deg the pole adds at the tone is the same at every "
-                                 "code, and a free ratio per code takes it up within the model tolerance",
-                                 AssertionError),
+    "excess_400MHz_code02": FIXED_POLE.format(pole=400, error=0.7),
+    "excess_200MHz_code02": FIXED_POLE.format(pole=200, error=1.3),
+    "excess_200MHz_code16": FIXED_POLE.format(pole=200, error=1.4),
+    **{f"lag_-0.004_code{code:02d}_high": LAG.format(lag="-0.004", error=0.57, side="high") for code in (6, 16, 25)},
+    **{f"lag_+0.004_code{code:02d}_low": LAG.format(lag="+0.004", error=0.57, side="low") for code in (6, 16, 25)},
 }
-
-
-def law(f0_mid, code):
-    """The code law written out: f0 times k*(1 - c*k^2) at mid-code over the same at the code."""
-    k = 0.5 * 1.0215 ** (15.5 - code)
-    c = production.COMPRESSION
-    return f0_mid * 0.5 * (1 - c * 0.25) / (k * (1 - c * k * k))
 
 
 def marked(name):
     if name not in MISSES:
         return name
-    reason, failure = MISSES[name]
-    return pytest.param(name, marks=pytest.mark.xfail(reason=reason, raises=failure, strict=True))
+    return pytest.param(name, marks=pytest.mark.xfail(reason=MISSES[name], raises=AssertionError, strict=True))
 
 
 def names(*families):
@@ -60,34 +50,25 @@ def names(*families):
 
 
 def readings(rows):
-    def value(v):
-        return float("nan") if v == "nan" else v
-    return [Reading(r["code"], value(r["gain_db"]), value(r["phase_deg"]), value(r["peak"])) for r in rows]
+    return trim_cases.to_readings(rows)
 
 
-def trim(item):
-    return choose(readings(item["readings"]), tone_mhz=item["tone_mhz"])
+def run(item, **options):
+    return production.trim(trim_cases.reader(item["readings"]), tone_mhz=item["tone_mhz"], **options)
 
 
 def distance(f3, code):
     return abs(math.log(f3[code] / TARGET_MHZ))
 
 
-def acceptable(expect, code, noisy):
-    """The best code, or for noisy readings its neighbour when the target lies within NEAR_BOUNDARY of
-    their half-step boundary (the two distances then differ by at most twice that)."""
-    best = expect["code"]
-    if code == best:
-        return True
-    return noisy and abs(code - best) == 1 and distance(expect["f3_mhz"], code) - distance(expect["f3_mhz"], best) \
-        <= 2 * NEAR_BOUNDARY
+def acceptable(expect, code):
+    """The best code, or its neighbour when the target lies within ACCURACY of their half-step boundary."""
+    return code == expect["code"] or trim_cases.near_boundary(expect, code)
 
 
-def near_reach(expect):
-    """The target lies within NEAR_BOUNDARY of the reach's limit, half a step beyond an end code's f3."""
-    f3 = expect["f3_mhz"]
-    ends = (math.log(f3[0] / TARGET_MHZ), math.log(TARGET_MHZ / f3[-1]))
-    return any(abs(end - HALF_STEP) <= NEAR_BOUNDARY for end in ends)
+def f3_error(item, result):
+    best = item["expect"]["code"]
+    return math.log(result.f3_mhz[best] / item["expect"]["f3_mhz"][best])
 
 
 # --- The cases file ----------------------------------------------------------------------------
@@ -97,39 +78,21 @@ def test_cases_say_they_are_generated():
     first_key, first_value = next(iter(DATA.items()))
     assert first_key == "generated"
     assert "scripts/trim_cases.py" in first_value
-    assert CASES.read_text().splitlines()[1].startswith(' "generated": "Generated by scripts/trim_cases.py')
 
 
 def test_cases_are_what_the_generator_writes(tmp_path):
     out = tmp_path / "cases.json"
     subprocess.run([sys.executable, str(ROOT / "scripts" / "trim_cases.py"), "--out", str(out)], check=True)
-    fresh = json.loads(out.read_text())
-
-    def same(a, b, where):
-        if isinstance(a, float) or isinstance(b, float):
-            assert a == pytest.approx(b, rel=1e-9, abs=1e-12), where
-        elif isinstance(a, dict):
-            assert a.keys() == b.keys(), where
-            for key in a:
-                same(a[key], b[key], f"{where}.{key}")
-        elif isinstance(a, list):
-            assert len(a) == len(b), where
-            for index, (x, y) in enumerate(zip(a, b)):
-                same(x, y, f"{where}[{index}]")
-        else:
-            assert a == b, where
-
-    same(DATA, fresh, "cases")
+    assert out.read_text() == CASES.read_text()
 
 
-def test_cases_use_the_stated_accuracy_and_tester_constants():
-    assert DATA["lag"] == LAG
+def test_cases_use_the_reads_constants():
+    assert DATA["target_mhz"] == TARGET_MHZ
+    assert DATA["tone_mhz"] == production.TONE_MHZ == 0.5
     assert DATA["reading_db_rms"] == production.READING_DB_RMS
     assert DATA["reading_deg_rms"] == production.READING_DEG_RMS
-    assert DATA["target_mhz"] == TARGET_MHZ == 2.011
     assert DATA["ratio"] == RATIO
-    assert DATA["tone_peak"] == production.TONE_PEAK
-    assert DATA["full_scale"] == production.FULL_SCALE
+    assert DATA["tone_peak"] == production.TONE_PEAK and DATA["full_scale"] == production.FULL_SCALE
 
 
 # --- Design facts ------------------------------------------------------------------------------
@@ -137,23 +100,12 @@ def test_cases_use_the_stated_accuracy_and_tester_constants():
 
 def test_code_law_is_the_dacs():
     assert production.RATIO == dac.RATIO == 1.0215
-    assert production.CODES == dac.CODES == 32 and production.KMID == dac.KMID
-    assert [production.tap_k(code) for code in range(32)] == [dac.tap_k(code) for code in range(32)]
-    for code in (0, 7, 31):
-        assert production.pole_mhz(2.0, code) == pytest.approx(law(2.0, code), rel=1e-12)
+    assert [float(production.kappa(code)) for code in range(32)] == pytest.approx(
+        [dac.tap_k(code) / dac.KMID - 1 for code in range(32)], abs=1e-15)
     # f0 rises with the code, a little under 2.15 % a step at the low codes
     assert production.pole_mhz(1.0, 1) / production.pole_mhz(1.0, 0) == pytest.approx(1.021148, rel=1e-6)
     assert production.pole_mhz(1.0, 31) / production.pole_mhz(1.0, 30) == pytest.approx(1.021402, rel=1e-6)
-    assert production.pole_mhz(1.0, 31) / production.pole_mhz(1.0, 0) == pytest.approx(1.922035, rel=1e-6)
     assert HALF_STEP == pytest.approx(0.010637, rel=1e-4)
-
-
-@pytest.mark.parametrize("name", [n for n in ("q_0.68", "q_0.7071", "q_0.733", "q_0.755", "q_0.78")])
-def test_f3_over_f0_against_the_exact_response(name):
-    item = BY_NAME[name]
-    spec = item["part"]
-    f0 = law(spec["f0_mid_mhz"], 16)
-    assert f3_over_f0(spec["q"]) == pytest.approx(item["expect"]["f3_mhz"][16] / f0, rel=1e-9)
 
 
 @pytest.mark.parametrize("q", [0.5, 0.68, 1 / math.sqrt(2), 0.733, 0.78, 1.5])
@@ -162,40 +114,108 @@ def test_f3_over_f0_without_lag_is_the_closed_form(q):
     assert f3_over_f0(q, lag=0.0) == pytest.approx(math.sqrt(a + math.sqrt(a * a + 1)), rel=1e-12)
 
 
-def test_f3_differs_from_f0_by_several_percent():
+def test_lag_moves_f3_by_several_percent():
     assert f3_over_f0(1 / math.sqrt(2), lag=0.0) == pytest.approx(1.0, abs=1e-12)
-    assert f3_over_f0(1 / math.sqrt(2)) == pytest.approx(1.0512, abs=1e-4)
-    assert f3_over_f0(0.70) == pytest.approx(1.0406, abs=1e-4)
-    assert f3_over_f0(0.733) == pytest.approx(1.0879, abs=1e-4)
-    assert f3_over_f0(0.755) == pytest.approx(1.1166, abs=1e-4)
-    assert f3_over_f0(0.68) == pytest.approx(1.0094, abs=1e-4)
+    assert f3_over_f0(1 / math.sqrt(2), lag=0.035) == pytest.approx(1.0512, abs=1e-4)
+
+
+def test_nominal_is_each_corner_between_them_and_the_end_beyond():
+    slow, typical, fast = production.DESIGN
+    assert production.nominal(typical.f0_mhz) == typical
+    assert production.nominal(0.5 * slow.f0_mhz).q == slow.q
+    assert production.nominal(2 * fast.f0_mhz).lag == fast.lag
+    middle = math.sqrt(typical.f0_mhz * fast.f0_mhz)
+    between = production.nominal(middle)
+    assert between.q[0] == pytest.approx((typical.q[0] + fast.q[0]) / 2, abs=1e-12)
+    assert between.bias == pytest.approx((typical.bias + fast.bias) / 2, abs=1e-12)
+    # slow to fast: Q and the lag rise with the pole frequency
+    assert slow.f0_mhz < typical.f0_mhz < fast.f0_mhz
+    assert slow.q[0] < typical.q[0] < fast.q[0] and slow.lag[0] < typical.lag[0] < fast.lag[0]
 
 
 def test_tone_level_floor_and_full_scale_clear_every_response_in_reach():
-    rows = [r for item in DATA["cases"] if item["family"] in ("reach", "random", "noisy") for r in item["readings"]]
+    rows = [r for item in DATA["cases"] if item["family"] in ("design", "mismatch", "noisy") for r in item["readings"]]
     assert min(r["gain_db"] for r in rows) > production.MIN_TONE_DB + 10
     assert max(r["peak"] for r in rows) < 0.6 * production.FULL_SCALE
+
+
+# --- Passes ------------------------------------------------------------------------------------
+
+
+class Reads:
+    """Reads a case's stored readings and keeps the passes that the procedure asked for."""
+
+    def __init__(self, item):
+        self.read_one = trim_cases.reader(item["readings"])
+        self.passes = []
+
+    def __call__(self, codes):
+        self.passes.append(tuple(codes))
+        return self.read_one(codes)
+
+
+def test_first_pass_reads_the_first_codes():
+    assert next_codes([]) == FIRST_CODES == (0, 8, 16, 24, 31)
+
+
+def test_later_passes_read_the_candidate_and_its_neighbours():
+    item = BY_NAME["design_code13"]
+    reads = Reads(item)
+    result = production.trim(reads)
+    assert result.code == 13
+    assert reads.passes == [FIRST_CODES, (12, 13, 14)]
+    assert set(result.codes) == set(FIRST_CODES) | {12, 13, 14}
+
+
+def test_a_read_code_is_not_read_again():
+    reads = Reads(BY_NAME["design_code16"])
+    assert production.trim(reads).code == 16
+    assert reads.passes == [FIRST_CODES, (15, 17)]
+
+
+def test_end_code_has_one_neighbour():
+    reads = Reads(BY_NAME["design_code00"])
+    assert production.trim(reads).code == 0
+    assert reads.passes == [FIRST_CODES, (1,)]
+
+
+def test_passes_stop_at_the_limit():
+    for item in DATA["cases"]:
+        if item["family"] in ("noisy", "mismatch"):
+            reads = Reads(item)
+            try:
+                production.trim(reads)
+            except TrimRefused:
+                continue
+            assert 2 <= len(reads.passes) <= MAX_PASSES
+
+
+def test_choose_waits_for_every_pass():
+    item = BY_NAME["design_code13"]
+    first = readings(item["readings"])
+    first = [r for r in first if r.code in FIRST_CODES]
+    with pytest.raises(TrimRefused, match="too_few_codes"):
+        choose(first)
+    assert next_codes(first) == (12, 13, 14)
+    more = [r for r in readings(item["readings"]) if r.code in (12, 13, 14)]
+    assert choose(first + more).code == 13
 
 
 # --- Exact readings ----------------------------------------------------------------------------
 
 
-@pytest.mark.parametrize("name", names("gain", "q", "reach", "boundary", "random", "counter", "lag", "excess"))
-def test_exact_readings_give_the_best_code(name):
+@pytest.mark.parametrize("name", names("design", "boundary"))
+def test_the_designs_own_shape_is_read_exactly(name):
     item = BY_NAME[name]
     expect = item["expect"]
-    result = trim(item)
+    result = run(item)
     assert result.code == expect["code"]
-    if expect["q"] is None:
-        return  # another shape than the procedure's: only the code is known
-    spec = item["part"]
-    assert result.gain_db == pytest.approx(expect["gain_db"], abs=1e-6)
-    assert result.q == pytest.approx(expect["q"], abs=1e-7)
-    assert result.residual < 1e-3
     for code in range(32):
-        f0 = law(spec["f0_mid_mhz"], code)
-        assert result.f0_mhz[code] == pytest.approx(f0, rel=1e-7)
         assert result.f3_mhz[code] == pytest.approx(expect["f3_mhz"][code], rel=1e-7)
+    gain, pole, q, lag = trim_cases.terms(item["part"], result.code)
+    assert result.gain_db == pytest.approx(gain, abs=1e-6)
+    assert result.q == pytest.approx(q, abs=1e-7)
+    assert result.residual < 1e-3
 
 
 def test_boundary_pairs_pick_each_side():
@@ -203,74 +223,59 @@ def test_boundary_pairs_pick_each_side():
     for low in (3, 15, 27):
         lower, upper = BY_NAME[f"boundary_{low}_{low + 1}_low"], BY_NAME[f"boundary_{low}_{low + 1}_high"]
         assert (lower["expect"]["code"], upper["expect"]["code"]) == (low, low + 1)
-        assert (trim(lower).code, trim(upper).code) == (low, low + 1)
+        assert (run(lower).code, run(upper).code) == (low, low + 1)
 
 
 def test_every_code_is_an_answer():
-    codes = sorted(BY_NAME[f"reach_code{code:02d}"]["expect"]["code"] for code in range(32))
+    codes = sorted(run(BY_NAME[f"design_code{code:02d}"]).code for code in range(32))
     assert codes == list(range(32))
-    assert trim(BY_NAME["reach_fast_edge"]).code == 0
-    assert trim(BY_NAME["reach_slow_edge"]).code == 31
+    assert run(BY_NAME["design_fast_edge"]).code == 0
+    assert run(BY_NAME["design_slow_edge"]).code == 31
 
 
-def test_gain_sign_both_ways():
-    """G of +0.3 and -0.3 dB, both read as such and both trimmed to the best code."""
-    for gain in (-0.3, 0.3):
-        result = trim(BY_NAME[f"gain_{gain:+.1f}dB"])
-        assert result.gain_db == pytest.approx(gain, abs=1e-6)
-        assert result.code == 16
+@pytest.mark.parametrize("name", names("mismatch", "counter", "process", "excess"))
+def test_parts_with_offsets_give_the_best_code(name):
+    item = BY_NAME[name]
+    result = run(item)
+    assert acceptable(item["expect"], result.code)
+
+
+@pytest.mark.parametrize("name", names("mismatch", "counter"))
+def test_parts_with_offsets_are_read_within_the_accuracy(name):
+    item = BY_NAME[name]
+    assert abs(f3_error(item, run(item))) < ACCURACY
 
 
 # --- Counter-examples ----------------------------------------------------------------------------
 
 
-def test_gain_error_is_not_trimmed_high():
-    """A part 0.3 dB low would be trimmed about 3 % high by a tester taking the code whose tone at the target
-    frequency reads -3 dB, and the fit reads G and lands on the best code."""
-    item = BY_NAME["counter_gain_-0.3dB"]
-    f3 = item["expect"]["f3_mhz"]
-    edge = -10 * math.log10(2)
-    sweep = [row["gain_db"] for row in item["sweep"]]  # rises with the code
-    below = max(code for code in range(32) if sweep[code] < edge)
-    between = below + (edge - sweep[below]) / (sweep[below + 1] - sweep[below])
-    assert 0.03 < math.log(f3[0] / TARGET_MHZ) + between * math.log(RATIO) < 0.037  # the -3 dB reading point
-    naive = min(range(32), key=lambda code: abs(sweep[code] - edge))
-    assert naive > item["expect"]["code"] and math.log(f3[naive] / TARGET_MHZ) > HALF_STEP
-    result = trim(item)
-    assert result.code == item["expect"]["code"] == 16
-    assert distance(f3, result.code) < HALF_STEP
-    assert result.gain_db == pytest.approx(-0.3, abs=1e-6)
-
-
-def butterworth_code(item):
-    """A fit of G and f0 with Q held at 0.707, the lag as the procedure has it."""
-    rows = readings(item["readings"])
+def one_gain_code(item):
+    """A lagged biquad with one gain and one Q for every code and f0 on the design's law, as a fit that imposes
+    the law and the gain would read the first pass."""
+    rows = [r for r in readings(item["readings"]) if r.code in FIRST_CODES]
     codes = np.array([r.code for r in rows])
     gains, phases = np.array([r.gain_db for r in rows]), np.array([r.phase_deg for r in rows])
+    design = production.nominal(1.87)
 
     def residuals(p):
-        h = production.response(item["tone_mhz"], p[0], production.pole_mhz(math.exp(p[1]), codes), 1 / math.sqrt(2))
+        h = production.response(item["tone_mhz"], p[0], production.pole_mhz(math.exp(p[1]), codes), p[2],
+                                design.lag[0])
         return np.concatenate([(20 * np.log10(abs(h)) - gains) / production.READING_DB_RMS,
                                (np.degrees(np.angle(h)) - phases) / production.READING_DEG_RMS])
 
-    p = least_squares(residuals, [0.0, math.log(2.0)]).x
-    f3 = [production.pole_mhz(math.exp(p[1]), code) * f3_over_f0(1 / math.sqrt(2)) for code in range(32)]
-    return min(range(32), key=lambda code: abs(math.log(f3[code] / TARGET_MHZ))), p[0]
+    p = least_squares(residuals, [0.0, math.log(1.9), 0.72], x_scale="jac").x
+    f3 = [production.pole_mhz(math.exp(p[1]), code) * f3_over_f0(p[2], design.lag[0]) for code in range(32)]
+    return min(range(32), key=lambda code: abs(math.log(f3[code] / TARGET_MHZ)))
 
 
-@pytest.mark.parametrize("name, high, gain", [("counter_q_0.733", (0.018, 0.03), (0.2, 0.3)),
-                                              ("counter_q_0.755", (0.033, 0.047), (0.3, 0.42))])
-def test_butterworth_fit_lands_high_the_fit_does_not(name, high, gain):
-    """A Butterworth-shape fit reads the part's Q as passband gain and lands one or two codes high
-    (2.3 % and 4.0 %), and the fit lands on the best code."""
+@pytest.mark.parametrize("name", ["counter_bent_law_fast", "counter_bent_law_slow", "counter_gain_tilt"])
+def test_one_gain_and_the_designs_law_miss_a_code_the_procedure_does_not(name):
+    """A part whose law bends and whose gain tilts over the codes, as a mismatched part's do, is a code off
+    when one gain and the design's law are imposed; the procedure gives it the best code."""
     item = BY_NAME[name]
-    f3 = item["expect"]["f3_mhz"]
-    naive, naive_gain = butterworth_code(item)
-    assert high[0] < math.log(f3[naive] / TARGET_MHZ) < high[1]
-    assert gain[0] < naive_gain < gain[1]  # Q read as gain
-    result = trim(item)
-    assert result.code == item["expect"]["code"]
-    assert distance(f3, result.code) < HALF_STEP
+    best = item["expect"]["code"]
+    assert abs(one_gain_code(item) - best) >= 1
+    assert run(item).code == best
 
 
 # --- Noisy readings -------------------------------------------------------------------------------
@@ -281,189 +286,109 @@ def test_noisy_readings_give_the_best_code_or_its_near_neighbour(name):
     item = BY_NAME[name]
     expect = item["expect"]
     try:
-        result = trim(item)
+        result = run(item)
     except TrimRefused as error:
-        assert error.reason == "out_of_reach" and near_reach(expect)
+        assert error.reason == "out_of_reach" and trim_cases.near_reach(expect)
         return
-    assert acceptable(expect, result.code, noisy=True)
-    best = expect["code"]
-    assert math.log(result.f3_mhz[best] / expect["f3_mhz"][best]) == pytest.approx(0.0, abs=NEAR_BOUNDARY)
-    assert result.gain_db == pytest.approx(expect["gain_db"], abs=0.03)
-    assert result.q == pytest.approx(expect["q"], abs=0.005)
-    assert result.residual < NOISE_ONLY
+    assert acceptable(expect, result.code)
+    assert abs(f3_error(item, result)) < ACCURACY
 
 
 def test_noisy_readings_count():
     noisy = [item for item in DATA["cases"] if item["family"] == "noisy"]
-    exact = sum(trim(item).code == item["expect"]["code"] for item in noisy)
+    exact = sum(trim_cases.outcome(item) == "exact" for item in noisy)
     assert len(noisy) == 200
-    assert exact >= 190  # 196 at the stated accuracy; the others are near-boundary neighbours
+    assert exact >= 185  # 189; the others are near-boundary neighbours and one part at the end of the reach
 
 
-def f3_errors(draws, seed):
-    """Error of the predicted -3 dB point (log) over fresh noise draws on the noisy cases' exact readings,
-    with readings and the accuracy the fit weighs them by both scaled, and the codes outside the
-    acceptable ones."""
-    rng = np.random.default_rng(seed)
-    errors, outside = [], 0
-    items = [item for item in DATA["cases"] if item["family"] == "noisy"]
-    for _ in range(draws):
-        for item in items:
-            expect, best = item["expect"], item["expect"]["code"]
+def test_accuracy_on_parts_of_the_designs_spread():
+    """The -3 dB point at the best code over the mismatch and noisy families: about 0.08 % rms, and within
+    ACCURACY at most."""
+    errors = []
+    for item in DATA["cases"]:
+        if item["family"] in ("mismatch", "noisy"):
             try:
-                result = choose(add_noise(readings(item["exact_readings"]), rng))
-            except TrimRefused as error:
-                outside += not (error.reason == "out_of_reach" and near_reach(expect))
+                errors.append(f3_error(item, run(item)))
+            except TrimRefused:
                 continue
-            errors.append(math.log(result.f3_mhz[best] / expect["f3_mhz"][best]))
-            outside += not acceptable(expect, result.code, noisy=True)
-    return np.array(errors), outside
+    errors = np.array(errors)
+    assert len(errors) >= 255
+    assert 0.0005 < np.std(errors) < 0.0011
+    assert np.max(np.abs(errors)) < ACCURACY
+    assert abs(np.mean(errors)) < 0.0002
 
 
-def test_stated_accuracy_is_the_limit(monkeypatch):
-    """At the stated accuracy the -3 dB point is good to NEAR_BOUNDARY over 1000 draws, so a code is
-    off by one only for a target that near a boundary. At twice these figures it is not. A code outside
-    the band also needs the target near a boundary, and at the 1.5 MHz tone the 1000 draws do not meet
-    one, so only the -3 dB error is checked there."""
-    errors, outside = f3_errors(5, seed=1)
-    assert outside == 0
-    assert np.max(np.abs(errors)) < NEAR_BOUNDARY
-    assert 0.00033 < np.std(errors) < 0.00055  # about 0.042 % rms
-
-    monkeypatch.setattr(production, "READING_DB_RMS", 2 * production.READING_DB_RMS)
-    monkeypatch.setattr(production, "READING_DEG_RMS", 2 * production.READING_DEG_RMS)
-    errors, outside = f3_errors(5, seed=2)
-    assert np.sum(np.abs(errors) > NEAR_BOUNDARY) >= 1
-    assert np.max(np.abs(errors)) > 1.2 * NEAR_BOUNDARY
-    assert 0.0007 < np.std(errors) < 0.0011  # about 0.083 % rms
-
-
-# --- Tone frequency --------------------------------------------------------------------------------
-
-
-def f3_error(item):
-    """Log error of the predicted -3 dB point at the best code, from the fit alone (no refusal)."""
-    best = item["expect"]["code"]
-    result = fit(sorted(readings(item["readings"]), key=lambda r: r.code), item["tone_mhz"])
-    predicted = production.pole_mhz(result.f0_mhz, best) * f3_over_f0(result.q, result.lag)
-    return math.log(predicted / item["expect"]["f3_mhz"][best])
-
-
-def test_higher_tone_reads_a_fixed_cell_pole_better():
-    """A cell pole that stays put while the code moves f0 reads the -3 dB point low at every tone, less so
-    the higher the tone. At 1.5 MHz the error is 0.77 to 0.84 times that at 1.0 MHz and 1.3 to 1.4 times
-    that at 2.0 MHz, and the residual 2.4 to 3.2 times that at 1.0 MHz and about half that at 2.0 MHz."""
-    for pole in (1000, 400, 200):
-        for best in (2, 16, 29):
-            tone = BY_NAME[f"excess_{pole}MHz_code{best:02d}"]
-            low = BY_NAME[f"excess_{pole}MHz_code{best:02d}_tone1MHz"]
-            high = BY_NAME[f"excess_{pole}MHz_code{best:02d}_tone2MHz"]
-            assert f3_error(low) < f3_error(tone) < f3_error(high) < 0
-            assert 0.7 < f3_error(tone) / f3_error(low) < 0.9
-            assert 1.2 < f3_error(tone) / f3_error(high) < 1.5
-            assert 2.2 < trim(tone).residual / trim(low).residual < 3.6
-            assert 0.4 < trim(tone).residual / trim(high).residual < 0.7
-
-
-def test_lower_tone_scatters_less_on_a_perfect_biquad():
-    """On a perfect biquad the -3 dB point scatters about 0.037 % rms at a 1.0 MHz tone, 0.039 % at
-    1.5 MHz and 0.049 % at 2.0 MHz."""
-    rng = np.random.default_rng(3)
-    scatter = {}
-    for tone in (1.0, 1.5, 2.0):
-        errors = []
-        for item in DATA["cases"]:
-            if item["family"] != "noisy":
-                continue
-            spec, best = item["part"], item["expect"]["code"]
-            rows = []
-            for code in production.TRIM_CODES:
-                h = complex(production.response(tone, spec["gain_db"], production.pole_mhz(spec["f0_mid_mhz"], code),
-                                                spec["q"]))
-                rows.append(Reading(code, 20 * math.log10(abs(h)), math.degrees(math.atan2(h.imag, h.real)),
-                                    production.TONE_PEAK * abs(h)))
-            result = choose(add_noise(rows, rng), tone_mhz=tone)
-            errors.append(math.log(result.f3_mhz[best] / item["expect"]["f3_mhz"][best]))
-        scatter[tone] = np.std(errors)
-    assert 0.0003 < scatter[1.0] < 0.00045 and 0.0003 < scatter[1.5] < 0.00047 and 0.0004 < scatter[2.0] < 0.0006
-    assert scatter[1.0] < scatter[2.0] and scatter[1.5] < scatter[2.0]
-
-
-def test_the_tone_and_codes():
-    assert production.TONE_MHZ == 1.5
-    assert production.TRIM_CODES == (0, 8, 16, 24, 31)
-    assert all(item["tone_mhz"] == 1.5 for item in DATA["cases"] if item["family"] != "excess")
-    assert sorted(PARTS) == sorted((corner, tone) for corner in ("tt", "ss", "ff") for tone in (1.5, 2.0))
-
-
-def test_fixed_reading_errors():
-    """A gain error common to all codes is read as G and moves nothing else; a phase error common to all
-    codes (a delay between the tester's input and output paths) biases the -3 dB point by about 1.4 %
-    per degree without showing in the residual, so the paths must match to the reading accuracy."""
-    rows = typical()
-    exact = choose(rows)
-    gain = choose([Reading(r.code, r.gain_db - 0.4, r.phase_deg, r.peak) for r in rows])
-    assert gain.gain_db == pytest.approx(exact.gain_db - 0.4, abs=1e-6)
-    assert gain.f3_mhz == pytest.approx(exact.f3_mhz, rel=1e-9)
-    phase = choose([Reading(r.code, r.gain_db, r.phase_deg - 0.1, r.peak) for r in rows])
-    assert math.log(phase.f3_mhz[16] / exact.f3_mhz[16]) == pytest.approx(-0.00136, abs=0.0001)
-    assert phase.residual < NOISE_ONLY / 2
-
-
-# --- Refusals -----------------------------------------------------------------------------------
+# --- Refusals ------------------------------------------------------------------------------------
 
 
 @pytest.mark.parametrize("name", names("refusal"))
 def test_refusals(name):
     item = BY_NAME[name]
     with pytest.raises(TrimRefused) as caught:
-        trim(item)
+        run(item)
     assert caught.value.reason == item["expect"]["refused"]
     assert isinstance(caught.value, ValueError)
 
 
+def test_an_extra_pole_is_blamed_on_the_part_not_the_dac():
+    for name in ("refuse_output_pole", "refuse_output_pole_20MHz", "refuse_zero"):
+        with pytest.raises(TrimRefused) as caught:
+            run(BY_NAME[name])
+        assert caught.value.reason in ("not_biquad", "unlike_design")
+
+
 def typical():
-    return readings(BY_NAME["gain_+0.0dB"]["readings"])
+    return readings(BY_NAME["design_code16"]["readings"])
+
+
+def wanted(rows):
+    """The first pass and the passes that the typical part asks for, from every code's readings."""
+    by_code = {r.code: r for r in rows}
+    return production.trim(lambda codes: [by_code[code] for code in codes])
 
 
 @pytest.mark.parametrize("field, value", [("gain_db", float("nan")), ("phase_deg", float("inf")),
                                           ("peak", None), ("peak", float("nan"))])
 def test_missing_values_refused(field, value):
     rows = typical()
-    rows[2] = Reading(**{**vars(rows[2]), field: value})
+    rows[8] = Reading(**{**vars(rows[8]), field: value})
     with pytest.raises(TrimRefused, match="missing_tone"):
-        choose(rows)
+        wanted(rows)
 
 
 def test_clip_limit_is_the_given_full_scale():
     rows = typical()
+    by_code = {r.code: r for r in rows}
     highest = max(r.peak for r in rows)
-    assert choose(rows, full_scale=highest * 1.001).code == 16
+    assert production.trim(lambda codes: [by_code[code] for code in codes], full_scale=highest * 1.001).code == 16
     with pytest.raises(TrimRefused, match="clipped"):
-        choose(rows, full_scale=highest)
+        production.trim(lambda codes: [by_code[code] for code in codes], full_scale=highest)
 
 
 def test_target_outside_the_reach_refused():
-    rows = typical()
-    assert choose(rows).code == 16
+    by_code = {r.code: r for r in typical()}
+    assert production.trim(lambda codes: [by_code[code] for code in codes]).code == 16
     with pytest.raises(TrimRefused, match="out_of_reach"):
-        choose(rows, target_mhz=1.30)
+        production.trim(lambda codes: [by_code[code] for code in codes], target_mhz=1.30)
     with pytest.raises(TrimRefused, match="out_of_reach"):
-        choose(rows, target_mhz=3.2)
+        production.trim(lambda codes: [by_code[code] for code in codes], target_mhz=3.2)
 
 
-def test_four_codes_suffice():
-    rows = [r for r in typical() if r.code != 8]
-    assert choose(rows).code == 16
+def test_a_repeated_or_a_missing_code_is_refused():
+    rows = [r for r in typical() if r.code in FIRST_CODES]
     with pytest.raises(TrimRefused, match="too_few_codes"):
-        choose(rows[:3])
+        choose(rows + rows[:1])
+    with pytest.raises(TrimRefused, match="too_few_codes"):
+        choose(rows[:4])
+    with pytest.raises(TrimRefused, match="too_few_codes"):
+        choose([])
 
 
 # --- Noise helper -------------------------------------------------------------------------------
 
 
 def test_add_noise_size_and_seed():
-    rows = typical() * 4000
+    rows = typical() * 500
     noisy = add_noise(rows, 5)
     assert noisy == add_noise(rows, np.random.default_rng(5))
     assert noisy != add_noise(rows, 6)
@@ -483,143 +408,80 @@ def test_add_noise_size_and_seed():
 def wrong_codes():
     wrong = 0
     for item in DATA["cases"]:
-        if item["family"] in ("gain", "q", "reach", "boundary", "random"):
+        if item["family"] in ("design", "boundary", "mismatch"):
             try:
-                wrong += trim(item).code != item["expect"]["code"]
+                wrong += run(item).code != item["expect"]["code"]
             except TrimRefused:
                 wrong += 1
     return wrong
 
 
 def test_f0_in_place_of_f3_is_caught(monkeypatch):
-    monkeypatch.setattr(production, "f3_over_f0", lambda q, lag=LAG: 1.0)
-    assert wrong_codes() > 90  # of 101
+    monkeypatch.setattr(production, "f3_over_f0", lambda q, lag=0.0: 1.0)
+    assert wrong_codes() > 80  # of 100
 
 
 def test_code_law_of_the_wrong_sign_is_caught(monkeypatch):
     law = production.pole_mhz
-    monkeypatch.setattr(production, "pole_mhz", lambda f0_mid, code, ratio=RATIO: law(f0_mid, code, 1 / ratio))
-    assert wrong_codes() > 90  # of 101
+    monkeypatch.setattr(production, "pole_mhz", lambda f0_mid, code, ratio=RATIO, compression=production.COMPRESSION:
+                        law(f0_mid, code, 1 / ratio, compression))
+    assert wrong_codes() > 80
 
 
-def test_fit_returns_the_free_ratio():
-    result = fit(typical(), ratio=None)
-    assert result.ratio == pytest.approx(RATIO, rel=1e-9)
-    assert result.q == pytest.approx(0.733, abs=1e-7)
+# --- Transistor parts ----------------------------------------------------------------------------
 
 
-# --- Lag and model tolerance ----------------------------------------------------------------------
+def transistor_reader(part):
+    tone = part["tones_mhz"].index(production.TONE_MHZ)
+    rows = {code: Reading(code, gains[tone], phases[tone], production.TONE_PEAK * 10 ** (gains[tone] / 20))
+            for code, (gains, phases) in enumerate(zip(part["gain_db"], part["phase_deg"]))}
+    return lambda codes: [rows[code] for code in codes]
 
 
-def test_lag_is_the_block_simulation_figure():
-    """Tau about 3 ns at f0 about 1.87 MHz at mid-code."""
-    assert LAG == pytest.approx(2 * math.pi * 1.87e6 * 3e-9, abs=0.001)
+TRANSISTOR_MISSES = {}
 
 
-def test_lag_spread_over_process_moves_the_cutoff_little():
-    """Parts lagging by 0.028 to 0.036 are read by the design lag to within 0.8 %."""
-    for item in DATA["cases"]:
-        if item["family"] == "lag":
-            assert abs(f3_error(item)) < 0.008
+def transistor_names():
+    names = []
+    for part in TRANSISTOR["parts"]:
+        name = part["name"]
+        reason = TRANSISTOR_MISSES.get(name)
+        names.append(pytest.param(name, marks=pytest.mark.xfail(reason=reason, raises=AssertionError, strict=True))
+                     if reason else name)
+    return names
 
 
-def transistor_readings(item):
-    return [Reading(r["code"], r["gain_db"], r["phase_deg"], production.TONE_PEAK * 10 ** (r["gain_db"] / 20))
-            for r in item["readings"]]
+def test_transistor_parts_say_they_are_generated():
+    assert "scripts/trim_design.py" in TRANSISTOR["generated"]
+    corners = {part["corner"] for part in TRANSISTOR["parts"]}
+    assert {"tt", "ss", "ff"} <= corners
 
 
-def model_errors(item, result):
-    rows = transistor_readings(item)
-    codes = np.array([r.code for r in rows])
-    h = production.response(item["tone_mhz"], result.gain_db, production.pole_mhz(result.f0_mhz, codes), result.q,
-                            result.lag)
-    gain = 20 * np.log10(np.abs(h)) - [r.gain_db for r in rows]
-    phase = np.degrees(np.angle(h)) - [r.phase_deg for r in rows]
-    return np.sqrt(np.mean(gain ** 2)), np.sqrt(np.mean(phase ** 2))
+def test_design_shape_is_the_nominal_transistor_parts():
+    parts = {part["name"]: part for part in TRANSISTOR["parts"]}
+    assert trim_design.design(parts) == production.DESIGN
 
 
-@pytest.mark.parametrize("corner, tone", CORNERS)
-def test_model_tolerance_covers_the_transistors(corner, tone):
-    """The lagged fit misses each part by no more than the model tolerance, and by more than reading noise
-    alone (about 1). At 1.5 MHz the miss is smaller than at 2.0 MHz, and tt and ff read only about 2."""
-    item = PARTS[corner, tone]
-    result = fit(transistor_readings(item), tone)
-    gain_rms, phase_rms = model_errors(item, result)
-    assert gain_rms < production.MODEL_DB_RMS and phase_rms < production.MODEL_DEG_RMS
-    assert result.residual > (NOISE_ONLY if tone == 2.0 or corner == "ss" else 1.5)
-    assert result.departure < production.MAX_RESIDUAL / 2
+@pytest.mark.parametrize("name", transistor_names())
+def test_transistor_parts_give_their_best_code(name):
+    part = next(part for part in TRANSISTOR["parts"] if part["name"] == name)
+    f3 = part["f3_mhz"]
+    best = min(range(32), key=lambda code: abs(math.log(f3[code] / TARGET_MHZ)))
+    result = production.trim(transistor_reader(part))
+    gap = distance(f3, result.code) - distance(f3, best)
+    assert result.code == best or gap < 2 * ACCURACY
+    if part["corner"] in ("tt", "ss", "ff"):
+        assert abs(math.log(result.f3_mhz[best] / f3[best])) < ACCURACY
 
 
-def test_without_the_lag_the_tolerance_refuses_most_corners():
-    """At 2.0 MHz the lag-free fit is refused at every corner. At 1.5 MHz the lag shows less at the tone,
-    and ff passes without it (about 2.3), reading its -3 dB point 2.7 % low."""
-    for (corner, tone), item in PARTS.items():
-        departure = fit(transistor_readings(item), tone, lag=0.0).departure
-        if (corner, tone) == ("ff", 1.5):
-            assert 2.0 < departure < production.MAX_RESIDUAL
-        else:
-            assert departure > production.MAX_RESIDUAL
-    item = PARTS["ff", 1.5]
-    plain = fit(transistor_readings(item), 1.5, lag=0.0)
-    predicted = production.pole_mhz(plain.f0_mhz, 6) * f3_over_f0(plain.q, 0.0)
-    assert -0.035 < math.log(predicted / item["f3_mhz"]["6"]) < -0.02
-
-
-@pytest.mark.parametrize("name", [marked(item["name"]) for item in TRANSISTOR["parts"]])
-def test_transistor_parts_give_their_code(name):
-    item = next(item for item in TRANSISTOR["parts"] if item["name"] == name)
-    assert choose(transistor_readings(item), tone_mhz=item["tone_mhz"]).code in item["codes"]
-
-
-@pytest.mark.parametrize("corner, tone", CORNERS)
-def test_transistor_parts_are_read_within_a_percent(corner, tone):
-    """Every part's -3 dB points are predicted within 1 % of the .ac sweep's, and within 0.5 % at the
-    codes next to the target."""
-    item = PARTS[corner, tone]
-    result = choose(transistor_readings(item), tone_mhz=tone)
-    for code, true in item["f3_mhz"].items():
-        error = abs(math.log(result.f3_mhz[int(code)] / true))
-        assert error < (0.005 if abs(math.log(true / TARGET_MHZ)) < 0.02 else 0.01)
-
-
-@pytest.mark.parametrize("tone", [1.5, 2.0])
-def test_passband_gain_known_brings_tt_to_its_code(tone):
-    """With G held at the passband gain read at 1 kHz, the tt part's -3 dB point is right to 0.25 %."""
-    item = PARTS["tt", tone]
-    rows = transistor_readings(item)
-    codes = np.array([r.code for r in rows])
-    gains, phases = np.array([r.gain_db for r in rows]), np.array([r.phase_deg for r in rows])
-
-    def residuals(p):
-        h = production.response(tone, item["passband_db"], production.pole_mhz(math.exp(p[0]), codes), p[1])
-        return np.concatenate([(20 * np.log10(abs(h)) - gains) / production.READING_DB_RMS,
-                               (np.degrees(np.angle(h)) - phases) / production.READING_DEG_RMS])
-
-    log_f0, q = least_squares(residuals, [math.log(1.9), 0.72]).x
-    f3 = [production.pole_mhz(math.exp(log_f0), code) * f3_over_f0(q) for code in range(32)]
-    assert abs(math.log(f3[16] / item["f3_mhz"]["16"])) < 0.0025
-    assert min(range(32), key=lambda code: abs(math.log(f3[code] / TARGET_MHZ))) == 16
-
-
-def test_fitting_the_lag_is_no_better(monkeypatch):
-    """A fitted lag moves the transistor parts' -3 dB points by 0.3 % at most (0.17 % at 1.5 MHz) and picks
-    the same codes, lands within the process spread for ff (0.037 to 0.038), and takes up an output pole at
-    20 MHz that the design lag refuses, trimming it two codes (4.2 %) high."""
-    for (corner, tone), item in PARTS.items():
-        rows = transistor_readings(item)
-        fixed, free = fit(rows, tone), fit(rows, tone, lag=None)
-        shift = math.log(free.f0_mhz * f3_over_f0(free.q, free.lag) / (fixed.f0_mhz * f3_over_f0(fixed.q)))
-        assert abs(shift) < (0.002 if tone == 1.5 else 0.003)
-        f3 = [production.pole_mhz(free.f0_mhz, code) * f3_over_f0(free.q, free.lag) for code in range(32)]
-        assert min(range(32), key=lambda code: abs(math.log(f3[code] / TARGET_MHZ))) == item["codes"][0]
-    for tone in (1.5, 2.0):
-        assert 0.03 < fit(transistor_readings(PARTS["ff", tone]), tone, lag=None).lag < 0.04
-
-    item = BY_NAME["refuse_output_pole_20MHz"]
-    with pytest.raises(TrimRefused):
-        trim(item)
-    fixed_fit = production.fit
-    monkeypatch.setattr(production, "fit", lambda rows, tone_mhz=production.TONE_MHZ, ratio=RATIO, lag=LAG:
-                        fixed_fit(rows, tone_mhz, ratio, None))
-    code = trim(item).code
-    assert 0.03 < math.log(item["expect"]["f3_mhz"][code] / TARGET_MHZ) < 0.055
+def test_sweep_reader_refuses_a_garbled_sweep(tmp_path):
+    folder = tmp_path / "spec" / "tone_sweep" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "tone_sweep.json").write_text('{"corner": "tt", "seed": "", "tones_mhz": [0.5], "codes": []}')
+    with pytest.raises(trim_design.SweepError):
+        trim_design.read_sweeps(tmp_path)
+    (folder / "tone_sweep.json").write_text("{not json")
+    with pytest.raises(trim_design.SweepError):
+        trim_design.read_sweeps(tmp_path)
+    with pytest.raises(trim_design.SweepError):
+        trim_design.read_sweeps(tmp_path / "empty")
