@@ -412,11 +412,13 @@ def transistor_table(path=TRANSISTOR):
     for item in data["parts"]:
         f3 = item["f3_mhz"]
         best = min(range(CODES), key=lambda code: abs(math.log(f3[code] / TARGET)))
-        rows = [dict(code=code, gain_db=gain, phase_deg=phase, peak=production.TONE_PEAK * 10 ** (gain / 20))
-                for code, (gain, phase) in enumerate(zip(item["gain_db"], item["phase_deg"]))]
+        tone = item["tones_mhz"].index(TONE)
+        rows = [dict(code=code, gain_db=gains[tone], phase_deg=phases[tone],
+                     peak=production.TONE_PEAK * 10 ** (gains[tone] / 20))
+                for code, (gains, phases) in enumerate(zip(item["gain_db"], item["phase_deg"]))]
         lines += [f"   * - {item['name']}", f"     - {best}"]
         try:
-            trim = production.trim(reader(rows), tone_mhz=data["tone_mhz"])
+            trim = production.trim(reader(rows))
         except production.TrimRefused as error:
             lines += ["     -", "     -", "     -", f"     - refused ({error.reason})", "     -"]
             continue
