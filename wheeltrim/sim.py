@@ -2,15 +2,19 @@
 
 from __future__ import annotations
 
+import copy
 import math
 import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 FIXTURE = ROOT / "benches" / "fixture.sp"
+# ngspice runs side by side in one command testbench, each on one thread
+WORKERS = 4
 DUT = "Xdut vdd 0 inp inn outp outn vrefp vrefn vcm ibias trim0 trim1 trim2 trim3 trim4 wheeltrim"
 
 # Lines of an ngspice log that make its results worthless.
@@ -50,6 +54,12 @@ class Corner:
         if vdd is not None:
             text = re.sub(r"(?m)^\.param vdd=\S+", f".param vdd={vdd:g}", text)
         return text
+
+    def with_header(self, text):
+        """This corner with another model header, for instance one of the kit's process draws."""
+        other = copy.copy(self)
+        other._header_text = text
+        return other
 
 
 def deck(corner, body, temp=None, vdd=None, params=None):
@@ -102,6 +112,25 @@ def values(log, *names):
             raise SimulationError(f"the measure {name} found nothing")
         result.append(found[key])
     return result
+
+
+def parallel(function, jobs, workers=WORKERS):
+    """function(job) for every job, at most ``workers`` at a time, the results in the jobs' order.
+
+    The first job that raises ends the call with its exception: the jobs not yet started are dropped and
+    the running ones finish.
+    """
+    jobs = list(jobs)
+    if workers <= 1 or len(jobs) <= 1:
+        return [function(job) for job in jobs]
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = [pool.submit(function, job) for job in jobs]
+        try:
+            return [future.result() for future in futures]
+        except BaseException:
+            for future in futures:
+                future.cancel()
+            raise
 
 
 def bench_main(main, name, errors=()):
