@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Yield of a 200-part model population after the production trim, with mismatch measured on the blocks."""
+"""Yield of a 200-part model population over the kit's process draws after the production trim."""
 
 import sys
 from collections import Counter
@@ -7,46 +7,67 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from wheeltrim import mismatch, model, population, production, sim  # noqa: E402
-from wheeltrim.mismatch import MID_CODE, TEMPERATURES, TEST_TEMP, TEST_VDD  # noqa: E402
+from wheeltrim import mismatch, model, population, sim  # noqa: E402
+from wheeltrim.dac import CODES  # noqa: E402
+from wheeltrim.mismatch import LAW_CODES, MID_CODE, TEMPERATURES, TEST_TEMP, TEST_VDD  # noqa: E402
 
 
 def main():
     corner = sim.Corner()
 
-    # nominal transfer fits, and the tuning point at each temperature
-    fits = {(temp, vdd): population.fit(corner, temp, vdd) for temp, vdd in population.conditions()}
+    # process draws and their transfer fits at every condition
+    processes = population.processes(corner)
+    numbers = [process.number for process in processes]
+    fits = population.fits(processes)
+
+    # mismatch of the blocks about the typical process's tuning points
     vprogs = []
     for temp in TEMPERATURES:
-        shape, rref = fits[temp, TEST_VDD]
-        vprogs.append(model.tuning_vprog(shape, MID_CODE, rref))
-
-    # mismatch of the blocks
+        shape, rref = fits[0, temp, TEST_VDD]
+        vprogs.append([model.tuning_vprog(shape, code, rref) for code in LAW_CODES])
     measured = mismatch.measure(corner, vprogs)
     statistics = measured.statistics()
     for line in mismatch.summary(measured, statistics):
         print(line)
-
     parts = population.draw_parts(statistics, measured.nominal_capacitance)
 
-    # production trim from each part's own tone readings
-    trim_cards = {}
-    codes, refusals = population.trim(corner, parts, fits[TEST_TEMP, TEST_VDD], trim_cards)
-    for reason, count in sorted(Counter(refusal.reason for refusal in refusals.values()).items()):
-        first = min(index for index, refusal in refusals.items() if refusal.reason == reason)
-        print(f"# refused as {reason}: {count} parts, the first (part {first}) with {refusals[first]}")
-    print(f"refused_parts = {len(refusals)}")
-
-    # judgement over temperature and supply
-    trims = {"untrimmed": {part.index: MID_CODE for part in parts}, "trimmed": codes,
-             "reference": population.reference_codes(corner, parts, trim_cards[MID_CODE])}
-    results = population.judge(corner, parts, trims, fits, trim_cards)
-    for line in population.figures(parts, trims, results):
+    # every code at 27 C and 3.3 V on every process
+    cards = population.build_cards(processes, fits, {(number, TEST_TEMP, TEST_VDD): range(CODES)
+                                                     for number in numbers}, {})
+    laws, nominal = population.laws(corner, parts, cards, numbers)
+    for line in population.process_lines(processes, fits, cards, nominal):
         print(line)
 
-    table = corner.folder / "population.csv"
-    population.write_table(table, population.table_rows(parts, trims, refusals, results))
-    population.read_table(table)
+    outcomes = {}
+    for name in population.POPULATIONS:
+        law = laws[name]
+        prefix = population.prefix_of(name)
+        for line in population.law_lines(law, prefix):
+            print(line)
+
+        # production trim from each part's own tone readings
+        codes, refusals = population.trim(corner, parts, cards, name)
+        for reason, count in sorted(Counter(refusal.reason for refusal in refusals.values()).items()):
+            first = min(index for index, refusal in refusals.items() if refusal.reason == reason)
+            print(f"# {prefix}refused as {reason}: {count} parts, the first (part {first}) with {refusals[first]}")
+        print(f"{prefix}refused_parts = {len(refusals)}")
+
+        # judgement over temperature and supply
+        trims = {"untrimmed": {part.index: MID_CODE for part in parts}, "trimmed": codes,
+                 "reference": {part.index: population.nearest_code(row) for part, row in zip(parts, law.cutoff)}}
+        population.build_cards(processes, fits, population.judged_codes(parts, trims, name), cards)
+        results = population.judge(corner, parts, trims, cards, name)
+        best = population.best_codes(law, [codes[part.index] for part in parts])
+        for line in population.figures(parts, trims, results, best, name):
+            print(line)
+        outcomes[name] = (trims, refusals, results, law)
+
+    population.check_draws(fits, cards, numbers[1:])
+
+    for name, (trims, refusals, results, law) in outcomes.items():
+        table = corner.folder / ("population.csv" if name == "process" else f"population_{name}.csv")
+        population.write_table(table, population.table_rows(parts, trims, refusals, results, law, name))
+        population.read_table(table)
 
 
 if __name__ == "__main__":

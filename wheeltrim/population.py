@@ -1,33 +1,41 @@
-"""Model population drawn from the measured mismatch, trimmed by the production procedure and judged.
-
-Each part is a set of instance parameters of the Verilog-A model at each temperature. The parts are
-read at the tester's tone at the trim codes, all in one model deck, and judged over temperature and
-supply in one model deck per condition.
-"""
+"""Model population: process draws of the kit and measured block mismatch, trimmed and judged."""
 
 from __future__ import annotations
 
 import csv
 import math
+import re
 from dataclasses import dataclass
 
 import numpy as np
 
 from . import blocks, model, production, sim
-from .dac import CODES, RATIO
-from .mismatch import MID_CODE, TEMPERATURES, TEST_TEMP, TEST_VDD
+from .dac import CODES, KMID, tap_k
+from .mismatch import LAW_CODES, MID_CODE, TEMPERATURES, TEST_TEMP, TEST_VDD
 
 PARTS = 200
 PART_SEED = 2031
 READING_SEED = 8100
+PROCESS_DRAWS = 10
+PROCESS_SEED = 4001
 SUPPLIES = (3.0, 3.3, 3.6)
 CELLS = 4
 BAND_MHZ = (1.92, 2.08)
-SWEEP = "dec 200 1e3 1e7"
-# Codes this close to the middle one of a condition start the small-signal run from its operating point.
+NARROW_BAND_MHZ = (1.94, 2.06)
+# the cutoff is read on a sweep over BAND against the gain at REFERENCE_HZ
+REFERENCE_HZ = 1e3
+BAND = "dec 200 6e5 6e6"
+# Codes this close to a group's middle start the small-signal run from the middle's operating point.
 GUESS_CODES = 4
 VECTORS_PER_FILE = 100
+# ngspice slows down faster than the instance count grows (800 instances take six times as long as 200),
+# so large sets are split into decks of this size.
+DECK_INSTANCES = 200
+DB_PER_NEPER = 20 / math.log(10)
 VCM = blocks.VCM
+
+# each part on its own process draw, or the same mismatch on the corner's nominal process
+POPULATIONS = ("process", "typical")
 
 
 class PopulationError(RuntimeError):
@@ -42,86 +50,183 @@ def condition_name(temp, vdd):
     return f"{temp:g}C_{vdd:.1f}V"
 
 
+# process draws
+
+_TYPICAL = {"MOShv": "mos_tt", "RES": "res_typ", "CAP": "cap_typ"}
+_SECTION = re.compile(r"(?m)^(\.lib\s+\S*corner(MOShv|RES|CAP)\.lib\s+)(\w+)[ \t]*$")
+
+
+def process_header(text, seed):
+    """A typical header with the kit's global statistics in its MOShv, RES and CAP sections, and a fixed seed.
+
+    The kit draws its process parameters once when ngspice reads the netlist, so one seed is one
+    process at every temperature and supply.
+    """
+    found = []
+
+    def statistical(match):
+        found.append((match[2], match[3]))
+        return f"{match[1]}{match[3]}_stat"
+
+    text = _SECTION.sub(statistical, text)
+    if sorted(found) != sorted(_TYPICAL.items()):
+        raise PopulationError(f"process draws need the sections {', '.join(_TYPICAL.values())} of the typical "
+                              f"corner; the header has {', '.join(name for _, name in found) or 'none'}")
+    text, count = re.subn(r"(?m)^(\.option\b.*?\bseed=)\d+", lambda match: f"{match[1]}{seed}", text)
+    if count != 1:
+        raise PopulationError("the corner's header has no .option seed")
+    return text
+
+
+@dataclass
+class Process:
+    """Process 0 is the corner's own; the others are the kit's draws."""
+
+    number: int
+    seed: int | None
+    corner: sim.Corner
+
+    @property
+    def name(self):
+        return "typical" if self.seed is None else f"process{self.number}"
+
+
+def processes(corner, draws=PROCESS_DRAWS, seed=PROCESS_SEED):
+    typical = corner.header_at()
+    return [Process(0, None, corner)] + [
+        Process(number, seed + number - 1, corner.with_header(process_header(typical, seed + number - 1)))
+        for number in range(1, draws + 1)]
+
+
 # parts
+
+def _at_code(values, code):
+    return float(np.interp(code, LAW_CODES, values))
+
 
 @dataclass
 class Part:
-    """One part's mismatch at each of TEMPERATURES."""
+    """One part's process draw and its mismatch at each of TEMPERATURES."""
 
     index: int
-    cell_vos: np.ndarray  # [cell, temperature]
+    process: int
+    cell_vos: np.ndarray  # [cell, temperature, law code]
     cell_dbeta: np.ndarray
-    replica_vos: np.ndarray  # [temperature]
+    replica_vos: np.ndarray  # [temperature, law code]
     replica_dbeta: np.ndarray
     kerr: np.ndarray  # [temperature, code]
     rref: np.ndarray  # [temperature]
-    sense: np.ndarray  # [temperature]
+    sense: np.ndarray  # [temperature, law code]
     sides: dict  # integrator node: [temperature], relative error of its capacitors
 
     def instance(self, code, temp):
-        """The model's instance parameters at a code and one of TEMPERATURES."""
+        """The model's instance parameters at a code and one of TEMPERATURES.
+
+        The errors read at LAW_CODES are interpolated to the code, linearly in the code.
+        """
         at = TEMPERATURES.index(temp)
-        values = {"code": code, "kerr": self.kerr[at, code], "drref": self.rref[at], "dsense": self.sense[at],
-                  "vos_rep": self.replica_vos[at], "dbeta_rep": self.replica_dbeta[at]}
+        values = {"code": code, "kerr": self.kerr[at, code], "drref": self.rref[at],
+                  "dsense": _at_code(self.sense[at], code), "vos_rep": _at_code(self.replica_vos[at], code),
+                  "dbeta_rep": _at_code(self.replica_dbeta[at], code)}
         for cell in range(CELLS):
-            values[f"vos{cell + 1}"] = self.cell_vos[cell, at]
-            values[f"dbeta{cell + 1}"] = self.cell_dbeta[cell, at]
+            values[f"vos{cell + 1}"] = _at_code(self.cell_vos[cell, at], code)
+            values[f"dbeta{cell + 1}"] = _at_code(self.cell_dbeta[cell, at], code)
         for number, (positive, negative) in ((1, ("n1p", "n1n")), (2, ("outp", "outn"))):
             values[f"dc{number}_common"] = (self.sides[positive][at] + self.sides[negative][at]) / 2
             values[f"dc{number}"] = (self.sides[positive][at] - self.sides[negative][at]) / 2
         return values
 
 
-def draw_parts(statistics, nominal_capacitance, count=PARTS, seed=PART_SEED):
-    """Parts drawn from the measured statistics with a fixed seed.
+def draw_parts(statistics, nominal_capacitance, count=PARTS, seed=PART_SEED, draws=PROCESS_DRAWS):
+    """Parts drawn from the measured statistics with a fixed seed, in equal blocks over the process draws.
 
     ``nominal_capacitance`` weighs each unit's error on its integrator node.
     """
     rng = np.random.default_rng(seed)
-    temperatures = len(TEMPERATURES)
-    cells = statistics["cell"].draw(rng, count * CELLS).reshape(count, CELLS, 2, temperatures)
-    replicas = statistics["replica"].draw(rng, count).reshape(count, 2, temperatures)
+    temperatures, codes = len(TEMPERATURES), len(LAW_CODES)
+    cells = statistics["cell"].draw(rng, count * CELLS).reshape(count, CELLS, 2, temperatures, codes)
+    replicas = statistics["replica"].draw(rng, count).reshape(count, 2, temperatures, codes)
     kerr = statistics["kerr"].draw(rng, count).reshape(count, temperatures, CODES)
     rref = statistics["rref"].draw(rng, count)
-    sense = statistics["sense"].draw(rng, count)
+    sense = statistics["sense"].draw(rng, count).reshape(count, temperatures, codes)
     sides = {}
     for node, units in blocks.integrator_units().items():
         weights = np.array([nominal_capacitance[unit] for unit in units])
         errors = np.stack([statistics[unit].draw(rng, count) for unit in units], axis=1)
         sides[node] = np.einsum("u,put->pt", weights / weights.sum(), errors)
-    return [Part(index + 1, cells[index, :, 0], cells[index, :, 1], replicas[index, 0], replicas[index, 1],
-                 kerr[index], rref[index], sense[index], {node: values[index] for node, values in sides.items()})
+    return [Part(index + 1, 1 + index * draws // count if draws else 0, cells[index, :, 0], cells[index, :, 1],
+                 replicas[index, 0], replicas[index, 1], kerr[index], rref[index], sense[index],
+                 {node: values[index] for node, values in sides.items()})
             for index in range(count)]
+
+
+def process_of(population, part):
+    return part.process if population == "process" else 0
+
+
+# model cards
+
+def fit(corner, temp, vdd, tag=""):
+    """The nominal cell's transfer fit and the reference resistance at one condition."""
+    transfer = blocks.transfer(corner, model.VPROG_GRID, temp, vdd, name=f"transfer{tag}_{condition_name(temp, vdd)}")
+    return model.fit_shape(transfer), transfer.rref
+
+
+def fits(processes_run):
+    """{(process, temp, vdd): fit} at every condition, the runs side by side."""
+    jobs = [(process, temp, vdd) for process in processes_run for temp, vdd in conditions()]
+    found = sim.parallel(lambda job: fit(job[0].corner, job[1], job[2], f"_{job[0].name}"), jobs)
+    return {(process.number, temp, vdd): value for (process, temp, vdd), value in zip(jobs, found)}
+
+
+def guess_groups(codes, width=GUESS_CODES):
+    """Sorted codes in groups that span at most 2*width codes, each served by one guess at its middle."""
+    groups = []
+    for code in sorted(set(codes)):
+        if groups and code - groups[-1][0] <= 2 * width:
+            groups[-1].append(code)
+        else:
+            groups.append([code])
+    return groups
+
+
+def _group_cards(job):
+    process, fitted, codes, temp, vdd, tag = job
+    shape, rref = fitted
+    guess = None
+    if len(codes) > 1:
+        middle = (codes[0] + codes[-1]) // 2
+        guess = blocks.small_signal_guess(process.corner, model.tuning_vprog(shape, middle, rref), temp, vdd,
+                                          name=f"small_signal_guess_{tag}_code{middle}")
+    result = {}
+    for code in codes:
+        vprog = model.tuning_vprog(shape, code, rref)
+        small = blocks.small_signal(process.corner, vprog, model.TONE, temp, vdd,
+                                    name=f"small_signal_{tag}_code{code}", guess=guess)
+        result[code] = model.parameters(shape, small, vprog, rref)
+    return (process.number, temp, vdd), result
+
+
+def build_cards(processes_run, fitted, wanted, known):
+    """Model cards, as model.characterise gives them, of the wanted codes: ``wanted`` maps (process, temp,
+    vdd) to codes, and ``known`` maps (process, temp, vdd, code) to a card and gains the missing ones."""
+    by_number = {process.number: process for process in processes_run}
+    jobs = []
+    for (number, temp, vdd), codes in sorted(wanted.items()):
+        missing = [code for code in codes if (number, temp, vdd, code) not in known]
+        tag = f"{by_number[number].name}_{condition_name(temp, vdd)}"
+        jobs += [(by_number[number], fitted[number, temp, vdd], group, temp, vdd, tag)
+                 for group in guess_groups(missing)]
+    for (number, temp, vdd), result in sim.parallel(_group_cards, jobs):
+        known.update({(number, temp, vdd, code): values for code, values in result.items()})
+    return known
 
 
 # model decks
 
-def fit(corner, temp, vdd):
-    """The nominal cell's transfer fit and the reference resistance at one condition."""
-    transfer = blocks.transfer(corner, model.VPROG_GRID, temp, vdd, name=f"transfer_{condition_name(temp, vdd)}")
-    return model.fit_shape(transfer), transfer.rref
-
-
-def cards(corner, fitted, codes, temp, vdd, tag, known=None):
-    """Model cards of several codes at one condition, as model.characterise gives them, from one transfer fit.
-
-    ``known`` holds cards of this condition that are already built.
-    """
-    shape, rref = fitted
-    result = {code: values for code, values in (known or {}).items() if code in codes}
-    missing = sorted(set(codes) - set(result))
-    middle = missing[len(missing) // 2] if missing else None
-    near = [code for code in missing if abs(code - middle) <= GUESS_CODES]
-    guess = None
-    if len(near) > 1:
-        vprog = model.tuning_vprog(shape, middle, rref)
-        guess = blocks.small_signal_guess(corner, vprog, temp, vdd, name=f"small_signal_guess_{tag}")
-    for code in missing:
-        vprog = model.tuning_vprog(shape, code, rref)
-        small = blocks.small_signal(corner, vprog, model.TONE, temp, vdd, name=f"small_signal_{tag}_code{code}",
-                                    guess=guess if code in near else None)
-        result[code] = model.parameters(shape, small, vprog, rref)
-    return result
+def card_name(key):
+    number, temp, vdd, code = key
+    return f"wheeltrim_p{number}_t{conditions().index((temp, vdd))}_code{code}"
 
 
 def _fixture(tag):
@@ -134,57 +239,201 @@ def _fixture(tag):
     return lines
 
 
-def _model_deck(title, card_values, instances, analysis, name):
-    """Every instance between its own driver resistors and ADC load, one ac analysis, its outputs written."""
+# what the decks write of an instance's output: its complex ratio to the source, or its gain in dB
+COMPLEX = "v(outp_{tag})-v(outn_{tag})"
+DECIBELS = "db(v(outp_{tag})-v(outn_{tag}))"
+
+
+def _model_deck(title, cards, instances, analyses, name):
+    """Every instance between its own driver resistors and ADC load, and its outputs written after each analysis.
+
+    ``instances`` holds (tag, card key, instance parameters), ``analyses`` (ac analysis, file label, what
+    is written).
+    """
     lines = [f"* wheeltrim model population: {title}"]
-    lines += [model.card(f"wheeltrim_code{code}", values) for code, values in sorted(card_values.items())]
+    lines += [model.card(card_name(key), cards[key]) for key in sorted({key for _, key, _ in instances})]
     lines += [f"Vcm vcm 0 {VCM}", "Vip drv_p2 vcm dc 0 ac 0.5", "Vin drv_n2 vcm dc 0 ac -0.5"]
     tags = []
-    for tag, values in instances:
-        settings = " ".join(f"{key}={value:.9g}" for key, value in values.items())
+    for tag, key, values in instances:
+        settings = " ".join(f"{parameter}={value:.9g}" for parameter, value in values.items())
         lines += [*_fixture(tag),
-                  f"N{tag} inp_{tag} inn_{tag} outp_{tag} outn_{tag} vcm wheeltrim_code{values['code']} {settings}",
+                  f"N{tag} inp_{tag} inn_{tag} outp_{tag} outn_{tag} vcm {card_name(key)} {settings}",
                   f".save v(outp_{tag}) v(outn_{tag})"]
         tags.append(tag)
     # Newton's iteration finds the model's operating point; the transient stays the fallback
-    lines += [".control", "optran 1 0 0 20n 20u 0", f"ac {analysis}"]
-    for start in range(0, len(tags), VECTORS_PER_FILE):
-        chunk = tags[start:start + VECTORS_PER_FILE]
-        lines.append(f"wrdata {name}_{start // VECTORS_PER_FILE}.dat " +
-                     " ".join(f"v(outp_{tag})-v(outn_{tag})" for tag in chunk))
+    lines += [".control", "set wr_singlescale", "optran 1 0 0 20n 20u 0"]
+    for analysis, label, written in analyses:
+        lines.append(f"ac {analysis}")
+        for start in range(0, len(tags), VECTORS_PER_FILE):
+            chunk = tags[start:start + VECTORS_PER_FILE]
+            lines.append(f"wrdata {name}_{label}_{start // VECTORS_PER_FILE}.dat " +
+                         " ".join(written.format(tag=tag) for tag in chunk))
     lines += [".endc", ".end", ""]
     return "\n".join(lines), tags
 
 
-def responses(corner, title, card_values, instances, analysis, name):
-    """(frequencies, complex response[instance, frequency]) of model instances, all in one run."""
-    text, tags = _model_deck(title, card_values, instances, analysis, name)
-    sim.run(corner, name, text)
-    columns = []
-    for start in range(0, len(tags), VECTORS_PER_FILE):
-        data = np.loadtxt(corner.folder / f"{name}_{start // VECTORS_PER_FILE}.dat", ndmin=2)
-        count = min(VECTORS_PER_FILE, len(tags) - start)
-        if data.shape[1] != 3 * count:
-            raise PopulationError(f"{name}: {data.shape[1]} columns, not {3 * count}")
-        columns.append(data[:, 1::3] + 1j * data[:, 2::3])
+def _read_written(corner, name, label, count, written):
+    """(frequencies, values[instance, frequency]) from the files of one analysis."""
+    width = 2 if written == COMPLEX else 1
+    frequency, columns = None, []
+    for start in range(0, count, VECTORS_PER_FILE):
+        data = np.loadtxt(corner.folder / f"{name}_{label}_{start // VECTORS_PER_FILE}.dat", ndmin=2)
+        vectors = min(VECTORS_PER_FILE, count - start)
+        if data.shape[1] != 1 + width * vectors:
+            raise PopulationError(f"{name}: {data.shape[1]} columns, not {1 + width * vectors}")
+        if frequency is not None and not np.array_equal(frequency, data[:, 0]):
+            raise PopulationError(f"{name}: the files hold different frequencies")
         frequency = data[:, 0]
+        columns.append(data[:, 1::2] + 1j * data[:, 2::2] if width == 2 else data[:, 1:])
     return frequency, np.hstack(columns).T
 
 
-def cutoff_mhz(frequency, response):
-    """-3 dB point of each response against its gain at the first frequency, interpolated on log f."""
-    gain = 20 * np.log10(np.abs(response))
+def _run(corner, title, cards, instances, analyses, name):
+    """Every analysis's (frequencies, values[instance, frequency]) of model instances, in decks side by side."""
+    if not instances:
+        raise PopulationError(f"{name}: no instance to simulate")
+    chunks = [instances[start:start + DECK_INSTANCES] for start in range(0, len(instances), DECK_INSTANCES)]
+
+    def chunk(number):
+        deck = f"{name}_{number}"
+        text, tags = _model_deck(title, cards, chunks[number], analyses, deck)
+        sim.run(corner, deck, text)
+        return [_read_written(corner, deck, label, len(tags), written) for _, label, written in analyses]
+
+    found = sim.parallel(chunk, range(len(chunks)))
     result = []
-    for row in gain:
-        below = np.nonzero(row < row[0] - 3)[0]
+    for index in range(len(analyses)):
+        frequency = found[0][index][0]
+        if any(not np.array_equal(frequency, parts[index][0]) for parts in found):
+            raise PopulationError(f"{name}: the decks ran at different frequencies")
+        result.append((frequency, np.vstack([parts[index][1] for parts in found])))
+    return result
+
+
+def responses(corner, title, cards, instances, frequency, name):
+    """Complex response[instance] of model instances at one frequency."""
+    [(_, values)] = _run(corner, title, cards, instances, [(f"lin 1 {frequency:g} {frequency:g}", "tone", COMPLEX)],
+                         name)
+    return values[:, 0]
+
+
+def cutoffs(corner, title, cards, instances, name):
+    """(cutoff in MHz, gain at REFERENCE_HZ in dB) of model instances.
+
+    The gain is read at REFERENCE_HZ and across BAND only, which keeps the written files small.
+    """
+    [(_, reference), (frequency, gain)] = _run(
+        corner, title, cards, instances,
+        [(f"lin 1 {REFERENCE_HZ:g} {REFERENCE_HZ:g}", "reference", DECIBELS), (BAND, "band", DECIBELS)], name)
+    return cutoff_mhz(frequency, gain, reference[:, 0]), reference[:, 0]
+
+
+def cutoff_mhz(frequency, gain_db, reference_db=None):
+    """-3 dB point of each gain[instance, frequency] in dB against its reference gain, interpolated on log f.
+
+    Without ``reference_db`` the gain at the first frequency is the reference.
+    """
+    gain_db = np.atleast_2d(gain_db)
+    reference_db = gain_db[:, 0] if reference_db is None else np.asarray(reference_db)
+    result = []
+    for row, reference in zip(gain_db, reference_db):
+        below = np.nonzero(row < reference - 3)[0]
         if not below.size:
-            raise PopulationError("a response stays within 3 dB of its low-frequency gain")
+            raise PopulationError("a response stays within 3 dB of its reference gain")
         last = below[0]
-        fraction = (row[0] - 3 - row[last - 1]) / (row[last] - row[last - 1])
+        if last == 0:
+            raise PopulationError(f"a response is 3 dB down at {frequency[0]:g} Hz, the start of its sweep")
+        fraction = (reference - 3 - row[last - 1]) / (row[last] - row[last - 1])
         low, high = np.log(frequency[last - 1]), np.log(frequency[last])
         result.append(math.exp(low + fraction * (high - low)) / 1e6)
     return np.array(result)
 
+
+# code law of each part
+
+def kappa(codes=None):
+    """k(code)/k(15.5) - 1 on the tap law, the abscissa of the law fits."""
+    codes = np.arange(CODES) if codes is None else np.asarray(codes)
+    return tap_k(codes.astype(float)) / KMID - 1
+
+
+def _every_code(values, name):
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 2 or values.shape[1] != CODES or not np.isfinite(values).all():
+        raise PopulationError(f"{name} needs a finite value at each of the {CODES} codes of every part")
+    return values
+
+
+def law_bend(cutoffs):
+    """Slope of ln(f3 / production.pole_mhz(1, code)) against kappa over every code, for cutoffs[part, code]."""
+    cutoffs = _every_code(cutoffs, "the law bend")
+    if (cutoffs <= 0).any():
+        raise PopulationError("a cutoff for the law fit is not a positive number")
+    return np.polyfit(kappa(), np.log(cutoffs / production.pole_mhz(1.0, np.arange(CODES))).T, 1)[0]
+
+
+def gain_tilt(gains_db):
+    """Slope of the 1 kHz gain against kappa over every code in nepers, for gains_db[part, code]."""
+    return np.polyfit(kappa(), _every_code(gains_db, "the gain tilt").T, 1)[0] / DB_PER_NEPER
+
+
+@dataclass
+class Law:
+    """Cutoff in MHz and 1 kHz gain in dB of each part at every code, at TEST_TEMP and TEST_VDD."""
+
+    cutoff: np.ndarray  # [part, code]
+    gain: np.ndarray
+
+    @property
+    def bend(self):
+        return law_bend(self.cutoff)
+
+    @property
+    def tilt(self):
+        return gain_tilt(self.gain)
+
+
+def laws(corner, parts, cards, numbers):
+    """The law of every part in each population, and of a part without mismatch on each process.
+
+    Returns ({population: Law}, {process: Law}).
+    """
+    instances, places = [], []
+    for population in POPULATIONS:
+        for part in parts:
+            number = process_of(population, part)
+            for code in range(CODES):
+                instances.append((f"{population[0]}{part.index}c{code}", (number, TEST_TEMP, TEST_VDD, code),
+                                  part.instance(code, TEST_TEMP)))
+                places.append(population)
+    for number in numbers:
+        for code in range(CODES):
+            instances.append((f"n{number}c{code}", (number, TEST_TEMP, TEST_VDD, code), {"code": code}))
+            places.append(number)
+    cutoff, gain = cutoffs(corner, "every code at 27 C, 3.3 V", cards, instances, "law")
+
+    def law(place):
+        chosen = [row for row, value in enumerate(places) if value == place]
+        return Law(cutoff[chosen].reshape(-1, CODES), gain[chosen].reshape(-1, CODES))
+
+    return {population: law(population) for population in POPULATIONS}, {number: law(number) for number in numbers}
+
+
+def nearest_code(cutoffs, codes=None, target_mhz=None):
+    """The code among ``codes`` whose cutoff lies nearest the target on a log scale; the first of a tie."""
+    target_mhz = production.TARGET_MHZ if target_mhz is None else target_mhz
+    codes = range(len(cutoffs)) if codes is None else codes
+    return min(codes, key=lambda code: abs(math.log(cutoffs[code] / target_mhz)))
+
+
+def best_codes(law, codes):
+    """For each part's code (or None), the code among it and its two neighbours nearest the target."""
+    return [None if code is None else
+            nearest_code(row, [other for other in (code - 1, code, code + 1) if 0 <= other < CODES])
+            for row, code in zip(law.cutoff, codes)]
+
+
+# trim and judgement
 
 def reading(response, code):
     """A tester's reading of the tone from the model's response, output over the source's tone."""
@@ -192,12 +441,12 @@ def reading(response, code):
     return production.Reading(code, gain, math.degrees(np.angle(response)), production.TONE_PEAK * abs(response))
 
 
-def trim(corner, parts, fitted, known):
+def trim(corner, parts, cards, population):
     """Each part's code from its own tone readings, pass by pass as the production trim asks for them, with
     reading noise from one generator a part.
 
-    ``known`` holds the cards at TEST_TEMP and TEST_VDD built so far, and gains those of the codes read.
-    Returns ({part: code or None}, {part: its refusal, a production.TrimRefused}).
+    ``cards`` must hold every code at TEST_TEMP and TEST_VDD of the parts' processes. Returns
+    ({part: code or None}, {part: its refusal, a production.TrimRefused}).
     """
     readings = {part.index: [] for part in parts}
     generators = {part.index: np.random.default_rng(READING_SEED + part.index) for part in parts}
@@ -220,14 +469,13 @@ def trim(corner, parts, fitted, known):
                 wanted[part.index] = more
         if not wanted:
             break
-        needed = sorted({code for more in wanted.values() for code in more})
-        known.update(cards(corner, fitted, needed, TEST_TEMP, TEST_VDD, "trim", known))
         by_index = {part.index: part for part in pending}
-        instances = [(f"p{index}c{code}", by_index[index].instance(code, TEST_TEMP))
-                     for index, more in wanted.items() for code in more]
-        _, response = responses(corner, "tone readings", {code: known[code] for code in needed}, instances,
-                                f"lin 1 {tone:g} {tone:g}", f"tone_{rounds}")
-        values = iter(response[:, 0])
+        instances = [(f"p{index}c{code}", (process_of(population, by_index[index]), TEST_TEMP, TEST_VDD, code),
+                      by_index[index].instance(code, TEST_TEMP)) for index, more in wanted.items() for code in more]
+        lost = [key for _, key, _ in instances if key not in cards]
+        if lost:
+            raise PopulationError(f"the trim reads code {lost[0][3]} of process {lost[0][0]}, which has no card")
+        values = iter(responses(corner, "tone readings", cards, instances, tone, f"tone_{population}_{rounds}"))
         for index, more in wanted.items():
             found = [reading(next(values), code) for code in more]
             readings[index] += production.add_noise(found, generators[index])
@@ -236,45 +484,42 @@ def trim(corner, parts, fitted, known):
     return codes, refusals
 
 
-def judge(corner, parts, trims, fits, known=None):
-    """Cutoffs[part, condition] in MHz of each set of codes, every part and set in one deck per condition.
+def judged_codes(parts, trims, population):
+    """{(process, temp, vdd): codes} that the judgement of these sets needs."""
+    wanted = {}
+    for codes in trims.values():
+        for part in parts:
+            if codes[part.index] is not None:
+                for temp, vdd in conditions():
+                    wanted.setdefault((process_of(population, part), temp, vdd), set()).add(codes[part.index])
+    return wanted
+
+
+def judge(corner, parts, trims, cards, population):
+    """Cutoffs[part, condition] in MHz of each set of codes, every part, set and condition in decks side by side.
 
     ``trims`` maps a set's name to {part: code, or None where the part has none}; such a part's cutoffs
-    are nan. ``known`` holds cards already built at TEST_TEMP and TEST_VDD.
+    are nan. ``cards`` must hold every code that judged_codes names.
     """
     results = {name: np.full((len(parts), len(conditions())), np.nan) for name in trims}
-    wanted = {code for codes in trims.values() for code in codes.values() if code is not None}
+    instances, places = [], []
     for column, (temp, vdd) in enumerate(conditions()):
-        condition = condition_name(temp, vdd)
-        card_values = cards(corner, fits[temp, vdd], wanted, temp, vdd, condition,
-                            known if (temp, vdd) == (TEST_TEMP, TEST_VDD) else None)
-        instances, places = [], []
         for name, codes in trims.items():
             for row, part in enumerate(parts):
                 if codes[part.index] is not None:
-                    instances.append((f"{name[0]}{part.index}", part.instance(codes[part.index], temp)))
-                    places.append((name, row))
-        frequency, response = responses(corner, f"cutoff at {temp:g} C, {vdd:g} V", card_values, instances, SWEEP,
-                                         f"judge_{condition}")
-        for (name, row), cutoff in zip(places, cutoff_mhz(frequency, response)):
-            results[name][row, column] = cutoff
+                    instances.append((f"{name[0]}{part.index}t{column}",
+                                      (process_of(population, part), temp, vdd, codes[part.index]),
+                                      part.instance(codes[part.index], temp)))
+                    places.append((name, row, column))
+    found, _ = cutoffs(corner, "cutoff over temperature and supply", cards, instances, f"judge_{population}")
+    for (name, row, column), cutoff in zip(places, found):
+        results[name][row, column] = cutoff
     return results
 
 
-def reference_codes(corner, parts, card):
-    """The code nearest the target from each part's own mid-code cutoff at TEST_TEMP and TEST_VDD and the tap law.
-
-    No tester would know this cutoff; it shows what the trim could reach with perfect readings.
-    """
-    instances = [(f"m{part.index}", part.instance(MID_CODE, TEST_TEMP)) for part in parts]
-    frequency, response = responses(corner, "mid-code cutoff", {MID_CODE: card}, instances, SWEEP, "mid_code")
-    steps = np.log(production.TARGET_MHZ / cutoff_mhz(frequency, response)) / math.log(RATIO)
-    return {part.index: int(np.clip(MID_CODE + round(step), 0, CODES - 1)) for part, step in zip(parts, steps)}
-
-
-def passes(cutoffs):
-    """A part passes when its cutoff lies within BAND_MHZ at every condition; a refused part (nan) fails."""
-    low, high = BAND_MHZ
+def passes(cutoffs, band=BAND_MHZ):
+    """A part passes when its cutoff lies within the band at every condition; a refused part (nan) fails."""
+    low, high = band
     with np.errstate(invalid="ignore"):
         return ((cutoffs >= low) & (cutoffs <= high)).all(axis=1)
 
@@ -285,61 +530,138 @@ def drift_pct(cutoffs, temp=TEMPERATURES[0], vdd=TEST_VDD):
     return 100 * (cutoffs[:, names.index((temp, vdd))] / cutoffs[:, names.index((TEST_TEMP, vdd))] - 1)
 
 
+def check_draws(fitted, cards, numbers):
+    """Each process draw must be the same at every condition: its reference resistor and first integrator
+    against the typical process's, at every condition where both are known."""
+    for number in numbers:
+        for label, ratios in (
+                ("reference resistor", [fitted[number, temp, vdd][1] / fitted[0, temp, vdd][1]
+                                        for temp, vdd in conditions()]),
+                ("integrator c1", [cards[number, temp, vdd, code]["c1"] / cards[0, temp, vdd, code]["c1"]
+                                   for temp, vdd in conditions() for code in range(CODES)
+                                   if (number, temp, vdd, code) in cards and (0, temp, vdd, code) in cards])):
+            if len(ratios) < 2:
+                raise PopulationError(f"process {number}: its {label} is known at fewer than two conditions")
+            if max(ratios) / min(ratios) - 1 > 1e-3:
+                raise PopulationError(f"process {number}: its {label} moves by {100 * (max(ratios) / min(ratios) - 1):.3f} "
+                                      f"% between conditions, so the draws differ")
+
 
 # printed figures
 
-def figures(parts, trims, results):
-    """Lines that report each set's codes, cutoffs, drift and yield: comments, then figures."""
+def _statistic(values):
+    return values.mean(), values.std(ddof=1)
+
+
+def process_lines(processes_run, fitted, cards, nominal_laws):
+    """Comments on every process draw, and the spread over the draws as figures."""
+    base = cards[0, TEST_TEMP, TEST_VDD, MID_CODE]
+    rows = []
     lines = []
-    low, high = BAND_MHZ
+    for process in processes_run:
+        card = cards[process.number, TEST_TEMP, TEST_VDD, MID_CODE]
+        resistor = fitted[process.number, TEST_TEMP, TEST_VDD][1] / fitted[0, TEST_TEMP, TEST_VDD][1] - 1
+        capacitor = card["c1"] / base["c1"] - 1
+        beta = card["beta"] / base["beta"] - 1
+        cutoff = nominal_laws[process.number].cutoff[0]
+        best = nearest_code(cutoff)
+        lines.append(f"# {process.name}" + (f" (seed {process.seed})" if process.seed else "") +
+                     f": rppd {100 * resistor:+.2f} %, cap_cmim {100 * capacitor:+.2f} %, cell beta "
+                     f"{100 * beta:+.2f} %, tau {1e9 * card['tau']:.3f} ns; without mismatch {cutoff[MID_CODE]:.4f} "
+                     f"MHz at code {MID_CODE}, best code {best}, law bend {nominal_laws[process.number].bend[0]:+.4f}")
+        if process.seed is not None:
+            rows.append((resistor, capacitor, beta, cutoff[MID_CODE], best))
+    if len(rows) > 1:
+        resistor, capacitor, beta, cutoff, best = (np.array(column) for column in zip(*rows))
+        lines += [f"process_rppd_sigma_pct = {100 * resistor.std(ddof=1):.4g}",
+                  f"process_cap_sigma_pct = {100 * capacitor.std(ddof=1):.4g}",
+                  f"process_beta_sigma_pct = {100 * beta.std(ddof=1):.4g}",
+                  f"process_cutoff_sigma_pct = {100 * cutoff.std(ddof=1) / cutoff.mean():.4g}",
+                  f"process_best_code_min = {best.min()}",
+                  f"process_best_code_max = {best.max()}"]
+    return lines
+
+
+def law_lines(law, prefix):
+    """The parts' law bend, gain tilt, mid-code gain and mean untrimmed cutoff at 27 C and 3.3 V."""
+    lines = []
+    for name, values, unit in (("law_bend", law.bend, ""), ("gain_tilt", law.tilt, ""),
+                               ("gain16", law.gain[:, MID_CODE], "_db")):
+        mean, sigma = _statistic(values)
+        lines += [f"{prefix}{name}_mean{unit} = {mean:.4g}", f"{prefix}{name}_sigma{unit} = {sigma:.4g}"]
+    lines.append(f"{prefix}untrimmed_cutoff_mean_mhz = {law.cutoff[:, MID_CODE].mean():.5g}")
+    return lines
+
+
+def prefix_of(population):
+    return "" if population == "process" else f"{population}_"
+
+
+def figures(parts, trims, results, best, population):
+    """Lines that report each set's codes, cutoffs, drift and yield, and the trim's code errors."""
+    prefix = prefix_of(population)
+    lines = []
     for name, codes in trims.items():
         cutoffs = results[name]
-        prefix = "" if name == "trimmed" else f"{name}_"
+        label = prefix + ("" if name == "trimmed" else f"{name}_")
         kept = ~np.isnan(cutoffs).any(axis=1)
         chosen = [codes[part.index] for part in parts if codes[part.index] is not None]
-        lines.append(f"# {name} codes: " + ", ".join(f"{code} ({chosen.count(code)})" for code in sorted(set(chosen))))
+        lines.append(f"# {prefix}{name} codes: " +
+                     ", ".join(f"{code} ({chosen.count(code)})" for code in sorted(set(chosen))))
         if kept.any():
             for column, (temp, vdd) in enumerate(conditions()):
-                lines.append(f"# {name} at {temp:g} C, {vdd:g} V: {cutoffs[kept, column].min():.4f} to "
+                lines.append(f"# {prefix}{name} at {temp:g} C, {vdd:g} V: {cutoffs[kept, column].min():.4f} to "
                              f"{cutoffs[kept, column].max():.4f} MHz")
-            failed = [(part, row) for part, row, good in zip(parts, cutoffs, kept) if good
-                      and not ((row >= low) & (row <= high)).all()]
+            failed = [(part, row) for part, row, good in zip(parts, cutoffs, kept) if good and not passes(row[None])[0]]
             for part, row in failed[:10]:
-                lines.append(f"# {name} part {part.index} at code {codes[part.index]} fails: {row.min():.4f} to "
-                             f"{row.max():.4f} MHz")
-            lines.append(f"{name}_cutoff_min_mhz = {cutoffs[kept].min():.6g}")
-            lines.append(f"{name}_cutoff_max_mhz = {cutoffs[kept].max():.6g}")
+                lines.append(f"# {prefix}{name} part {part.index} (process {process_of(population, part)}) "
+                             f"at code {codes[part.index]} fails: {row.min():.4f} to {row.max():.4f} MHz")
+            lines.append(f"{label}cutoff_min_mhz = {cutoffs[kept].min():.6g}")
+            lines.append(f"{label}cutoff_max_mhz = {cutoffs[kept].max():.6g}")
         if kept.sum() > 1:
-            for vdd in SUPPLIES:
-                drift = drift_pct(cutoffs[kept], vdd=vdd)
-                lines.append(f"# {name} drift from {TEST_TEMP:g} to {TEMPERATURES[0]:g} C at {vdd:g} V: mean "
-                             f"{drift.mean():+.3f} %, sigma {drift.std(ddof=1):.3f} %")
-            lines.append(f"{prefix}drift_sigma_pct = {drift_pct(cutoffs[kept]).std(ddof=1):.4g}")
-        else:
-            lines.append(f"# fewer than two {name} parts, so their drift has no sigma")
-        if kept.sum() > 1:
+            for temp in (TEMPERATURES[0], TEMPERATURES[-1]):
+                for vdd in SUPPLIES:
+                    mean, sigma = _statistic(drift_pct(cutoffs[kept], temp, vdd))
+                    lines.append(f"# {prefix}{name} drift from {TEST_TEMP:g} to {temp:g} C at {vdd:g} V: mean "
+                                 f"{mean:+.3f} %, sigma {sigma:.3f} %")
+            for side, temp in (("cold", TEMPERATURES[0]), ("hot", TEMPERATURES[-1])):
+                mean, sigma = _statistic(drift_pct(cutoffs[kept], temp))
+                lines += [f"{label}drift_{side}_mean_pct = {mean:.4g}", f"{label}drift_{side}_sigma_pct = {sigma:.4g}"]
             at = cutoffs[kept, conditions().index((TEST_TEMP, TEST_VDD))]
-            lines.append(f"{prefix}spread_pct = {100 * at.std(ddof=1) / at.mean():.4g}")
-        lines.append(f"{prefix}yield_pct = {100 * passes(cutoffs).mean():.4g}")
+            lines.append(f"{label}spread_pct = {100 * at.std(ddof=1) / at.mean():.4g}")
+        else:
+            lines.append(f"# fewer than two {prefix}{name} parts, so their drift and spread have no sigma")
+        lines.append(f"{label}yield_pct = {100 * passes(cutoffs).mean():.4g}")
+        lines.append(f"{label}yield_narrow_pct = {100 * passes(cutoffs, NARROW_BAND_MHZ).mean():.4g}")
+    trimmed = trims["trimmed"]
+    wrong = [(part, best[row]) for row, part in enumerate(parts)
+             if trimmed[part.index] is not None and best[row] != trimmed[part.index]]
+    for part, code in wrong[:10]:
+        lines.append(f"# {prefix}part {part.index} trimmed to code {trimmed[part.index]}, best code {code}")
+    lines.append(f"{prefix}code_error_parts = {len(wrong)}")
     return lines
 
 
 # data file
 
-def table_rows(parts, trims, refusals, results):
+LAW_COLUMNS = ("law_bend", "gain_tilt")
+SETS = ("untrimmed", "trimmed", "reference")
+
+
+def table_rows(parts, trims, refusals, results, law, population):
     rows = []
     for row, part in enumerate(parts):
-        codes = {name: trims[name][part.index] for name in ("trimmed", "reference")}
         refusal = refusals.get(part.index)
-        rows.append((part.index, codes["trimmed"], refusal.reason if refusal else "", codes["reference"],
-                     *(results[name][row] for name in ("untrimmed", "trimmed", "reference"))))
+        rows.append((part.index, process_of(population, part), trims["trimmed"][part.index],
+                     refusal.reason if refusal else "", trims["reference"][part.index], law.bend[row], law.tilt[row],
+                     *(results[name][row] for name in SETS)))
     return rows
 
 
 def columns():
     names = [condition_name(temp, vdd) for temp, vdd in conditions()]
-    return (["part", "code", "refused", "reference_code"]
-            + [f"{kind}_mhz_{name}" for kind in ("untrimmed", "trimmed", "reference") for name in names])
+    return (["part", "process", "code", "refused", "reference_code", *LAW_COLUMNS]
+            + [f"{kind}_mhz_{name}" for kind in SETS for name in names])
 
 
 def _fields(values):
@@ -347,16 +669,17 @@ def _fields(values):
 
 
 def write_table(path, rows):
-    """rows: (part, code or None, refusal or '', reference code, untrimmed, trimmed and reference cutoffs)."""
+    """rows: (part, process, code or None, refusal or '', reference code, law bend, gain tilt, and the
+    untrimmed, trimmed and reference cutoffs)."""
     with open(path, "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(columns())
-        for part, code, refused, reference, untrimmed, trimmed, best in rows:
-            writer.writerow([part, "" if code is None else code, refused, reference, *_fields(untrimmed),
-                             *_fields(trimmed), *_fields(best)])
+        for part, process, code, refused, reference, bend, tilt, untrimmed, trimmed, best in rows:
+            writer.writerow([part, process, "" if code is None else code, refused, reference, f"{bend:.6f}",
+                             f"{tilt:.6f}", *_fields(untrimmed), *_fields(trimmed), *_fields(best)])
 
 
-def read_table(path, parts=PARTS):
+def read_table(path, parts=PARTS, draws=PROCESS_DRAWS):
     """The population's data file, checked: every part once, a code or a refusal, every cutoff a number."""
     try:
         with open(path, newline="") as handle:
@@ -366,29 +689,35 @@ def read_table(path, parts=PARTS):
     if not table or table[0] != columns():
         raise PopulationError(f"{path}: the header is not {','.join(columns())}")
     count = len(conditions())
+    first = 7
     rows = []
     for number, row in enumerate(table[1:], 2):
         if len(row) != len(columns()):
             raise PopulationError(f"{path}, line {number}: {len(row)} fields, not {len(columns())}")
-        untrimmed, trimmed, best = row[4:4 + count], row[4 + count:4 + 2 * count], row[4 + 2 * count:]
+        untrimmed, trimmed = row[first:first + count], row[first + count:first + 2 * count]
+        best = row[first + 2 * count:]
         try:
-            part = int(row[0])
-            code = int(row[1]) if row[1] else None
-            reference = int(row[3])
+            part, process = int(row[0]), int(row[1])
+            code = int(row[2]) if row[2] else None
+            reference = int(row[4])
+            bend, tilt = float(row[5]), float(row[6])
             values = [float(value) for value in untrimmed + best + (trimmed if code is not None else [])]
         except ValueError:
             raise PopulationError(f"{path}, line {number}: a field is not a number") from None
-        if (code is None) == (not row[2]):
+        if (code is None) == (not row[3]):
             raise PopulationError(f"{path}, line {number}: a part has either a code or a refusal")
         if not all(0 <= value < CODES for value in (reference, code if code is not None else 0)):
             raise PopulationError(f"{path}, line {number}: a code lies outside 0 to {CODES - 1}")
+        if not 0 <= process <= draws:
+            raise PopulationError(f"{path}, line {number}: process {process} is not one of 0 to {draws}")
         if code is None and any(trimmed):
             raise PopulationError(f"{path}, line {number}: a refused part has trimmed cutoffs")
         if not all(math.isfinite(value) and value > 0 for value in values):
             raise PopulationError(f"{path}, line {number}: a cutoff is not a positive number")
-        rows.append((part, code, row[2], reference, [float(value) for value in untrimmed],
+        if not (math.isfinite(bend) and math.isfinite(tilt)):
+            raise PopulationError(f"{path}, line {number}: the law bend or gain tilt is not a number")
+        rows.append((part, process, code, row[3], reference, bend, tilt, [float(value) for value in untrimmed],
                      None if code is None else [float(value) for value in trimmed], [float(value) for value in best]))
     if [row[0] for row in rows] != list(range(1, parts + 1)):
         raise PopulationError(f"{path}: the parts are not 1 to {parts}, each once")
     return rows
-
