@@ -144,8 +144,13 @@ def population_plot(spec, folder):
         rows = list(csv.DictReader(table))
     if not rows:
         raise PlotError("population.csv holds no part")
-    before = [float(value) for row in rows for key, value in row.items() if key.startswith("untrimmed_")]
-    after = [float(value) for row in rows for key, value in row.items() if key.startswith("trimmed_")]
+    try:
+        # a refused part has no trimmed cutoffs
+        before = [float(value) for row in rows for key, value in row.items() if key.startswith("untrimmed_")]
+        after = [float(value) for row in rows for key, value in row.items() if key.startswith("trimmed_") and value]
+        draws = len({int(row["process"]) for row in rows})
+    except (KeyError, TypeError, ValueError) as error:
+        raise PlotError(f"population.csv has a missing or garbled field: {error}") from None
     if not before or not after:
         raise PlotError("population.csv has no untrimmed_ or trimmed_ columns")
     fig, axis = figure()
@@ -155,7 +160,7 @@ def population_plot(spec, folder):
     axis.axvspan(TARGET_MHZ * (1 - BAND), TARGET_MHZ * (1 + BAND), color="green", alpha=0.1)
     axis.set_xlabel("cutoff over -40 to 125 C and 3.0 to 3.6 V (MHz)")
     axis.set_ylabel("part-conditions")
-    axis.set_title(f"Model population, {len(rows)} parts, tt")
+    axis.set_title(f"Model population, {len(rows)} parts on {draws} process draws")
     axis.legend(fontsize=7)
     save(fig, folder, "population.png")
 
