@@ -58,7 +58,7 @@ def main():
         population.build_cards(processes, fits, population.judged_codes(parts, trims, name), cards)
         results = population.judge(corner, parts, trims, cards, name)
         best = population.best_codes(law, [codes[part.index] for part in parts])
-        for line in population.figures(parts, trims, results, best, name):
+        for line in population.figures(parts, trims, results, best, name, law):
             print(line)
         outcomes[name] = (trims, refusals, results, law)
 

@@ -348,6 +348,17 @@ def test_best_codes_look_at_the_chosen_code_and_its_neighbours():
     assert population.best_codes(law, [14, 17, 1, 30, 10]) == [15, 16, 0, 31, 11]
 
 
+def test_code_error_cost_in_both_orders():
+    target = production.TARGET_MHZ
+    # code 15 lies 0.3 steps below the target and code 16 0.7 steps above, so code 16 costs 0.4 steps
+    cutoffs = np.array([target * 1.0215 ** (np.arange(32) - 15.3), target * 1.0215 ** (np.arange(32) - 15.7)])
+    law = population.Law(cutoffs, np.zeros_like(cutoffs))
+    step = 100 * math.log(1.0215)
+    cost = population.code_error_cost_pct(law, [16, 15], [15, 16])
+    assert cost == pytest.approx([0.4 * step, 0.4 * step])
+    assert population.code_error_cost_pct(law, [15, None], [15, 16]) == pytest.approx([0.0, 0.0])
+
+
 # data file
 
 def rows():

@@ -597,7 +597,16 @@ def prefix_of(population):
     return "" if population == "process" else f"{population}_"
 
 
-def figures(parts, trims, results, best, population):
+def code_error_cost_pct(law, codes, best):
+    """How much farther from the target each part's code puts its 27 C cutoff than its best code does, in
+    per cent on a log scale; zero where the code is the best one or the part has none."""
+    target = production.TARGET_MHZ
+    return np.array([0.0 if code is None or code == other else
+                     100 * (abs(math.log(row[code] / target)) - abs(math.log(row[other] / target)))
+                     for row, code, other in zip(law.cutoff, codes, best)])
+
+
+def figures(parts, trims, results, best, population, law):
     """Lines that report each set's codes, cutoffs, drift and yield, and the trim's code errors."""
     prefix = prefix_of(population)
     lines = []
@@ -634,11 +643,14 @@ def figures(parts, trims, results, best, population):
         lines.append(f"{label}yield_pct = {100 * passes(cutoffs).mean():.4g}")
         lines.append(f"{label}yield_narrow_pct = {100 * passes(cutoffs, NARROW_BAND_MHZ).mean():.4g}")
     trimmed = trims["trimmed"]
-    wrong = [(part, best[row]) for row, part in enumerate(parts)
+    cost = code_error_cost_pct(law, [trimmed[part.index] for part in parts], best)
+    wrong = [(part, best[row], cost[row]) for row, part in enumerate(parts)
              if trimmed[part.index] is not None and best[row] != trimmed[part.index]]
-    for part, code in wrong[:10]:
-        lines.append(f"# {prefix}part {part.index} trimmed to code {trimmed[part.index]}, best code {code}")
+    for part, code, extra in wrong[:10]:
+        lines.append(f"# {prefix}part {part.index} trimmed to code {trimmed[part.index]}, best code {code}, "
+                     f"{extra:.3f} % farther from the target at 27 C")
     lines.append(f"{prefix}code_error_parts = {len(wrong)}")
+    lines.append(f"{prefix}code_error_worst_pct = {cost.max():.4g}")
     return lines
 
 
