@@ -3,17 +3,41 @@ Model population
 
 The population testbench tells what share of parts meets 2.0 MHz +-4 % from -40 to 125 C and 3.0 to
 3.6 V once the production procedure has trimmed them. A transistor-level mismatch sample takes about
-two minutes per bench, so we build 200 parts from the Verilog-A model instead. Each part carries its
-own mismatch, drawn from statistics that the same run measures on the blocks themselves. Nothing is
-carried over from an earlier run.
+two minutes per bench, so we build 200 parts from the Verilog-A model instead. Each part carries a
+process of its own, drawn by the kit's global statistics, and a mismatch of its own, drawn from
+statistics that the same run measures on the blocks. Nothing is carried over from an earlier run.
 
 The testbench is ``benches/population.py``, with its code in ``wheeltrim/mismatch.py`` (the block
-copies and their statistics) and ``wheeltrim/population.py`` (parts, trim, judgement and data file).
-Its figure ``population.yield_pct`` is judged by the stretch row trim_yield_stretch, which asks for at
-least 99 % at tt.
+copies and their statistics) and ``wheeltrim/population.py`` (process draws, parts, code law, trim,
+judgement and data file). Its figure ``population.yield_pct`` is judged by the stretch row
+trim_yield_stretch, which asks for at least 99 % at tt.
 
 How the population is built
 ---------------------------
+
+Process draws
+~~~~~~~~~~~~~
+
+The kit's statistical sections (``mos_tt_stat`` in cornerMOShv.lib, ``res_typ_stat`` in
+cornerRES.lib and ``cap_typ_stat`` in cornerCAP.lib) draw the global parameters once, when ngspice
+reads the netlist. One seed is therefore one process at every temperature and supply. Among them are
+the rppd sheet resistance and the MIM capacitance per area, each with a sigma of 3.3 %, and the MOS
+flat-band voltage, mobility and oxide thickness. The testbench takes ten draws (seeds 4001 to 4010).
+Parts 1 to 20 sit on the first draw, parts 21 to 40 on the second, and so on.
+
+Every draw gets its own block simulations, exactly as the model testbench makes them for a corner:
+a transfer fit of gm_cell and the reference resistor at each of the nine conditions, and a
+small-signal card at every code that a part of that draw uses there. The testbench checks that a
+draw is the same at every condition. Its reference resistor and its first integrator, taken over the
+typical process's, must not move by more than 0.1 % between conditions, or the run stops.
+
+The corner's own header is kept as process 0 (typical). The same 200 mismatch draws on it make a
+second population, which is the one to set beside the transistor mismatch samples, because those
+are all at tt.
+
+The statistical sections exist only for the typical corner, so the testbench stops at any other
+corner. Process and mismatch are drawn apart. The mismatch statistics are measured on the typical
+process and used on every draw.
 
 Mismatch of the blocks
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -21,14 +45,17 @@ Mismatch of the blocks
 The kit draws a fresh mismatch sample for every instance, so forty copies of a block in one deck give
 forty samples in one ngspice run. The testbench takes the corner's model header, switches the MOS,
 resistor, capacitor and HBT sections to their ``_mismatch`` versions and fixes the seed at 7. The same
-deck is run at -40, 27 and 125 C, always at 3.3 V. The draws happen when ngspice reads the netlist,
-so the same seed and netlist give the same draws at every temperature. Each run checks this on 172
-instance parameters of the first and last copies (the MOS threshold and mobility draws, the rppd and
-cap_cmim draws), and stops if one of them differs.
+deck is run at -40, 27 and 125 C, always at 3.3 V. Each run checks on 172 instance parameters of the
+first and last copies that every temperature sees the same draws. Every error is taken against a
+nominal copy of the same block at the same temperature.
 
-Every error is taken against a nominal copy of the same block, simulated with the corner's own header
-at the same temperature, because the model card already holds the nominal block. The blocks are
-placed as follows.
+A part's cutoff follows its replica and its cells at each code's own Vprog, and the replica works at
+each code's own test input k Vref. An error read at one code cannot show how a part's law bends, so
+the transconductors and the sense path are read at the five law codes 0, 8, 16, 24 and 31, each at
+its nominal tuning point at that temperature. One DC sweep covers all five codes: a step source
+drives Vprog and the test input through piecewise-linear sources. The codes are the inner sweep,
+because ngspice starts every step of the outer sweep from the nodesets again, and from code 0's
+operating point the later codes take minutes of gmin stepping.
 
 .. list-table::
    :header-rows: 1
@@ -39,36 +66,37 @@ placed as follows.
    * - gm_cell
      - The extracted cell with its outputs held at vcm and an ideal loop on its M4 gates, as in the
        block simulations of the model. Gm is the difference of two DC points at +-10 mV input, read at
-       the tuning point's Vprog +-20 mV. The two readings give beta and Vos in Gm = beta (Vprog + Vos).
+       each law code's Vprog +-20 mV. The two readings give beta and Vos in Gm = beta (Vprog + Vos).
    * - gm_replica
-     - Held the same way, but read at its own test input, the tap pair of code 16 (0.495 V). The
-       replica's offset current then counts in its Vos, as it does in the loop.
+     - Held the same way, but read at each law code's own tap pair (0.695 V at code 0, 0.417 V at code
+       31). The replica's offset current then counts in its Vos, as it does in the loop, and its share
+       changes with the code.
    * - trim_dac
      - The resistor string alone, taken from trim_dac's netlist lines. k of each code is
-       (tp - tn)/(vrefp - vrefn), against the tap law. The switch trees carry no current at DC, and with
-       them forty copies only find their operating point by a transient of several minutes.
+       (tp - tn)/(vrefp - vrefn), against the tap law.
    * - rppd
      - tune_sense's reference resistor, 1 um by 384 um, with 1 V across it.
    * - cap_cmim
      - Each integrating unit (54.5 um and 47 um square), read at one ac point at 1 MHz.
    * - tune_sense
-     - s held at vrefn, and an ideal sink of the replica's low-side current into the mirror's input.
-       The mirror's error is read between no input and that current.
+     - s held at vrefn, and an ideal sink of the replica's low-side current into the mirror's input,
+       stepped through each law code's current (7.1 uA at code 0 to 14.1 uA at code 31, at 27 C) and
+       then to zero. The mirror's error at a code is read between that code's current and no input.
    * - tune_amp
-     - Output fed back to the input by unity gain about the tuning point, so that its input sits at
-       its offset.
+     - Output fed back to the input by unity gain about each law code's Vprog, so that its input sits
+       at its offset.
 
-The last two belong to the sense path. The loop holds the replica's differential current at Vref/R,
-plus the mirror's error times the low-side current (about 10.6 uA at 27 C, close to Vref/R), less the
-amplifier's offset over R. The testbench folds both into one relative error of the held current.
+The loop holds the replica's differential current at Vref/R, plus the mirror's error times the
+low-side current, less the amplifier's offset over R. The testbench folds both into one relative
+error of the held current at each law code. The nominal sense deck finds its operating point by
+source stepping, because gmin stepping meets a singular matrix at the mirror's diode.
 
 Model parameters
 ~~~~~~~~~~~~~~~~
 
-The model gained three instance parameters for this, ``dc1_common``, ``dc2_common`` and ``drref``,
-and a fourth, ``dsense``, for the sense path. The model testbench gives the same figures as before,
-because every new parameter is zero by default. A part at one temperature sets these instance
-parameters.
+The model's instance parameters ``dc1_common``, ``dc2_common``, ``drref`` and ``dsense`` carry the
+part's mismatch beside the cells' own, and every one of them is zero by default. A part at one code
+and temperature sets these instance parameters.
 
 .. list-table::
    :header-rows: 1
@@ -77,205 +105,393 @@ parameters.
    * - instance parameter
      - from the measured errors
    * - vos1 to vos4, dbeta1 to dbeta4
-     - one gm_cell draw per cell
+     - one gm_cell draw per cell, at the instance's code
    * - vos_rep, dbeta_rep
-     - one gm_replica draw
+     - one gm_replica draw, at the instance's code
    * - kerr
-     - the part's string, at the instance's own code
+     - the part's string, at the instance's code
    * - drref
      - one rppd draw
    * - dsense
-     - one sense-path draw (mirror and amplifier)
+     - one sense-path draw (mirror and amplifier), at the instance's code
    * - dc1_common, dc1, dc2_common, dc2
      - mean and half difference of the two sides of each integrator, each side the weighted mean of
        its own unit draws
+
+A value "at the instance's code" is interpolated linearly in the code between the two law codes on
+either side. At a law code it is the value read there.
 
 Drawing the parts
 ~~~~~~~~~~~~~~~~~
 
 Each group of errors (a cell, the replica, the string, the resistor, the sense path, each capacitor
 unit) is drawn from a Gaussian with the mean and covariance of its forty copies. The covariance runs
-across the three temperatures, so a part keeps the drift that its own copies showed, and across the
-32 codes for the string, whose taps share their resistors. We draw with an eigendecomposition rather
-than Cholesky, because the string has more features than copies and a capacitor's error is the same at
-every temperature. The 200 parts come from numpy seed 2031.
+across the three temperatures and the five law codes, so a part keeps the drift and the bend that its
+own copies showed, and across the 32 codes for the string. A cell or replica group has 30 features
+(Vos and beta at five codes and three temperatures) and the string 96, against 40 copies. We draw
+with an eigendecomposition rather than Cholesky for that reason. The 200 parts come from numpy seed
+2031.
+
+Code law of each part
+~~~~~~~~~~~~~~~~~~~~~
+
+Every part is simulated at all 32 codes at 27 C and 3.3 V, on its own process and on the typical
+one, with the -3 dB cutoff f3(c) and the 1 kHz gain G(c) in dB read at each code. With
+k(c) = 0.5 * 1.0215^(15.5 - c) and kappa(c) = k(c)/0.5 - 1, two figures describe the law:
+
+* the law bend d, the slope of a straight-line fit of ln(f3(c) / production.pole_mhz(1.0, c))
+  against kappa(c) over codes 0 to 31. A part that follows the trim's own code law has d = 0;
+* the gain tilt a, the slope of G(c) against kappa(c), divided by 8.686.
+
+The same cutoffs give each part its reference code (the code of all 32 whose cutoff lies nearest
+production.TARGET_MHZ on a log scale) and its best code after trim (the one among the trimmed code and
+its two neighbours whose cutoff lies nearest the target). A part whose trimmed code differs from its
+best code counts in ``code_error_parts``. One part without mismatch on every process gives that
+process's own law, which the testbench prints with the draw.
 
 Trim and judgement
 ~~~~~~~~~~~~~~~~~~
 
-The tester is simulated as the production procedure describes it. Each part is read at the 1.5 MHz
-tone at codes 0, 8, 16, 24 and 31, with the model card of that code at 27 C and 3.3 V. A card per
-code is needed, because the cells' excess phase and node capacitances move with Vprog, and one card
-would read them as fixed. The gain and phase of the output over the source's tone become a reading,
-``production.add_noise`` adds the stated reading noise with seed 8100 plus the part number, and
-``production.choose`` returns the code or refuses. A refused part is a loss. All 1000 instances run in
-one model deck.
+The tester is simulated as the production procedure describes it. ``production.next_codes`` names
+the codes to read, pass by pass, and each part is read at the procedure's tone with the model card of
+that code, its process, 27 C and 3.3 V. The gain and phase of the output over the source's tone
+become a reading, ``production.add_noise`` adds the stated reading noise with seed 8100 plus the part
+number, and ``production.choose`` returns the code or refuses. A refused part is a loss.
 
 Each part is then judged at its code at -40, 27 and 125 C by 3.0, 3.3 and 3.6 V. The cards come from
-block simulations at that condition, one small-signal run per code that any part uses, and the part
-takes its own mismatch at that temperature. The cutoff is the point 3 dB below the gain at 1 kHz, from
-an ac sweep at 200 points a decade, and a part passes when all nine cutoffs lie within 1.92 to
-2.08 MHz. Every part and every set of codes is in one deck per condition.
+its process's block simulations at that condition, one small-signal run per code that any part of
+the draw uses, and the part takes its own mismatch at that temperature. The cutoff is the point 3 dB
+below the gain at 1 kHz, read on a sweep from 0.6 to 6 MHz at 200 points a decade. A part passes when
+all nine cutoffs lie within 1.92 to 2.08 MHz (+-4 %), and the narrow yield asks for 1.94 to 2.06 MHz
+(+-3 %). Two more sets of codes are judged the same way. The untrimmed set holds every part at code
+16, and the reference set gives each part its reference code. No tester knows the reference code, so
+that set shows what the trim could reach with perfect readings.
 
-Two more sets of codes are judged the same way. The untrimmed set holds every part at code 16. The
-reference set gives each part the code nearest the 2.011 MHz target from its own mid-code cutoff at
-27 C and 3.3 V and the tap law. No tester knows that cutoff, so the reference set is not a yield of
-the product. It shows what the trim could reach with perfect readings.
+The same trim and judgement run on the typical population, whose figures carry the prefix
+``typical_``.
 
-The testbench writes ``population.csv`` into its run folder for the datasheet's histograms. It has
-one row per part: the part number, its code (empty when refused), the reason of a refusal, the
-reference code, and the cutoff in MHz at each of the nine conditions untrimmed, trimmed and with the
-reference code. The testbench reads the file back and stops if a field is missing or not a number.
+ngspice slows down faster than the number of model instances grows (800 instances take six times as
+long as 200), so every model run is split into decks of 200 instances. The testbench runs up to four
+ngspice processes at a time, each on one thread. Small-signal runs of a draw start from the operating
+point of a code at most four codes away where one is available.
+
+Data files
+~~~~~~~~~~
+
+The testbench writes ``population.csv`` (the drawn population) and ``population_typical.csv`` into
+its run folder. The datasheet's histogram reads the first. Each has one row per part: the part
+number, its process draw, its code (empty when refused), the reason of a refusal, the reference code,
+the law bend and gain tilt, and the cutoff in MHz at each of the nine conditions untrimmed, trimmed
+and with the reference code. The testbench reads both files back and stops if a field is missing or
+not a number.
 
 Results
 -------
 
-The statistics come from ``signoff sim signoff/wheeltrim.toml population --corner tt --samples 0`` at
-commit e97bc36, and the yields from the same command at b346893 (production trim with the 1.5 MHz
-tone), source model, with block simulations of the extracted gm_cell and cmff and the other blocks'
-schematics. The statistics, untrimmed and reference figures are the same in both runs, because the
-seeds and the blocks did not change. The run took 130 to 145 s of CPU time.
+Every figure below comes from ``signoff sim signoff/wheeltrim.toml population --corner tt --samples 0``
+at commit 9ab02e1, source model, with block simulations of the extracted gm_cell and cmff and the
+other blocks' schematics. The run took 2.6 minutes of wall time with up to four ngspice processes
+beside other jobs on the same 8 cores (load about 10), and 8.4 minutes of CPU time.
+
+Process draws
+~~~~~~~~~~~~~
+
+Each draw's errors are taken against the typical process at 27 C and 3.3 V. The cutoff is that of a
+part without mismatch at code 16.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 20 22
+
+   * - draw (seed)
+     - rppd
+     - cap_cmim
+     - cell beta
+     - cutoff at code 16
+     - best code, law bend
+   * - typical
+     - 0
+     - 0
+     - 0
+     - 2.0074 MHz
+     - 16, +0.0053
+   * - 1 (4001)
+     - -3.68 %
+     - +1.42 %
+     - +2.12 %
+     - 2.0557 MHz
+     - 15, +0.0051
+   * - 2 (4002)
+     - -1.11 %
+     - +3.60 %
+     - -0.56 %
+     - 1.9635 MHz
+     - 17, +0.0054
+   * - 3 (4003)
+     - -4.44 %
+     - -1.99 %
+     - -1.92 %
+     - 2.1416 MHz
+     - 13, +0.0057
+   * - 4 (4004)
+     - -1.75 %
+     - -3.38 %
+     - +1.93 %
+     - 2.1100 MHz
+     - 14, +0.0044
+   * - 5 (4005)
+     - +0.05 %
+     - -3.29 %
+     - +0.65 %
+     - 2.0720 MHz
+     - 15, +0.0060
+   * - 6 (4006)
+     - -8.19 %
+     - +1.75 %
+     - +1.22 %
+     - 2.1502 MHz
+     - 13, +0.0052
+   * - 7 (4007)
+     - -2.75 %
+     - +2.11 %
+     - +0.68 %
+     - 2.0255 MHz
+     - 16, +0.0063
+   * - 8 (4008)
+     - -3.27 %
+     - -3.43 %
+     - +0.51 %
+     - 2.1448 MHz
+     - 13, +0.0046
+   * - 9 (4009)
+     - +4.71 %
+     - +1.11 %
+     - +1.09 %
+     - 1.8961 MHz
+     - 19, +0.0039
+   * - 10 (4010)
+     - -0.47 %
+     - -1.93 %
+     - -1.22 %
+     - 2.0545 MHz
+     - 15, +0.0054
+
+Over the ten draws the sigma is 3.36 % for rppd, 2.66 % for cap_cmim, 1.32 % for the cell's beta
+and 4.03 % for the cutoff. The ten draws happen to sit low in rppd (mean -2.1 %), so the drawn
+population's mid-code cutoff is high on average. A check outside the testbench, sixty seeds of the
+same sections on one resistor and one capacitor, gave means of +0.3 % and -0.3 % with sigmas of
+3.1 % and 2.8 %, so the kit's statistics are not biased and the shift is the sampling of ten draws.
 
 Measured statistics
 ~~~~~~~~~~~~~~~~~~~
 
+At 27 C, 40 copies each:
+
 .. list-table::
    :header-rows: 1
-   :widths: 34 16 16 16 18
+   :widths: 28 14 14 14 14 16
 
-   * - error, 40 copies
-     - sigma at -40 C
-     - sigma at 27 C
-     - sigma at 125 C
-     - mean at 27 C
-   * - gm_cell Vos
-     - 0.696 mV
-     - 0.685 mV
-     - 0.788 mV
-     - +0.137 mV
-   * - gm_cell beta
-     - 0.055 %
-     - 0.051 %
-     - 0.055 %
-     - +0.006 %
-   * - gm_replica Vos, at its test input
-     - 1.701 mV
+   * - error
+     - code 0
+     - code 8
+     - code 16
+     - code 24
+     - code 31
+   * - Vprog of the tuning point
+     - 0.241 V
+     - 0.284 V
+     - 0.335 V
+     - 0.396 V
+     - 0.459 V
+   * - gm_cell Vos, sigma
+     - 0.674 mV
+     - 0.679 mV
+     - 0.686 mV
+     - 0.707 mV
+     - 0.798 mV
+   * - gm_replica Vos, sigma
+     - 1.421 mV
+     - 1.627 mV
      - 1.901 mV
-     - 2.356 mV
-     - +0.170 mV
-   * - gm_replica beta, at its test input
-     - 0.494 %
+     - 2.275 mV
+     - 2.741 mV
+   * - gm_replica beta, sigma
+     - 0.360 %
+     - 0.422 %
      - 0.493 %
-     - 0.448 %
-     - +0.005 %
-   * - tap pair k, code 16
-     -
-     - 0.141 %
-     -
-     -
-   * - tap pair k, codes 0 to 31
-     -
-     - 0.120 to 0.189 %
-     -
-     -
-   * - reference rppd
-     -
-     - 0.074 %
-     -
-     -
-   * - tune_sense mirror
-     - 0.972 %
+     - 0.573 %
+     - 0.648 %
+   * - tune_sense mirror, sigma
+     - 1.001 %
+     - 0.900 %
      - 0.819 %
-     - 0.691 %
-     -
-   * - tune_amp offset
-     -
-     - 2.215 mV
-     -
-     -
-   * - sense path, held current
-     -
+     - 0.752 %
+     - 0.704 %
+   * - sense path, held current, sigma
+     - 0.693 %
+     - 0.773 %
      - 0.849 %
-     -
-     -
-   * - cap_cmim unit, 54.5 um
-     -
-     - 0.020 %
-     -
-     - +0.004 %
-   * - cap_cmim unit, 47 um
-     -
-     - 0.016 %
-     -
-     - +0.004 %
+     - 0.918 %
+     - 0.969 %
 
-From 27 to -40 C the cells' Vos keep their values (correlation 0.9998, the difference has a sigma of
-0.018 mV). The replica's Vos move more (correlation 0.992, 0.299 mV), and the sense path's error
-moves with a sigma of 0.100 %. The nominal string lies within +0.007 to +0.034 % of the tap law.
+The cells' Vos barely depend on the code (correlation with code 16 above 0.997, the difference
+between codes 0 and 31 has a sigma of 0.14 mV). The replica's does, with a sigma of 1.50 mV between
+codes 0 and 31, because its offset current is a larger share of its current at the small test inputs
+of the high codes. The sense path's error between codes 0 and 31 has a sigma of 0.29 %. At code 16 the
+figures are those of the earlier single-code reading: cell beta sigma 0.051 %, tap pair k 0.141 %,
+reference rppd 0.074 %, tune_amp offset 2.215 mV, cap_cmim units 0.020 % and 0.016 %.
+
+Law against the transistors
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The transistor column comes from a sweep of all 32 codes at 27 C and 3.3 V on 24 mismatch samples of
+the extracted core at tt (signoff seeds 5000001 to 5000024), with the same definitions. That sweep is
+not a target of this project and was run outside it. Its first 16 samples gave d +0.0039 (sigma
+0.0083), a 0.0000 (sigma 0.0031), G at code 16 -0.032 dB (sigma 0.028 dB) and 1.992 MHz with a spread
+of 1.30 %. The transistors' code errors come from the same sweep's 1.5 MHz readings at each code,
+put through the production trim of this commit with the population's reading noise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - figure at 27 C, 3.3 V
+     - transistors, 24 samples
+     - model, typical process
+     - model, process draws
+   * - law bend d, mean
+     - +0.0023
+     - +0.0062
+     - +0.0061
+   * - law bend d, sigma
+     - 0.0086
+     - 0.0087
+     - 0.0086
+   * - gain tilt a, mean
+     - 0.0000
+     - -0.0017
+     - -0.0017
+   * - gain tilt a, sigma
+     - 0.0034
+     - 0.0029
+     - 0.0028
+   * - G at code 16, mean
+     - -0.030 dB
+     - -0.039 dB
+     - -0.039 dB
+   * - G at code 16, sigma
+     - 0.030 dB
+     - 0.024 dB
+     - 0.024 dB
+   * - untrimmed cutoff at code 16, mean
+     - 1.9997 MHz
+     - 2.0068 MHz
+     - 2.0608 MHz
+   * - untrimmed spread (sigma/mean)
+     - 1.44 %
+     - 1.28 %
+     - 3.99 %
+   * - parts trimmed off their best code
+     - 4 of 24
+     - 31 of 200
+     - 38 of 200
+   * - worst cost of a code error
+     - 0.45 %
+     - 1.42 %
+     - 1.48 %
+
+The cost of a code error is how much farther from the target the trimmed code puts the part's
+cutoff at 27 C than its best code would, on a log scale (``code_error_worst_pct``).
+
+The spread of the law bend now matches the transistors'. With the blocks read at code 16 only, the
+same seeds gave a sigma of 0.0070. Reading the mirror at code 16 and scaling its error with each
+code's low-side current overstates the bend (0.012), because the mirror's relative error falls as
+its current rises, so the mirror is read at each code's current. The mean bend lies 0.0039 above the
+transistors'. About 0.0015 of it is the model's own law, which the Behavioural model document's
+results show at tt (the model is 0.26 % high at code 0 and 0.16 % at code 31). The rest is 1.3 times
+the sampling error of 24 samples (0.0018). The gain tilt and the gain at code 16 agree within their
+sampling errors. The model's untrimmed spread on the typical process, 1.28 %, is close to the
+transistors' 1.44 %. On the process draws it is 3.99 %, which is what the trim removes.
+
+The production trim puts 15.5 % (typical) and 19 % (process draws) of the model parts one code off
+their best code, against 4 of 24 transistor samples (17 %). The model's code errors cost up to 1.48 %,
+and 15 of them cost more than 0.5 % in either population (read again from the run's law decks). The four transistor ones cost 0.05 to 0.45 %. Twenty-four
+samples cannot tell whether the transistors' errors are cheaper or the sample was lucky, so this
+stays open.
 
 Yield
 ~~~~~
 
 .. list-table::
    :header-rows: 1
-   :widths: 28 14 16 22 20
+   :widths: 26 13 13 26 22
 
    * - codes
-     - yield
-     - refused
+     - yield +-4 %
+     - yield +-3 %
      - cutoff over the nine conditions
-     - spread at 27 C, 3.3 V (sigma/mean)
-   * - production trim
-     - 99.5 %
-     - 0
-     - 1.9263 to 2.0811 MHz
-     - 0.70 %
-   * - untrimmed, code 16
-     - 88 %
-     -
-     - 1.9156 to 2.1318 MHz
-     - 1.25 %
-   * - reference
+     - spread at 27 C, 3.3 V
+   * - production trim, process draws
      - 100 %
-     -
-     - 1.9325 to 2.0697 MHz
-     - 0.59 %
+     - 83 %
+     - 1.9215 to 2.0744 MHz
+     - 0.73 %
+   * - untrimmed, process draws
+     - 24.5 %
+     - 12 %
+     - 1.7984 to 2.2415 MHz
+     - 3.99 %
+   * - reference, process draws
+     - 100 %
+     - 88.5 %
+     - 1.9355 to 2.0711 MHz
+     - 0.62 %
+   * - production trim, typical
+     - 100 %
+     - 80 %
+     - 1.9226 to 2.0797 MHz
+     - 0.71 %
+   * - untrimmed, typical
+     - 91.5 %
+     - 53.5 %
+     - 1.9061 to 2.1020 MHz
+     - 1.28 %
+   * - reference, typical
+     - 100 %
+     - 87.5 %
+     - 1.9334 to 2.0687 MHz
+     - 0.62 %
 
-The stretch row is met: 199 of the 200 parts hold 1.92 to 2.08 MHz at all nine conditions after the
-production trim, and none is refused. The one loss reaches 2.0811 MHz at -40 C. With the tone at
-2.0 MHz the same population gave 98.5 % (three losses, spread 0.91 %), and with the first procedure,
-which fitted a plain biquad, every part was refused as not a biquad (doc/failures.rst). The trim
-rescues the 24 parts that fail at mid-code (88 % untrimmed).
+The stretch row is met: all 200 parts hold 1.92 to 2.08 MHz at all nine conditions after the
+production trim, and none is refused. The trimmed codes span 11 to 21 over the draws (14 to 18 on the
+typical process). The untrimmed yield, 24.5 %, shows the process spread that the 5-bit trim removes.
+Both ends of the trimmed range are code errors. The lowest cutoff, 1.9215 MHz at 125 C, is part 22
+(draw 2), trimmed to code 15 where code 16 lies 1.48 % nearer the target. The highest, 2.0744 MHz at
+-40 C, is part 73 (draw 4, law bend +0.024), trimmed to code 15 against its reference code 14. At
++-3 % the trim keeps 83 %, against 88.5 % with the reference codes.
 
-The reference set shows that the spread itself leaves room. With each part on the code nearest the
-target, every part passes, with 12.5 kHz to spare at the low end (125 C) and 10.3 kHz at the high end
-(-40 C). The reference codes are 14 (1 part), 15 (29), 16 (122) and 17 (48). Untrimmed, 24 parts
-fail, 18 of them high.
+Drift
+~~~~~
 
-Drift from 27 to -40 C
-~~~~~~~~~~~~~~~~~~~~~~
+Between trimmed parts at 3.3 V, the cutoff drifts from 27 to -40 C by +1.51 % with a sigma of
+0.27 %, and from 27 to 125 C by -2.30 % with a sigma of 0.25 %. The typical population gives the
+same within 0.01 %, because the kit's process draws do not move the rppd temperature coefficients.
+The transistors' 30 mismatch samples of ``make mismatch`` (Mismatch records) drift to -40 C by
++1.39 % with a sigma of 0.24 % at 3.0 V, and to 125 C by -2.20 % with a sigma of 0.23 %. At 3.0 V the
+model gives +1.52 % (sigma 0.27 %) and -2.32 % (sigma 0.25 %).
 
-Between parts, the cutoff's drift from 27 to -40 C at 3.3 V has a sigma of 0.27 % (0.273 % on the
-trimmed codes, 0.274 % on the reference codes, 0.269 % at code 16), about a mean of +1.50 %. The drift
-to 125 C is -2.30 % with a sigma of 0.26 to 0.27 %.
+Limits and what was not run
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The transistors' 30 mismatch samples of ``make mismatch`` at c74f6ee (Mismatch records), read again
-from that run's logs, drift from 27 to -40 C by +1.39 % with a sigma of 0.24 % at 3.0 V (0.25 % at
-3.6 V), and to 125 C by -2.20 % with a sigma of 0.23 %. The model population's drift spread, 0.27 %,
-is within a tenth of a percent of the transistors'. An earlier design was quoted with a drift sigma of
-0.93 %; that figure does not hold for the present design and was not reproduced here. The untrimmed
-spread at 27 C, 1.25 %, is close to the transistors' 1.30 % on the same 30 samples. The population
-leaves out the mismatch of bias_gen, cmff and the DDAs (shared by every cell), and takes the mismatch
-at 3.0 and 3.6 V from 3.3 V.
-
-Notes
------
-
-* The Gm of the copies is read within 20 mV of code 16's tuning point and used at every code. The
-  reference codes lie within 14 to 17, so this holds where the parts are judged. The trim codes 0 and
-  31 see the same errors.
-* Each judgement card comes from one small-signal run per code. Codes within four of the middle
-  one start Newton's iteration from that code's operating point, which takes a fifth of the time of the
-  transient operating point. A run that misses is repeated without it.
-* The sense-path deck needs a 1 TOhm shunt on every node (``rshunt``). Without it Newton's iteration,
-  gmin stepping and source stepping all miss the operating point of two or more copies at -40 C.
+* Ten process draws give a coarse picture of the process spread, so the untrimmed yield is uncertain
+  by several tens of parts. A run with twenty draws at the same commit (outside CI, five minutes of
+  wall time) gave 35.5 % untrimmed, 99 % after trim (two losses), 77.5 % at +-3 % and 35 code errors.
+  The sign-off keeps ten draws to stay within its time budget.
+* Process and mismatch are drawn apart. The mismatch statistics come from the typical process and
+  are used on every draw.
+* The population leaves out the mismatch of bias_gen, cmff and the DDAs (shared by every cell), and
+  takes the mismatch at 3.0 and 3.6 V from 3.3 V.
+* Between the law codes each error is interpolated linearly in the code.
+* The mirror's error is read at the nominal low-side current of each code, not at each copy's own.
+* The transistor column was run outside the project. No target of the project reproduces it, and
+  no transistor sample was run at -40 or 125 C for the law.
