@@ -7,7 +7,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from wheeltrim import mismatch, model, population, sim  # noqa: E402
+from wheeltrim import mismatch, model, population, production, sim  # noqa: E402
 from wheeltrim.dac import CODES  # noqa: E402
 from wheeltrim.mismatch import LAW_CODES, MID_CODE, TEMPERATURES, TEST_TEMP, TEST_VDD  # noqa: E402
 
@@ -38,6 +38,16 @@ def main():
     for line in population.process_lines(processes, fits, cards, nominal):
         print(line)
 
+    # the model's own shape, against which its parts are read
+    shape, design = population.model_shape(corner, cards)
+    typical = production.DESIGN[1]
+    print(f"# model shape at tt: f0 {shape.f0_mhz} MHz, Q {shape.q}, lag {shape.lag}, gain {shape.gain_db} dB, "
+          f"law {shape.law}, bias {shape.bias}")
+    print(f"# transistors at tt: f0 {typical.f0_mhz} MHz, Q {typical.q}, lag {typical.lag}, gain {typical.gain_db} dB, "
+          f"law {typical.law}, bias {typical.bias}")
+    print(f"model_shape_q_offset = {shape.q[0] - typical.q[0]:.5f}")
+    print(f"model_shape_lag_offset = {shape.lag[0] - typical.lag[0]:.5f}")
+
     outcomes = {}
     for name in population.POPULATIONS:
         law = laws[name]
@@ -46,7 +56,7 @@ def main():
             print(line)
 
         # production trim from each part's own tone readings
-        codes, refusals = population.trim(corner, parts, cards, name)
+        codes, refusals = population.trim(corner, parts, cards, name, design)
         for reason, count in sorted(Counter(refusal.reason for refusal in refusals.values()).items()):
             first = min(index for index, refusal in refusals.items() if refusal.reason == reason)
             print(f"# {prefix}refused as {reason}: {count} parts, the first (part {first}) with {refusals[first]}")

@@ -7,13 +7,10 @@ import math
 import sys
 from pathlib import Path
 
-import numpy as np
-from scipy.optimize import least_squares
-
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from wheeltrim import production  # noqa: E402
+from wheeltrim import design_shape  # noqa: E402
 from wheeltrim.dac import CODES  # noqa: E402
 
 RUNS = ROOT / "build" / "trim_design"
@@ -54,46 +51,12 @@ def read_sweeps(folder):
     return parts
 
 
-def code_fit(part, code):
-    """Pole frequency, Q and lag of the lagged biquad fitted to one code's tones, with the gain held at the
-    1 kHz gain."""
-    gain = part["gain_1k_db"][code]
-    tones = np.array(part["tones_mhz"])
-    gains, phases = np.array(part["gain_db"][code]), np.array(part["phase_deg"][code])
-
-    def residuals(values):
-        h = production.response(tones, gain, math.exp(values[0]), values[1], values[2])
-        return np.concatenate([(20 * np.log10(np.abs(h)) - gains) / production.READING_DB_RMS,
-                               production._wrap(np.degrees(np.angle(h)) - phases) / production.READING_DEG_RMS])
-
-    start = [math.log(part["f3_mhz"][code] / 1.05), 0.72, 0.035]
-    solution = least_squares(residuals, start, x_scale="jac", xtol=1e-12, ftol=1e-12)
-    return math.exp(solution.x[0]), float(solution.x[1]), float(solution.x[2])
-
-
-def nominal(part):
-    """The part's shape as a production.Nominal: each quantity a straight line in kappa over the 32 codes."""
-    codes = np.arange(CODES)
-    bend = production.kappa(codes)
-    poles, qs, lags = np.array([code_fit(part, code) for code in codes]).T
-    f3 = np.array(part["f3_mhz"])
-    bias = np.log(poles * np.array([production.f3_over_f0(q, lag) for q, lag in zip(qs, lags)]) / f3)
-    law = np.polyfit(bend, np.log(poles / production.pole_mhz(1.0, codes)), 1)
-
-    def line(values):
-        slope, intercept = np.polyfit(bend, values, 1)
-        return (round(float(intercept), 5), round(float(slope), 5))
-
-    return production.Nominal(round(math.exp(law[1]), 5), line(qs), line(lags), line(np.array(part["gain_1k_db"])),
-                              round(float(law[0]), 5), round(float(np.mean(bias)), 5))
-
-
 def design(parts):
     """The design shape from the nominal corners, slow to fast."""
     missing = [corner for corner in DESIGN_CORNERS if corner not in parts]
     if missing:
         raise SweepError(f"no nominal sweep of {', '.join(missing)}")
-    return tuple(nominal(parts[corner]) for corner in DESIGN_CORNERS)
+    return tuple(design_shape.nominal_of(parts[corner]) for corner in DESIGN_CORNERS)
 
 
 def document(parts, commit):

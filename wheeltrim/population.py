@@ -9,7 +9,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from . import blocks, model, production, sim
+from . import blocks, design_shape, model, production, sim
 from .dac import CODES, KMID, tap_k
 from .mismatch import LAW_CODES, MID_CODE, TEMPERATURES, TEST_TEMP, TEST_VDD
 
@@ -419,6 +419,30 @@ def laws(corner, parts, cards, numbers):
     return {population: law(population) for population in POPULATIONS}, {number: law(number) for number in numbers}
 
 
+# tones of the model's own design shape, as the transistor tone sweeps have them
+SHAPE_TONES_MHZ = (0.5, 0.75, 1.0, 1.25, 1.5, 1.75, 2.0)
+
+
+def model_shape(corner, cards):
+    """The design shape of the model without mismatch on the typical process, and the production trim's design
+    shape moved by the model's difference from the transistors there.
+
+    The model's cutoff agrees with the transistors' to a few tenths of a per cent, which is more than the
+    production trim resolves, so model parts are read against the model's own shape.
+    """
+    instances = [(f"s{code}", (0, TEST_TEMP, TEST_VDD, code), {"code": code}) for code in range(CODES)]
+    low, high = SHAPE_TONES_MHZ[0] * 1e6, SHAPE_TONES_MHZ[-1] * 1e6
+    [(frequency, tones)] = _run(corner, "tones of the nominal model", cards, instances,
+                                [(f"lin {len(SHAPE_TONES_MHZ)} {low:g} {high:g}", "shape", COMPLEX)], "shape")
+    if not np.allclose(frequency / 1e6, SHAPE_TONES_MHZ):
+        raise PopulationError(f"the shape tones ran at {frequency} Hz")
+    cutoff, gain = cutoffs(corner, "cutoff of the nominal model", cards, instances, "shape_cutoff")
+    sweep = {"tones_mhz": list(SHAPE_TONES_MHZ), "gain_db": (20 * np.log10(np.abs(tones))).tolist(),
+             "phase_deg": np.degrees(np.angle(tones)).tolist(), "gain_1k_db": gain.tolist(), "f3_mhz": cutoff.tolist()}
+    shape = design_shape.nominal_of(sweep)
+    return shape, production.moved(shape)
+
+
 def nearest_code(cutoffs, codes=None, target_mhz=None):
     """The code among ``codes`` whose cutoff lies nearest the target on a log scale; the first of a tie."""
     target_mhz = production.TARGET_MHZ if target_mhz is None else target_mhz
@@ -441,7 +465,7 @@ def reading(response, code):
     return production.Reading(code, gain, math.degrees(np.angle(response)), production.TONE_PEAK * abs(response))
 
 
-def trim(corner, parts, cards, population):
+def trim(corner, parts, cards, population, design=production.DESIGN):
     """Each part's code from its own tone readings, pass by pass as the production trim asks for them, with
     reading noise from one generator a part.
 
@@ -458,9 +482,9 @@ def trim(corner, parts, cards, population):
         wanted = {}
         for part in pending:
             try:
-                more = production.next_codes(readings[part.index])
+                more = production.next_codes(readings[part.index], design=design)
                 if not more:
-                    codes[part.index] = production.choose(readings[part.index]).code
+                    codes[part.index] = production.choose(readings[part.index], design=design).code
             except production.TrimRefused as refusal:
                 codes[part.index] = None
                 refusals[part.index] = refusal

@@ -167,25 +167,40 @@ def nominal(f0_mhz, design=DESIGN):
                    float(np.interp(at, corners, [item.bias for item in design])))
 
 
+def moved(by, design=DESIGN):
+    """The design shape with every corner moved by ``by``, another part's Nominal less the typical corner's.
+
+    A model of the filter whose own typical shape differs from the transistors' is read with this.
+    """
+    typical = design[len(design) // 2]
+
+    def shift(pair, mine, theirs):
+        return tuple(value + new - old for value, new, old in zip(pair, mine, theirs))
+
+    return tuple(Nominal(item.f0_mhz * by.f0_mhz / typical.f0_mhz, shift(item.q, by.q, typical.q),
+                         shift(item.lag, by.lag, typical.lag), shift(item.gain_db, by.gain_db, typical.gain_db),
+                         item.law + by.law - typical.law, item.bias + by.bias - typical.bias) for item in design)
+
+
 def _wrap(degrees):
     return (np.asarray(degrees) + 180.0) % 360.0 - 180.0
 
 
-def shape(parameters, codes):
+def shape(parameters, codes, design=DESIGN):
     """(gain in dB, pole frequency, Q, lag) at each code, and the nominal there, for fit parameters
     (nominal gain, nominal Q, log f0 at MID_CODE, gain, Q and law deviations)."""
     gain, q, log_f0, gain_deviation, q_deviation, law_deviation = parameters
-    design = nominal(math.exp(log_f0))
+    here = nominal(math.exp(log_f0), design)
     bend = kappa(codes)
     scale = 1 + bend  # 1/Vprog, relative to mid-code
-    gains = gain + design.gain_db[1] * bend + DB * gain_deviation * scale
-    qs = q + design.q[1] * bend + q * q_deviation * scale
-    poles = pole_mhz(math.exp(log_f0), codes) * np.exp((design.law + law_deviation) * bend)
-    lags = design.lag[0] + design.lag[1] * bend
-    return gains, poles, qs, lags, design
+    gains = gain + here.gain_db[1] * bend + DB * gain_deviation * scale
+    qs = q + here.q[1] * bend + q * q_deviation * scale
+    poles = pole_mhz(math.exp(log_f0), codes) * np.exp((here.law + law_deviation) * bend)
+    lags = here.lag[0] + here.lag[1] * bend
+    return gains, poles, qs, lags, here
 
 
-def fit(readings, tone_mhz=TONE_MHZ):
+def fit(readings, tone_mhz=TONE_MHZ, design=DESIGN):
     """The part's nominal gain, Q, pole frequency and its three deviations, by least squares on every reading
     with the design's spread as prior."""
     codes = np.array([r.code for r in readings], dtype=float)
@@ -195,20 +210,21 @@ def fit(readings, tone_mhz=TONE_MHZ):
     # start at the nominal whose pole frequency the phase of the middle reading gives
     middle = int(np.argmin(np.abs(codes - MID_CODE)))
     start_f0 = brentq(lambda f0: math.degrees(np.angle(response(tone_mhz, 0.0, pole_mhz(f0, codes[middle]),
-                                                                 nominal(f0).q[0], nominal(f0).lag[0])))
+                                                                 nominal(f0, design).q[0],
+                                                                 nominal(f0, design).lag[0])))
                       - _wrap(phases[middle]), tone_mhz / 1.8, tone_mhz / 0.15)
-    design = nominal(start_f0)
-    start = [design.gain_db[0], design.q[0], math.log(start_f0), 0.0, 0.0, 0.0]
+    start_design = nominal(start_f0, design)
+    start = [start_design.gain_db[0], start_design.q[0], math.log(start_f0), 0.0, 0.0, 0.0]
 
     def errors(parameters):
-        gain, pole, q, lag, _ = shape(parameters, codes)
+        gain, pole, q, lag, _ = shape(parameters, codes, design)
         h = response(tone_mhz, gain, pole, q, lag)
         return 20 * np.log10(np.abs(h)) - gains, _wrap(np.degrees(np.angle(h)) - phases)
 
     def priors(parameters):
         gain, q, log_f0, gain_deviation, q_deviation, law_deviation = parameters
-        design = nominal(math.exp(log_f0))
-        return np.array([(gain - design.gain_db[0]) / NOMINAL_GAIN_DB, (q - design.q[0]) / NOMINAL_Q,
+        here = nominal(math.exp(log_f0), design)
+        return np.array([(gain - here.gain_db[0]) / NOMINAL_GAIN_DB, (q - here.q[0]) / NOMINAL_Q,
                          gain_deviation / GAIN_DEVIATION, q_deviation / Q_DEVIATION, law_deviation / LAW_DEVIATION])
 
     def residuals(parameters):
@@ -228,13 +244,13 @@ def fit(readings, tone_mhz=TONE_MHZ):
                pull=float(np.max(np.abs(priors(solution.x)))))
 
 
-def predict(result):
+def predict(result, design=DESIGN):
     """Pole frequency, -3 dB point, gain and Q of every code from a Fit."""
     parameters = (result.nominal_gain_db, result.nominal_q, math.log(result.f0_mhz), result.gain_deviation,
                   result.q_deviation, result.law_deviation)
     codes = np.arange(CODES)
-    gains, poles, qs, lags, design = shape(parameters, codes)
-    f3 = np.array([pole * f3_over_f0(q, lag) for pole, q, lag in zip(poles, qs, lags)]) * math.exp(-design.bias)
+    gains, poles, qs, lags, here = shape(parameters, codes, design)
+    f3 = np.array([pole * f3_over_f0(q, lag) for pole, q, lag in zip(poles, qs, lags)]) * math.exp(-here.bias)
     return poles, f3, gains, qs
 
 
@@ -286,7 +302,8 @@ def _check(readings, tone_peak, full_scale):
                                          f"is {full_scale:g} V")
 
 
-def next_codes(readings, tone_mhz=TONE_MHZ, target_mhz=TARGET_MHZ, tone_peak=TONE_PEAK, full_scale=FULL_SCALE):
+def next_codes(readings, tone_mhz=TONE_MHZ, target_mhz=TARGET_MHZ, tone_peak=TONE_PEAK, full_scale=FULL_SCALE,
+               design=DESIGN):
     """The codes the tester must still read before ``choose`` decides; empty when the readings suffice.
 
     The first pass reads FIRST_CODES. Each later pass reads the candidate code and its two neighbours,
@@ -298,7 +315,7 @@ def next_codes(readings, tone_mhz=TONE_MHZ, target_mhz=TARGET_MHZ, tone_peak=TON
         return missing
     if _passes(readings) >= MAX_PASSES:
         return ()
-    code = _decide(readings, tone_mhz, target_mhz, tone_peak, full_scale).code
+    code = _decide(readings, tone_mhz, target_mhz, tone_peak, full_scale, design).code
     return tuple(c for c in (code - 1, code, code + 1) if 0 <= c < CODES and c not in read)
 
 
@@ -307,26 +324,27 @@ def _passes(readings):
     return 1 + math.ceil(extra / 3)
 
 
-def trim(read, tone_mhz=TONE_MHZ, target_mhz=TARGET_MHZ, tone_peak=TONE_PEAK, full_scale=FULL_SCALE):
+def trim(read, tone_mhz=TONE_MHZ, target_mhz=TARGET_MHZ, tone_peak=TONE_PEAK, full_scale=FULL_SCALE, design=DESIGN):
     """The tester's program: ``read(codes)`` returns a Reading of the tone at each code, pass by pass."""
     readings = []
-    while codes := next_codes(readings, tone_mhz, target_mhz, tone_peak, full_scale):
+    while codes := next_codes(readings, tone_mhz, target_mhz, tone_peak, full_scale, design):
         readings += read(codes)
-    return choose(readings, tone_mhz, target_mhz, tone_peak, full_scale)
+    return choose(readings, tone_mhz, target_mhz, tone_peak, full_scale, design)
 
 
-def choose(readings, tone_mhz=TONE_MHZ, target_mhz=TARGET_MHZ, tone_peak=TONE_PEAK, full_scale=FULL_SCALE):
+def choose(readings, tone_mhz=TONE_MHZ, target_mhz=TARGET_MHZ, tone_peak=TONE_PEAK, full_scale=FULL_SCALE,
+           design=DESIGN):
     """The code whose predicted -3 dB point lies nearest ``target_mhz`` on a log scale, as a Trim.
 
     Every code that ``next_codes`` asks for must be read first.
     """
-    wanted = next_codes(readings, tone_mhz, target_mhz, tone_peak, full_scale)
+    wanted = next_codes(readings, tone_mhz, target_mhz, tone_peak, full_scale, design)
     if wanted:
         raise TrimRefused("too_few_codes", f"codes {list(wanted)} are still to be read")
-    return _decide(readings, tone_mhz, target_mhz, tone_peak, full_scale)
+    return _decide(readings, tone_mhz, target_mhz, tone_peak, full_scale, design)
 
 
-def _decide(readings, tone_mhz, target_mhz, tone_peak, full_scale):
+def _decide(readings, tone_mhz, target_mhz, tone_peak, full_scale, design):
     readings = sorted(readings, key=lambda r: r.code)
     _check(readings, tone_peak, full_scale)
 
@@ -336,7 +354,7 @@ def _decide(readings, tone_mhz, target_mhz, tone_peak, full_scale):
             and np.ptp(_wrap(np.array(phases) - phases[0])) < STILL * READING_DEG_RMS):
         raise TrimRefused("no_code_response", "the readings are the same at every code")
 
-    result = fit(readings, tone_mhz)
+    result = fit(readings, tone_mhz, design)
     if result.departure > MAX_RESIDUAL or result.pull > MAX_PULL:
         # A plain fit with a free ratio tells a wrong law of the DAC from a wrong shape of the part.
         ratio, plain = law_fit(readings, tone_mhz)
@@ -351,7 +369,7 @@ def _decide(readings, tone_mhz, target_mhz, tone_peak, full_scale):
         raise TrimRefused("unlike_design", f"the part's gain, Q or code law lies {result.pull:.1f} sigma from "
                                            f"the design's (at most {MAX_PULL:g})")
 
-    poles, f3, gains, qs = predict(result)
+    poles, f3, gains, qs = predict(result, design)
     if math.log(f3[0] / target_mhz) > HALF_STEP or math.log(target_mhz / f3[-1]) > HALF_STEP:
         raise TrimRefused("out_of_reach", f"target {target_mhz} MHz outside the reach {f3[0]:.4f} to "
                                           f"{f3[-1]:.4f} MHz")
