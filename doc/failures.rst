@@ -364,6 +364,41 @@ testbench (so only the cutoff and passband rows were judged):
 
 None was kept. The aim stays missed at 1.9268 MHz, and the locked limit is met.
 
+Production trim a code off on mismatched parts
+----------------------------------------------
+
+Cause: the procedure fitted one passive gain, one Q and the design's code law to a 1.5 MHz tone read at
+five codes. A mismatched part's offsets change its Gm by a voltage over Vprog, which moves with the
+code, so its law bends and its gain and Q tilt over the codes. The fit took the bend up with a wrong
+gain. On 24 .ac-swept mismatch samples at tt (seed 500), 12 of 64 trims (with and without reading
+noise) were a code off and the predicted -3 dB point scattered by 0.41 % rms. Reading more codes
+does not help: on parts of the model's own shape with gain, Q and law tilts left free, even 32 exact
+readings scatter by 0.17 %, because one tone cannot tell the tilts apart.
+
+Fix: the part is read against the design's own shape (the extracted filter's nominal at ss, tt and
+ff), and its tilts are tied to how far its gain, Q and law sit from that shape, because both come from
+offsets over Vprog. The tone moved to 0.5 MHz, and a second pass reads the candidate code and its
+neighbours. The same 24 samples, read at 1.0 MHz because their sweeps have no 0.5 MHz tone, scatter
+by 0.08 % and get their best codes (doc/trim.rst).
+
+The cells' lag at the crossings of MOS and passives
+---------------------------------------------------
+
+Cause: the design shape follows the sign-off corners, where MOS and passives move together. At a
+crossing (ss MOS with fast passives, ff MOS with slow passives) the cells' lag at that pole frequency
+sits 0.003 to 0.004 from the design's, and the -3 dB point is read up to 0.55 % off.
+
+Attempts, each on the .ac-swept transistor parts in a scratch copy of the procedure:
+
+1. The lag free with a prior of 0.004 and Q tied to it (0.9 of the lag's offset, as the crossings
+   show), at 0.5 and 1.0 MHz: the crossings scattered by 0.15 and 0.28 %, but the tt mismatch samples
+   read at 1.0 MHz by 0.23 % in place of 0.08 %, with two code errors in 48 trims.
+2. The same at 1.5 and 2.0 MHz, where the lag shows more: the tt samples scattered by 0.22 and 0.18 %
+   and the crossings by 0.54 and 0.33 %.
+3. The prior of the nominal Q widened from 0.0006 to 0.0015: no change at the crossings (0.40 %).
+
+None was kept. The limit stands (doc/trim.rst, section Limits) and is listed in the pending list.
+
 Margins still short of their aims
 ---------------------------------
 
