@@ -158,6 +158,15 @@ that code, its process, 27 C and 3.3 V. The gain and phase of the output over th
 become a reading, ``production.add_noise`` adds the stated reading noise with seed 8100 plus the part
 number, and ``production.choose`` returns the code or refuses. A refused part is a loss.
 
+The procedure reads a part against the design shape of the extracted filter (Production trim,
+section What the procedure does), and it resolves that shape to a few hundredths of a per cent. The
+model meets the transistors' cutoff only to a few tenths of a per cent, and at tt its own Q sits
+0.0015 and its lag 0.0019 above the transistors' (``model_shape_q_offset``, ``model_shape_lag_offset``).
+Read against the transistors' shape, 27 of the 200 drawn parts came out a code off. So the testbench
+sweeps the nominal model on the typical process at every code, takes its shape the way
+``make trim-design`` takes the transistors', and moves the whole design shape by the difference
+(``production.moved``). The model's parts are then read as the tester reads the transistors.
+
 Each part is then judged at its code at -40, 27 and 125 C by 3.0, 3.3 and 3.6 V. The cards come from
 its process's block simulations at that condition, one small-signal run per code that any part of
 the draw uses, and the part takes its own mismatch at that temperature. The cutoff is the point 3 dB
@@ -188,10 +197,12 @@ not a number.
 Results
 -------
 
-Every figure below comes from ``signoff sim signoff/wheeltrim.toml population --corner tt --samples 0``
-at commit 9ab02e1, source model, with block simulations of the extracted gm_cell and cmff and the
-other blocks' schematics. The run took 2.6 minutes of wall time with up to four ngspice processes
-beside other jobs on the same 8 cores (load about 10), and 8.4 minutes of CPU time.
+Every figure below comes from ``signoff sim signoff/wheeltrim.toml population --corner tt --samples 0``,
+source model, with block simulations of the extracted gm_cell and cmff and the other blocks'
+schematics. The statistics and the process draws are from the run at 9ab02e1. The trim, code errors,
+yields and drift are from the run at 13d2b11, with the production trim of that commit (0.5 MHz tone,
+target 2.008 MHz), which draws the same parts. The run at 9ab02e1 took 2.6 minutes of wall time with
+up to four ngspice processes beside other jobs on the same 8 cores.
 
 Process draws
 ~~~~~~~~~~~~~
@@ -344,39 +355,37 @@ reference rppd 0.074 %, tune_amp offset 2.215 mV, cap_cmim units 0.020 % and 0.0
 Law against the transistors
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The transistor column comes from a sweep of all 32 codes at 27 C and 3.3 V on 24 mismatch samples of
-the extracted core at tt (signoff seeds 5000001 to 5000024), with the same definitions. That sweep is
-not a target of this project and was run outside it. Its first 16 samples gave d +0.0039 (sigma
-0.0083), a 0.0000 (sigma 0.0031), G at code 16 -0.032 dB (sigma 0.028 dB) and 1.992 MHz with a spread
-of 1.30 %. The transistors' code errors come from the same sweep's 1.5 MHz readings at each code,
-put through the production trim of this commit with the population's reading noise.
+The transistor column comes from the tone sweeps of ``make trim-design`` at e242791: all 32 codes at
+27 C and 3.3 V on 12 mismatch samples of the extracted core at tt (seed 700), kept in
+``tests/cases/trim/transistor.json``, with the same definitions. Their code errors are those of the
+production trim on their exact readings.
 
 .. list-table::
    :header-rows: 1
    :widths: 34 22 22 22
 
    * - figure at 27 C, 3.3 V
-     - transistors, 24 samples
+     - transistors, 12 samples
      - model, typical process
      - model, process draws
    * - law bend d, mean
-     - +0.0023
+     - -0.0001
      - +0.0062
      - +0.0061
    * - law bend d, sigma
-     - 0.0086
+     - 0.0097
      - 0.0087
      - 0.0086
    * - gain tilt a, mean
-     - 0.0000
+     - -0.0011
      - -0.0017
      - -0.0017
    * - gain tilt a, sigma
-     - 0.0034
+     - 0.0038
      - 0.0029
      - 0.0028
    * - G at code 16, mean
-     - -0.030 dB
+     - -0.038 dB
      - -0.039 dB
      - -0.039 dB
    * - G at code 16, sigma
@@ -384,40 +393,42 @@ put through the production trim of this commit with the population's reading noi
      - 0.024 dB
      - 0.024 dB
    * - untrimmed cutoff at code 16, mean
-     - 1.9997 MHz
+     - 1.9961 MHz
      - 2.0068 MHz
      - 2.0608 MHz
    * - untrimmed spread (sigma/mean)
-     - 1.44 %
+     - 1.48 %
      - 1.28 %
      - 3.99 %
    * - parts trimmed off their best code
-     - 4 of 24
-     - 31 of 200
-     - 38 of 200
+     - 0 of 12
+     - 2 of 200
+     - 21 of 200
    * - worst cost of a code error
-     - 0.45 %
-     - 1.42 %
-     - 1.48 %
+     - none
+     - 0.10 %
+     - 0.70 %
 
 The cost of a code error is how much farther from the target the trimmed code puts the part's
 cutoff at 27 C than its best code would, on a log scale (``code_error_worst_pct``).
 
-The spread of the law bend now matches the transistors'. With the blocks read at code 16 only, the
-same seeds gave a sigma of 0.0070. Reading the mirror at code 16 and scaling its error with each
-code's low-side current overstates the bend (0.012), because the mirror's relative error falls as
-its current rises, so the mirror is read at each code's current. The mean bend lies 0.0039 above the
-transistors'. About 0.0015 of it is the model's own law, which the Behavioural model document's
-results show at tt (the model is 0.26 % high at code 0 and 0.16 % at code 31). The rest is 1.3 times
-the sampling error of 24 samples (0.0018). The gain tilt and the gain at code 16 agree within their
-sampling errors. The model's untrimmed spread on the typical process, 1.28 %, is close to the
-transistors' 1.44 %. On the process draws it is 3.99 %, which is what the trim removes.
+The spread of the law bend matches the transistors'. With the blocks read at code 16 only, the same
+seeds gave a sigma of 0.0070. Reading the mirror at code 16 and scaling its error with each code's
+low-side current overstates the bend (0.012), because the mirror's relative error falls as its current
+rises, so the mirror is read at each code's current. The model's mean bend lies 0.0062 above the
+transistors', partly the model's own law (the model is 0.26 % high at code 0 and 0.16 % at code 31 at
+tt, Behavioural model notes) and partly sampling (0.0028 for 12 samples). The gain tilt and the gain
+at code 16 agree within their sampling errors. The model's untrimmed spread on the typical process,
+1.28 %, is close to the transistors' 1.48 %. On the process draws it is 3.99 %, which is what the trim
+removes.
 
-The production trim puts 15.5 % (typical) and 19 % (process draws) of the model parts one code off
-their best code, against 4 of 24 transistor samples (17 %). The model's code errors cost up to 1.48 %,
-and 15 of them cost more than 0.5 % in either population (read again from the run's law decks). The four transistor ones cost 0.05 to 0.45 %. Twenty-four
-samples cannot tell whether the transistors' errors are cheaper or the sample was lucky, so this
-stays open.
+On the typical process the production trim puts 2 of 200 parts one code off, at most 0.10 % farther
+from the target than their best code, as reading noise and the procedure's 0.07 % accuracy allow near
+a boundary. The 60 transistor draws of ``make mismatch`` are compared with this in the Mismatch
+records. On the process draws 21 parts are a code off, at most 0.70 % farther from the target. That
+is the limit that the Production trim notes describe: the design shape follows the sign-off corners,
+and a MOS process away from them moves the cells' lag at a given pole frequency, which one tone
+cannot read.
 
 Yield
 ~~~~~
@@ -433,9 +444,9 @@ Yield
      - spread at 27 C, 3.3 V
    * - production trim, process draws
      - 100 %
-     - 83 %
-     - 1.9215 to 2.0744 MHz
-     - 0.73 %
+     - 87.5 %
+     - 1.9317 to 2.0711 MHz
+     - 0.65 %
    * - untrimmed, process draws
      - 24.5 %
      - 12 %
@@ -448,9 +459,9 @@ Yield
      - 0.62 %
    * - production trim, typical
      - 100 %
-     - 80 %
-     - 1.9226 to 2.0797 MHz
-     - 0.71 %
+     - 89 %
+     - 1.9334 to 2.0645 MHz
+     - 0.61 %
    * - untrimmed, typical
      - 91.5 %
      - 53.5 %
@@ -463,18 +474,16 @@ Yield
      - 0.62 %
 
 The stretch row is met: all 200 parts hold 1.92 to 2.08 MHz at all nine conditions after the
-production trim, and none is refused. The trimmed codes span 11 to 21 over the draws (14 to 18 on the
-typical process). The untrimmed yield, 24.5 %, shows the process spread that the 5-bit trim removes.
-Both ends of the trimmed range are code errors. The lowest cutoff, 1.9215 MHz at 125 C, is part 22
-(draw 2), trimmed to code 15 where code 16 lies 1.48 % nearer the target. The highest, 2.0744 MHz at
--40 C, is part 73 (draw 4, law bend +0.024), trimmed to code 15 against its reference code 14. At
-+-3 % the trim keeps 83 %, against 88.5 % with the reference codes.
+production trim, and none is refused. The untrimmed yield, 24.5 %, shows the process spread that the
+5-bit trim removes. At +-3 % the trim keeps 87.5 % on the process draws and 89 % on the typical
+process, against 90.5 % and 89 % with the reference codes. The reference and untrimmed rows are those
+of the run at 9ab02e1.
 
 Drift
 ~~~~~
 
 Between trimmed parts at 3.3 V, the cutoff drifts from 27 to -40 C by +1.51 % with a sigma of
-0.27 %, and from 27 to 125 C by -2.30 % with a sigma of 0.25 %. The typical population gives the
+0.27 %, and from 27 to 125 C by -2.31 % with a sigma of 0.25 %. The typical population gives the
 same within 0.01 %, because the kit's process draws do not move the rppd temperature coefficients.
 The transistors' 30 mismatch samples of ``make mismatch`` (Mismatch records) drift to -40 C by
 +1.39 % with a sigma of 0.24 % at 3.0 V, and to 125 C by -2.20 % with a sigma of 0.23 %. At 3.0 V the
@@ -493,5 +502,4 @@ Limits and what was not run
   takes the mismatch at 3.0 and 3.6 V from 3.3 V.
 * Between the law codes each error is interpolated linearly in the code.
 * The mirror's error is read at the nominal low-side current of each code, not at each copy's own.
-* The transistor column was run outside the project. No target of the project reproduces it, and
-  no transistor sample was run at -40 or 125 C for the law.
+* No transistor sample of the law was run at -40 or 125 C.
