@@ -51,8 +51,12 @@ Trim
 ----
 
 Each record trims the model as the tester would trim a part, at 27 C and 3.3 V at the record's
-process corner. The model reads the 1.5 MHz tone at codes 0, 8, 16, 24 and 31, each code with its
-own card, and the readings get the transistor testbench's reading noise and seed.
+process corner, each code read with its own card and with the transistor testbench's reading noise
+and seed. The records below were run at b346893, when the procedure read a 1.5 MHz tone at codes 0,
+8, 16, 24 and 31. They were not run again with the reworked procedure (0.5 MHz tone, read against the
+transistors' design shape, Production trim notes). That procedure reads the model against the
+transistors' shape, which the model misses at tt by 0.0015 in Q and 0.0019 in lag, so a record's
+model part may land a code from the transistors' code, which moves its THD and cutoff figures little.
 
 At commit b346893 the procedure accepted the model's readings and the transistors' at both corners:
 
