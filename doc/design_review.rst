@@ -372,3 +372,59 @@ results name the run that made them.
        reads -44.0 dB against -35.5 dB at 1.6 Vpp. The fit holds over the whole sweep, so the cause is
        the held outputs of the block sweep (doc/failures.rst). The model's THD is stated as valid to
        1.2 Vpp (``make records`` at b346893)
+
+Review of the second and third releases
+---------------------------------------
+
+A fresh reviewer ran the landed design at e145105 on mismatch draws and crossings that the project's
+own runs had not used. Its first two findings concern the production trim and the model population.
+The others (the VDS offset's systematic part, the model card per code, the tuning loop's regulation
+and the stability of the replica's and cmff's own loops) are taken up with the next repairs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 14 16
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - result
+   * - H1
+     - On 16 fresh mismatch draws at tt, one part's trimmed cutoff fell to 1.9186 MHz at 3.0 V and
+       125 C, trimmed to code 14 where code 15 gives 2.008 MHz at 27 C. Ten of 40 fresh parts, and
+       three of twelve at ss_hot and ff_cold, were a code off. The fit read their passband gain
+       0.1 dB low, because their offsets bend the code law and tilt the gain over the codes, and the
+       fit imposed one gain and the design's law. The target, 2.011 MHz, sat off the centre of the
+       measured drift.
+     - serious
+     - Each part is read against the extracted filter's own shape at ss, tt and ff, with its gain,
+       Q and law tilts tied to how far its gain, Q and pole frequency sit from that shape (both
+       come from offsets over Vprog). The tone moved to 0.5 MHz, and later passes read the candidate
+       code and its neighbours. The target is 2.008 MHz, the centre of the drift of the sign-off's
+       corners and samples. A part with an extra pole is refused as unlike the design or not a
+       biquad, not as a DAC fault.
+     - trim testbench (rows trim_code_error and trim_code_error_mismatch), ``make mismatch`` (60
+       draws), ``make trim-design`` and tests/test_production_trim.py
+     - met at the sign-off's corners and samples, and on 59 of 60 draws: no code error at the five
+       corners and on draws 1 to 30, one near-boundary code error (0.13 %) on the 30 draws of
+       seed 7919, every part within 1.9397 to 2.0617 MHz (``make mismatch`` at 13d2b11). Margin at
+       3 sigma +0.23 % low and +0.09 % high, against 0.2 % aimed at (pending). The 33 swept
+       transistor parts all get their best code. At crossings of MOS and passives the -3 dB point is
+       read up to 0.55 % off (pending, doc/trim.rst)
+   * - H2
+     - The model population printed 99.5 % after trim, with every part on typical process and on
+       the code law that the fit assumed, so it could not show H1.
+     - serious
+     - Each model part carries the replica's and the sense path's errors read at five codes, so its
+       law bends as the transistors' do, and its process is drawn from the kit's statistical
+       sections (ten draws). The population prints its law bend, gain tilt, code errors, drift and
+       untrimmed spread beside the transistors', and yields at +-4 and +-3 % before and after trim.
+       Model parts are read against the model's own shape, moved from the transistors'.
+     - population testbench (stretch row trim_yield_stretch), doc/population.rst
+     - met: law bend sigma 0.0086 on the model against 0.0097 on 12 transistor samples; untrimmed
+       spread 1.28 % (typical process) against 1.48 %; yield after trim 100 % at +-4 % and 87.5 % at
+       +-3 %, against 24.5 % and 12 % untrimmed over the process draws; code errors 2 of 200 on the
+       typical process and 21 of 200 over the process draws (the limit of H1's fix at crossings)
+       (``signoff sim ... population`` at 13d2b11)
