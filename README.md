@@ -184,6 +184,14 @@ at ss_hot (`records/records.toml`, described with their results in `doc/records.
 
     make records
 
+Tone sweeps at every code at 27 C and 3.3 V for the production trim's design shape (nine nominal
+corners of process and passives) and its transistor test parts (mismatch samples at tt, ss and ff),
+from `records/trim_design.toml`. The script prints the design shape, `production.DESIGN`, and rewrites
+`tests/cases/trim/transistor.json` (doc/trim.rst, section The design shape). Rerun it after any
+change to the circuit or the layout:
+
+    make trim-design
+
 Compile the Verilog-A model, and draw the datasheet's plots from a finished sign-off:
 
     make osdi
