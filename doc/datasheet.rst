@@ -98,20 +98,27 @@ Before trim, at mid-code (16), the cutoff follows the passives: 2.003 MHz at tt 
 2.49 MHz over the corners, with a mismatch spread (sigma/mean, 8 samples at tt) of 1.53 %. The
 untrimmed differential output offset is 10.3 mV (3 sigma, 8 samples). After trim at 27 C and
 3.3 V, the cutoff lies within 1.941 to 2.038 MHz at every corner, at 3.0 and 3.6 V and at -40, 27
-and 125 C, and within 1.932 to 2.058 MHz over the 8 mismatch samples. Of a population of 200
-model parts at tt, 88 % lie within 2.0 MHz +-4 % over temperature and supply at mid-code, and
-99.5 % after the production trim (doc/population.rst). All of these come from the run named in the
-table above.
+and 125 C, and within 1.944 to 2.058 MHz over the 8 mismatch samples, each on the code nearest the
+target. These come from the run named in the table above. On 60 mismatch draws at tt (``make
+mismatch``, doc/mismatch.rst) the trimmed cutoff spans 1.9397 to 2.0617 MHz. Of a population of 200
+model parts with process drawn from the kit's statistics and their own mismatch, 24.5 % lie within
+2.0 MHz +-4 % over temperature and supply at mid-code and 100 % after the production trim (12 % and
+87.5 % within +-3 %, doc/population.rst).
 
 Production trim
 ---------------
 
-The tester applies a 0.2 V peak differential tone at 1.5 MHz at 27 C and 3.3 V, reads the gain and
-phase of the output tone at codes 0, 8, 16, 24 and 31, and passes the readings to
-``wheeltrim.production.choose``. It fits passband gain, pole frequency and Q together and returns
-the code whose -3 dB point lies nearest 2.011 MHz, or refuses the part. The readings must be good
-to 0.003 dB and 0.02 deg rms, and the input and output paths must match in phase to a few
-hundredths of a degree.
+The tester applies a 0.2 V peak differential tone at 0.5 MHz at 27 C and 3.3 V and reads the gain
+and phase of the output tone at the codes that ``wheeltrim.production.next_codes`` names: codes 0,
+8, 16, 24 and 31 first, then the candidate code and its two neighbours, seven or eight codes in all.
+``wheeltrim.production.choose`` reads the part against the extracted filter's own shape, with the
+part's gain, Q and code law moved by its offsets, and returns the code whose -3 dB point lies nearest
+2.008 MHz, or refuses the part. ``wheeltrim.production.trim`` runs the whole program for a tester's
+read function. The readings must be good to 0.003 dB and 0.02 deg rms, and the input and output paths
+must match in phase to a few hundredths of a degree. On 60 mismatch draws at tt, 59 parts got the
+code nearest the target and one its neighbour, 0.13 % farther away (doc/mismatch.rst). At crossings
+of the MOS and passive corners the -3 dB point is read up to 0.55 % off, which can put a part near a
+code boundary one code off (doc/trim.rst).
 
 Plots
 -----

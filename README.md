@@ -13,7 +13,9 @@ the common-mode feedforward branch (cmff) drawn by `layout/core.py` and simulate
 extraction in every filter testbench. A Verilog-A model of the filter (`model/wheeltrim.va`) takes
 its parameters from block simulations of the extracted gm_cell at each corner and is held to the
 transistors' cutoff. The tester's production trim (`wheeltrim/production.py`) picks the code from
-one tone read at five codes, and the testbenches trim every corner and mismatch sample with it. The
+one 0.5 MHz tone read at five codes and then at the candidate code and its neighbours, reading each
+part against the extracted filter's own shape, and the testbenches trim every corner and mismatch
+sample with it. The
 datasheet is [doc/datasheet.rst](doc/datasheet.rst). The design is described in `doc/design.rst`, the layout in
 `doc/layout.rst`, the model in `doc/model.rst`, the trim in `doc/trim.rst` and the model population
 in `doc/population.rst`.
@@ -52,7 +54,7 @@ and fast corners) judge synthesised logic, so they have nothing to judge here.
 ## Results
 
 The figures come from one run of `bash .ci/run` (which runs `signoff run` on each configuration) in
-a clean clone at commit e84b09b, with CI=true and an empty HOME. It took 1199 s (20.0 minutes) on
+a clean clone at commit 249d00b, with CI=true and an empty HOME. It took 998 s (16.6 minutes) on
 8 cores and ended with rc 0. "extracted core" means that the testbench simulated Magic's extraction
 of gm_cell and cmff (capacitance only, fingers joined) with every other block as its schematic. The
 five corners are tt (3.3 V, 27 C), ss_cold and ss_hot (3.0 V, -40 and 125 C, slow passives) and
@@ -67,9 +69,9 @@ with their conditions, limits and sources.
 | row | netlist | at tt | worst over the run | status |
 |---|---|---|---|---|
 | cutoff | extracted core | 1.957 to 2.033 MHz | 1.94145 MHz (at least 1.92, at most 2.08) at ff_cold; 30 values from 1.9414 to 2.038 | pass |
-| cutoff_mismatch | extracted core |  | 1.932 MHz (at least 1.92, at most 2.08) at tt sample 2; 48 values from 1.932 to 2.0576 | pass |
+| cutoff_mismatch | extracted core |  | 2.05762 MHz (at least 1.92, at most 2.08) at tt sample 3; 48 values from 1.9442 to 2.0576 | pass |
 | passband_gain | extracted core | -0.05321 to -0.001845 dB | -0.0594979 dB (at least -0.5, at most 0.5) at ff_cold; 60 values from -0.059498 to 0.017933 | pass |
-| passband_gain_mismatch | extracted core |  | -0.0919146 dB (at least -0.5, at most 0.5) at tt sample 3; 96 values from -0.091915 to 0.037732 | pass |
+| passband_gain_mismatch | extracted core |  | -0.0919146 dB (at least -0.5, at most 0.5) at tt sample 3; 96 values from -0.091915 to 0.036827 | pass |
 | reach_low | extracted core | 1.433 MHz | 1.433257 MHz (at most 1.5) at tt | pass |
 | reach_high | extracted core | 2.748 MHz | 2.747787 MHz (at least 2.7) at tt | pass |
 | thd | extracted core | -63.92 dB | -56.9437 dB (at most -46) at ss_hot; 5 values from -68.117 to -56.944 | pass |
@@ -103,6 +105,8 @@ with their conditions, limits and sources.
 | cm_tone_out | extracted core | -0.07005 to 0.2904 mV | -2.685276 mV (at least -20, at most 20) at ss_cold; 20 values from -2.6853 to 1.8226 | pass |
 | overload_release_n1 | extracted core | 0.4 us | 0.66 us (at most 5) at ss_cold; 5 values from 0.2 to 0.66 | pass |
 | overload_release_out | extracted core | 0.06 us | 0.14 us (at most 5) at ss_hot; 5 values from 0 to 0.14 | pass |
+| trim_code_error | extracted core | 0 | 0 (at least 0, at most 0) at tt; 5 values from 0 to 0 | pass |
+| trim_code_error_mismatch | extracted core |  | 0 (at least 0, at most 0) at tt sample 1; 8 values from 0 to 0 | pass |
 
 The run ended in SIGNOFF OPEN for wheeltrim: every row passes, and the only open item is the planted
 fault halved_tune_cc, which is still not caught (`signoff/pending`). The planted fault
@@ -110,13 +114,24 @@ replica_three_fingers (the replica's input devices at three fingers instead of t
 model_cutoff at 50.3 to 50.8 %. gm_cell and cmff signed off PASS in their own configurations.
 
 Stretch and reported rows at tt, from the same run: THD -63.9 dB (stretch row, at most -55 dB, met);
-the model population's yield after the production trim 99.5 % of 200 parts (stretch row, at least
-99 %, met), against 88 % untrimmed at mid-code; the untrimmed mid-code cutoff 2.003 MHz (1.62 to
-2.49 MHz over the corners) with a mismatch spread of 1.53 % (sigma/mean, 8 samples); and the
-untrimmed differential output offset 10.3 mV (3 sigma, 8 samples). The trimmed codes are 16 at tt,
-25 with slow passives and 6 with fast passives, the same as an .ac search gives. Longer records are
-in `doc/mismatch.rst` (30 samples), `doc/crossings.rst`, `doc/records.rst` (the model's THD against
-swing, a long spectrum and the trimmed cutoff against temperature) and `doc/population.rst`.
+the model population's yield after the production trim 100 % of 200 parts with process drawn from
+the kit's statistics (stretch row, at least 99 %, met), against 24.5 % untrimmed at mid-code, and
+87.5 % against 12 % within +-3 %; the untrimmed mid-code cutoff 2.003 MHz (1.62 to 2.49 MHz over the
+corners) with a mismatch spread of 1.53 % (sigma/mean, 8 samples); and the untrimmed differential
+output offset 10.3 mV (3 sigma, 8 samples). The trimmed codes are 16 at tt, 25 with slow passives and
+6 with fast passives, each the code whose .ac cutoff at 27 C and 3.3 V lies nearest the 2.008 MHz
+target, and so are the codes of the 8 mismatch samples (rows trim_code_error and
+trim_code_error_mismatch).
+
+On 60 mismatch draws at tt (`make mismatch` at 13d2b11: 30 of the sign-off's and 30 of seed 7919)
+the trimmed cutoff spans 1.9397 to 2.0617 MHz, and 59 parts get the code nearest the target, one its
+neighbour (0.13 % farther away). Each part's lowest cutoff gives 1.9245 MHz at mean - 3 sigma and its
+highest 2.0780 MHz at mean + 3 sigma, margins of +0.23 % and +0.09 % against the 0.2 % aimed at. The
+VDS error of those draws reaches -1.17 % against +-1 % (the sign-off's 16 samples hold it). These
+misses, and the trim's limit at crossings of the MOS and passive corners, are in `signoff/pending`.
+Longer records are in `doc/mismatch.rst` (60 draws), `doc/trim.rst`, `doc/crossings.rst`,
+`doc/records.rst` (the model's THD against swing, a long spectrum and the trimmed cutoff against
+temperature) and `doc/population.rst`.
 
 gm_cell and cmff, from `signoff run signoff/gm_cell.toml` and `signoff/cmff.toml` in the same run:
 
