@@ -374,6 +374,16 @@ def test_target_outside_the_reach_refused():
         production.trim(lambda codes: [by_code[code] for code in codes], target_mhz=3.2)
 
 
+def test_a_phase_beyond_any_pole_is_refused_not_raised():
+    rows = typical()
+    rows = [Reading(r.code, r.gain_db, r.phase_deg + 60.0, r.peak) for r in rows]
+    with pytest.raises(TrimRefused):
+        wanted(rows)
+    rows = [Reading(r.code, r.gain_db, r.phase_deg - 150.0, r.peak) for r in typical()]
+    with pytest.raises(TrimRefused):
+        wanted(rows)
+
+
 def test_a_repeated_or_a_missing_code_is_refused():
     rows = [r for r in typical() if r.code in FIRST_CODES]
     with pytest.raises(TrimRefused, match="too_few_codes"):

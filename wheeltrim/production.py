@@ -207,12 +207,22 @@ def fit(readings, tone_mhz=TONE_MHZ, design=DESIGN):
     gains = np.array([r.gain_db for r in readings])
     phases = np.array([r.phase_deg for r in readings])
 
-    # start at the nominal whose pole frequency the phase of the middle reading gives
+    # Start at the nominal whose pole frequency the phase of the middle reading gives, or at the end of
+    # the search range nearest it; the residual and prior gates judge a part that lies beyond.
     middle = int(np.argmin(np.abs(codes - MID_CODE)))
-    start_f0 = brentq(lambda f0: math.degrees(np.angle(response(tone_mhz, 0.0, pole_mhz(f0, codes[middle]),
-                                                                 nominal(f0, design).q[0],
-                                                                 nominal(f0, design).lag[0])))
-                      - _wrap(phases[middle]), tone_mhz / 1.8, tone_mhz / 0.15)
+
+    def excess(f0):
+        here = nominal(f0, design)
+        h = response(tone_mhz, 0.0, pole_mhz(f0, codes[middle]), here.q[0], here.lag[0])
+        return math.degrees(np.angle(h)) - _wrap(phases[middle])
+
+    low, high = tone_mhz / 1.8, tone_mhz / 0.15
+    if excess(low) > 0:
+        start_f0 = low
+    elif excess(high) < 0:
+        start_f0 = high
+    else:
+        start_f0 = brentq(excess, low, high)
     start_design = nominal(start_f0, design)
     start = [start_design.gain_db[0], start_design.q[0], math.log(start_f0), 0.0, 0.0, 0.0]
 
