@@ -168,5 +168,6 @@ ngspice's Newton iteration does not find the operating point of the whole circui
 takes it from ngspice's transient operating point (20 ns steps over 20 us, sources at their DC
 values). The supply and recovery testbenches power the macro up from zero and reach the same point.
 The trim testbench trims the part at 27 C and 3.3 V with the production procedure, from one tone
-read at five codes (doc/trim.rst), and then judges the cutoff at 3.0 and 3.6 V and at -40, 27 and
+read at the codes that the procedure asks for (doc/trim.rst), prints the code error against the
+.ac cutoffs of the chosen code and its neighbours, and then judges the cutoff at 3.0 and 3.6 V and at -40, 27 and
 125 C. It measures the -3 dB point relative to the gain at 1 kHz.

@@ -367,7 +367,7 @@ None was kept. The aim stays missed at 1.9268 MHz, and the locked limit is met.
 Production trim a code off on mismatched parts
 ----------------------------------------------
 
-Cause: the procedure fitted one passive gain, one Q and the design's code law to a 1.5 MHz tone read at
+Cause: the procedure fitted one passband gain, one Q and the design's code law to a 1.5 MHz tone read at
 five codes. A mismatched part's offsets change its Gm by a voltage over Vprog, which moves with the
 code, so its law bends and its gain and Q tilt over the codes. The fit took the bend up with a wrong
 gain. On 24 .ac-swept mismatch samples at tt (seed 500), 12 of 64 trims (with and without reading
