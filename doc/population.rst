@@ -485,9 +485,12 @@ Drift
 Between trimmed parts at 3.3 V, the cutoff drifts from 27 to -40 C by +1.51 % with a sigma of
 0.27 %, and from 27 to 125 C by -2.31 % with a sigma of 0.25 %. The typical population gives the
 same within 0.01 %, because the kit's process draws do not move the rppd temperature coefficients.
-The transistors' 30 mismatch samples of ``make mismatch`` (Mismatch records) drift to -40 C by
-+1.39 % with a sigma of 0.24 % at 3.0 V, and to 125 C by -2.20 % with a sigma of 0.23 %. At 3.0 V the
-model gives +1.52 % (sigma 0.27 %) and -2.32 % (sigma 0.25 %).
+The transistors' 60 mismatch draws of ``make mismatch`` at 13d2b11 (Mismatch records) drift at 3.0 V
+to -40 C by +1.40 % (sigma 0.25 %) on the sign-off's draws and +1.50 % (sigma 0.25 %) on seed 7919,
+and to 125 C by -2.18 % (sigma 0.23 %) and -2.25 % (sigma 0.23 %). At 3.0 V the model's trimmed
+parts drift by +1.52 % (sigma 0.27 %) and -2.32 % (sigma 0.25 %) (the CI run at 249d00b, the same
+parts and procedure as 13d2b11). The drift sigmas agree within 0.02 %, and the model's mean drift
+lies 0.02 to 0.12 % beyond the transistors' to -40 C and 0.07 to 0.14 % beyond to 125 C.
 
 Limits and what was not run
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
