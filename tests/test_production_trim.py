@@ -384,6 +384,19 @@ def test_a_phase_beyond_any_pole_is_refused_not_raised():
         wanted(rows)
 
 
+def test_a_fit_that_does_not_converge_is_refused(monkeypatch):
+    real = production.least_squares
+
+    def stalled(*args, **kwargs):
+        solution = real(*args, **{**kwargs, "max_nfev": 1})
+        solution.success = False
+        return solution
+
+    monkeypatch.setattr(production, "least_squares", stalled)
+    with pytest.raises(TrimRefused, match="not_biquad"):
+        wanted(typical())
+
+
 def test_a_repeated_or_a_missing_code_is_refused():
     rows = [r for r in typical() if r.code in FIRST_CODES]
     with pytest.raises(TrimRefused, match="too_few_codes"):

@@ -242,6 +242,8 @@ def fit(readings, tone_mhz=TONE_MHZ, design=DESIGN):
         return np.concatenate([gain_error / READING_DB_RMS, phase_error / READING_DEG_RMS, priors(parameters)])
 
     solution = least_squares(residuals, start, x_scale="jac", xtol=1e-12, ftol=1e-12)
+    if not solution.success or not np.all(np.isfinite(solution.x)):
+        raise TrimRefused("not_biquad", f"the fit did not converge: {solution.message}")
     gain_error, phase_error = errors(solution.x)
     count = 2 * len(readings)
     wide_db, wide_deg = math.hypot(READING_DB_RMS, MODEL_DB_RMS), math.hypot(READING_DEG_RMS, MODEL_DEG_RMS)
@@ -284,6 +286,8 @@ def law_fit(readings, tone_mhz=TONE_MHZ):
 
     solution = least_squares(residuals, start, bounds=([-20.0, -np.inf, 0.2, -0.5], [20.0, np.inf, 5.0, 0.5]),
                              x_scale="jac")
+    if not solution.success or not np.all(np.isfinite(solution.x)):
+        raise TrimRefused("not_biquad", f"the law check's fit did not converge: {solution.message}")
     gain_error, phase_error = errors(solution.x)
     wide_db, wide_deg = math.hypot(READING_DB_RMS, MODEL_DB_RMS), math.hypot(READING_DEG_RMS, MODEL_DEG_RMS)
     departure = np.sum((gain_error / wide_db) ** 2) + np.sum((phase_error / wide_deg) ** 2)
