@@ -13,10 +13,8 @@ SUPPLIES = (3.0, 3.6)
 TEMPERATURES = (-40.0, 27.0, 125.0)
 NOISE_BAND = (1e3, 4e6)
 
-# ngspice's noise analysis runs only on its sparse solver, not on the KLU solver of the other runs.
 # The noise analysis finds its own operating point.
 NOISE_BODY = f"""
-.option sparse
 .control
 noise v(outp,outn) vip dec 20 {NOISE_BAND[0]:g} {NOISE_BAND[1]:g} 1
 setplot noise1

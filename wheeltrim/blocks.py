@@ -77,8 +77,6 @@ Vrp rp 0 {VCM + VREF / 2}
 Vrs rs 0 {VCM - VREF / 2}
 {_reference_line()}
 
-* KLU reports this deck's matrix singular at the first sweep point
-.option sparse
 """
     start, stop, increment = SWEEP_VD
     # Gmin and source stepping ahead of the transient operating point, which fails at the cold corners

@@ -199,9 +199,6 @@ def measure_transconductors(corner, header, vprogs, copies, temp, vdd=TEST_VDD, 
         _nodesets(nodes, copies, ("xcell", "xreplica", "vcmfb")) if nodes else "",
         _save_lines([f"i(V{side}{copy})" for copy in range(1, copies + 1) for side in ("op", "on", "rp", "rn")])
         if nodes else "",
-        "",
-        "* KLU reports the held cells' matrix singular at the first point, as in the transfer deck",
-        ".option sparse",
     ])
     vectors = " ".join(f"i(Vop{copy})-i(Von{copy}) i(Vrp{copy})-i(Vrn{copy})" for copy in range(1, copies + 1))
     control = "\n".join([
