@@ -10,7 +10,8 @@ XM9C gc nbias vss vss sg13_hv_nmos w=5u l=8u ng=2 $ 6.25 uA, two of the cell's f
 XCC gc vss cap_cmim w=12.9u l=12.9u $ quarter of the cell's 1 pF
 
 * own follower
-XM6C d6c vprog xc vdd sg13_hv_pmos w=60u l=0.75u ng=3 $ quarter of the cell's M6
+XM6C yc vprog xc vdd sg13_hv_pmos w=60u l=0.75u ng=3 $ quarter of the cell's M6
+XM11C d6c vprog yc yc sg13_hv_pmos w=6u l=1u ng=1 $ quarter of the cell's drain cascode
 XM10C d6c nbias vss vss sg13_hv_nmos w=2.5u l=8u ng=1 $ 3.125 uA, one finger
 XM7C xc d6c vss vss sg13_hv_nmos w=2u l=1u ng=1 $ quarter of the cell's shunt
 XM8C xc pbias vdd vdd sg13_hv_pmos w=5u l=2u ng=1 $ 11.9 uA, 1.27 times M5C + M6C

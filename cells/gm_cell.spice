@@ -27,7 +27,11 @@ XCB gb vss cap_cmim w=25.8u l=25.8u
 
 * flipped voltage follower, x = vprog + VSG6
 * The shunt M7 sinks the excess of the fixed source straight from x. Folding it through a PMOS mirror would make the loop positive.
-XM6 d6 vprog x vdd sg13_hv_pmos w=240u l=0.75u ng=12 $ half of M5 at half its current, same 20 um fingers
+XM6 y vprog x vdd sg13_hv_pmos w=240u l=0.75u ng=12 $ half of M5 at half its current, same 20 um fingers
+* M6's drain sits at Vprog + VSG11, near M5's at Vprog + VGS2, so DIBL and channel-length modulation move
+* VSG6 as they move VSG5. With M6 straight into d6, its VSD ran 0.3 to 0.6 V above M5's and M1's drain sat
+* 0.5 % below Vprog at every code. Own well, because with the body at vdd VSG11 would leave M6 no headroom.
+XM11 d6 vprog y y sg13_hv_pmos w=24u l=1u ng=4 $ VSG 0.79 V at 12.5 uA, between VGS2 at the lowest and highest codes
 XM10 d6 nbias vss vss sg13_hv_nmos w=10u l=8u ng=4 $ 12.5 uA, same fingers
 XM7 x d6 vss vss sg13_hv_nmos w=8u l=1u ng=1 $ sinks the 7.5 uA excess
 XM8 x pbias vdd vdd sg13_hv_pmos w=28u l=2u ng=7 $ 66.5 uA from 9.5 uA fingers, 1.10 times M5A + M5B + M6 at ss_hot, and lifts x at power-up

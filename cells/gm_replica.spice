@@ -15,7 +15,8 @@ XCA ga vss cap_cmim w=12.9u l=12.9u $ quarter of the cell's 1 pF
 XCB gb vss cap_cmim w=12.9u l=12.9u
 
 * follower shared by both sides
-XM6 d6 vprog x vdd sg13_hv_pmos w=60u l=0.75u ng=3 $ quarter of the cell's M6
+XM6 y vprog x vdd sg13_hv_pmos w=60u l=0.75u ng=3 $ quarter of the cell's M6
+XM11 d6 vprog y y sg13_hv_pmos w=6u l=1u ng=1 $ quarter of the cell's drain cascode
 XM10 d6 nbias vss vss sg13_hv_nmos w=2.5u l=8u ng=1 $ 3.125 uA, one finger
 XM7 x d6 vss vss sg13_hv_nmos w=2u l=1u ng=1 $ quarter of the cell's shunt
 XM8 x pbias vdd vdd sg13_hv_pmos w=8u l=2u ng=2 $ 19 uA, 1.22 times the follower and amplifier currents

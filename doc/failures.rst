@@ -399,6 +399,38 @@ Attempts, each on the .ac-swept transistor parts in a scratch copy of the proced
 
 None was kept. The limit stands (doc/trim.rst, section Limits) and is listed in the pending list.
 
+M1's VDS half a percent below Vprog
+-----------------------------------
+
+Cause: the follower's M6 drove the shunt's gate d6 directly, so its drain sat at VGS7 (0.72 V at tt)
+while M5's drain sits at Vprog + VGS2. M6 therefore ran 0.27 V (code 0) to 0.57 V (code 31) more VSD
+than M5 at tt, and channel-length modulation and DIBL at L = 0.75 um took 1.2 to 2.3 mV off VSG6
+against VSG5. M1's drain sat 0.48 to 0.50 % below Vprog at every code, because that VSD difference is
+Vprog plus a nearly constant part. The sinks M9 and M10 add a smaller share (0.3 to 0.6 % more current
+in M9, which sits at the higher VDS, worth about 0.06 %). Over the sign-off's 16 draws the error
+reached -0.95 %, and -1.166 % on the 60 draws of ``make mismatch``.
+
+Fix: a PMOS cascode M11 between M6's drain (node y) and d6, with its gate on Vprog and its body on its
+own source in a well of its own, so that y = Vprog + VSG11 follows M5's drain Vprog + VGS2. W/L = 24
+(4 fingers of 6 um by 1 um) puts VSG11 at 0.79 V at 12.5 uA, between VGS2 at the lowest and the
+highest codes. The replica and cmff take a quarter of it (one finger), so their followers keep the
+cell's current densities.
+
+Filter runs twelve times slower with the KLU solver
+---------------------------------------------------
+
+Cause: with M11 drawn, every filter run on the extracted core took 50 to 90 s in place of 6 s, and
+the trim testbench at tt 14.5 minutes in place of 1.8. The optran transient needed about 36 Newton
+iterations a time point (70 000 in all, against 3 900). The schematic cells, or the extracted ones
+with any quarter of Magic's wiring capacitors taken out, converged at the usual rate, and so did
+the same netlist on ngspice's sparse solver (3 894 iterations, 7.0 s). The KLU factorisation of this
+matrix is not accurate enough for Newton's iteration to settle at reltol = 1e-4. KLU had already
+reported two of the block decks' matrices singular.
+
+Fix: every configuration runs ngspice's sparse solver (``method=gear sparse``), and the decks that
+set it on their own no longer need to. On the old netlist sparse takes about 12 % longer than KLU
+(6.7 s against 6.0 s for one ac point).
+
 Margins still short of their aims
 ---------------------------------
 

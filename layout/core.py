@@ -24,6 +24,7 @@ FLOORPLAN = {
         rows=[
             ["M9A", "M9B"],
             ["M10", "M7"],
+            ["M11"],
             ["M1A/2 M1B/2 +"],
             ["M1B/2 M1A/2 +"],
             ["M2A", "M2B"],
@@ -37,6 +38,7 @@ FLOORPLAN = {
     "cmff": dict(
         rows=[
             ["M9C", "M10C", "M7C", "MND"],
+            ["M11C"],
             ["M1C +"],
             ["M2C"],
             ["M5C M6C +"],
@@ -53,18 +55,18 @@ SPINES = {
         "pbias": [-10.8], "vcmfb": [-9.6], "inp": [-8.4], "nbias": [-7.2], "outn": [-6.0],
         "vprog": [-4.8], "ga": [-3.6], "vss": [-2.4, "east"], "da": [-1.2], "x": [0.0],
         "db": [1.2], "vdd": [2.4], "gb": [3.6], "d6": [4.8], "outp": [6.0], "pcm": [7.2],
-        "inn": [8.4], "d6z": ["east"],
+        "inn": [8.4], "y": [9.6], "d6z": ["east"],
     },
     "cmff": {
         "pbias": [-7.2], "vcm": [-6.0], "nbias": [-4.8], "ncm": [-3.6], "vprog": [-2.4],
         "dc": [-1.2], "gc": [0.0], "xc": [1.2], "vss": [2.4, "east"], "vdd": [3.6],
-        "pcm": [4.8], "d6c": [6.0], "d6zc": ["east"],
+        "pcm": [4.8], "d6c": [6.0], "yc": [7.2], "d6zc": ["east"],
     },
 }
 
 INNER_LABELS = {
-    "gm_cell": ["da", "db", "ga", "gb", "x", "d6"],
-    "cmff": ["dc", "gc", "xc", "d6c"],
+    "gm_cell": ["da", "db", "ga", "gb", "x", "d6", "y"],
+    "cmff": ["dc", "gc", "xc", "d6c", "yc"],
 }
 
 LAYERS = dict(
@@ -201,7 +203,8 @@ class Drawing:
         lone = [name for name, count in counts.items() if count % 2]
         assert len(lone) <= 2, f"{text}: more than two odd devices"
         fingers, roles = finger_plan(names, units, lone, "+" in words)
-        supply = "vss" if kind == "nmosHV" else "vdd"
+        supply = first["nets"][3]
+        assert all(self.devices[name]["nets"][3] == supply for name in names), f"{text}: bodies differ"
         strips = [self.devices[name]["nets"][0 if role == "d" else 2] for role, name in roles]
         # A dummy's gate goes to its own diffusion, so LVS drops it as shorted.
         gates = [self.devices[name]["nets"][1] if name else strips[index] for index, name in enumerate(fingers)]
@@ -275,20 +278,24 @@ class Drawing:
 
         # tie strip above the gate buses
         supply = groups[0]["supply"]
+        assert all(group["supply"] == supply for group in groups), "bodies differ in a row"
         tie = max(gate_bus.values()) + 1.0
         spines = [self.spine(supply, side) for side in SPINES[self.name][supply]]
         t0, t1 = min([left] + [s - 0.6 for s in spines if s < right]), right
+        # A well of its own (a body at the device's source) carries its tie out to its spine.
+        if supply not in ("vdd", "vss"):
+            t0, t1 = min([left] + [s - 0.6 for s in spines]), max([right] + [s + 0.6 for s in spines])
         self.pcell("ptap1" if kind == "nmosHV" else "ntap1", {"w": um(t1 - t0), "l": "1u"}, t0, tie)
         ties = [tie] if low_tie is None else [tie, low_tie]
         for y in ties[1:]:
             self.pcell("ntap1", {"w": um(t1 - t0), "l": "1u"}, t0, y)
         for y in ties:
             for sx in spines:
-                if sx < right:
+                if sx < t1:
                     self.stack("Metal1", "Metal3", sx, y + 0.5)
                     self.tap(supply, y + 0.5, "stack")
         if kind == "pmosHV":
-            self.box("nwell", min(left, t0) - 0.62, min([active] + ties) - 0.62, right + 0.62, tie + 1.5)
+            self.box("nwell", min(left, t0) - 0.62, min([active] + ties) - 0.62, max(right, t1) + 0.62, tie + 1.5)
         return tie + 1.24 + ROW_GAP
 
     def spine(self, net, side):
