@@ -93,8 +93,8 @@ mismatch: $(BENCH_VIEWS)
 	cat build/mismatch/summary.txt; \
 	exit $$status
 
-# cell and loops at three crossings of the sign-off corners, outside CI
-CROSSINGS := slow_mos_fast_passives_cold fast_mos_slow_passives_hot fs_fast_passives_hot
+# cell and loops at four crossings of the sign-off corners, outside CI
+CROSSINGS := slow_mos_fast_passives_cold fast_mos_slow_passives_hot fs_fast_passives_hot slow_mos_fast_passives_hot
 
 crossings: $(GDS) $(MERGED)
 	status=0; for corner in $(CROSSINGS); do for bench in cell loops; do \

@@ -1,6 +1,10 @@
-* wheeltrim return ratios of the tuning and common-mode loops at codes 31 and 0, and common-mode pulse settling
+* wheeltrim tuning-loop regulation and return ratios of the tuning and common-mode loops at two codes, and common-mode pulse settling
 .include fixture.sp
-.param code=31
+
+* codes 31 and 0 unless a corner sets the highest code that its parts reach
+.param code_high=31 code_low=0
+.csparam code_high={code_high}
+.csparam code_low={code_low}
 
 * The macro's core, with an injection pair at each of its three feedback nets. Each pair is a series voltage
 * source and a shunt current source into the driver side, for Middlebrook's double injection.
@@ -23,7 +27,16 @@ Ipon 0 outn dc 0 pulse(0 4u 25u 10n 10n 1u 1)
 * return ratio T = (Tv*Ti - 1)/(Tv + Ti + 2), Tv = -v(drive)/v(load) from the voltage run and
 * Ti = (1 + i(V))/(-i(V)) from the current run, read at the last unity crossing
 
-echo code 31
+alterparam code=$&code_high
+reset
+echo code $&code_high
+
+* regulation: node S against vrefn, at the operating point
+op
+let tune_error_mv = 1000*(v(xdut.xtune.s)-v(vrefn))
+let vprog_v = v(vprog)
+print tune_error_mv vprog_v
+
 * tuning loop at Vprog
 alter @vtune[acmag]=1
 ac dec 50 1e3 1e9
@@ -101,9 +114,15 @@ print cm_settle_n1_us cm_settle_out_us cm_peak_n1_mv cm_peak_out_mv
 
 * the other end of the code range
 * The plots of this second pass are ac7 to ac12.
-alterparam code=0
+alterparam code=$&code_low
 reset
-echo code 0
+echo code $&code_low
+
+op
+let tune_error_mv = 1000*(v(xdut.xtune.s)-v(vrefn))
+let vprog_v = v(vprog)
+print tune_error_mv vprog_v
+
 * tuning loop at Vprog
 alter @vtune[acmag]=1
 ac dec 50 1e3 1e9
