@@ -1,19 +1,18 @@
 #!/usr/bin/env python3
-"""Verilog-A model against the transistors: cutoff at the corner, parameters from block simulations there."""
+"""Verilog-A model against the transistors: one card at the corner for every code, from block simulations there."""
 
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from wheeltrim import blocks, model, sim, trim  # noqa: E402
+from wheeltrim import model, sim, trim  # noqa: E402
 
-CODES = (0, 16, 31)
-MID_CODE = 16
+CODES = (0, 8, 16, 24, 31)
 
 
 def code_sweep(corner, values):
-    """The model's cutoff at every code with the mid-code card, written for the datasheet's plot."""
+    """The card's cutoff at every code, written for the datasheet's plot."""
     lines = [".control", "ac dec 100 1e3 2e7"]
     for code in range(32):
         lines += [f"let h{code} = db(v(outp_{code})-v(outn_{code}))", f"meas ac low{code} find h{code} at=1e3",
@@ -28,18 +27,19 @@ def code_sweep(corner, values):
 
 def main():
     corner = sim.Corner()
-    transfer = blocks.transfer(corner, model.VPROG_GRID)
-    fitted = model.fit_shape(transfer)
-    print(f"rref_kohm = {transfer.rref / 1e3:.6g}")
+    values, fitted, rref = model.characterise(corner)
+    print(f"rref_kohm = {rref / 1e3:.6g}")
+    print(f"vmid_v = {values['vmid']:.6g}")
+    for name in (*model.LAW_TERMS, *model.ADMITTANCE_TERMS, *model.FIXED_TERMS):
+        for key in sorted(key for key in values if key == name or key.startswith(f"{name}_")):
+            print(f"{key} = {values[key]:.6g}")
 
     for code in CODES:
-        vprog = model.tuning_vprog(fitted, code, transfer.rref)
-        small = blocks.small_signal(corner, vprog, model.TONE, name=f"small_signal_code{code}")
-        values = model.parameters(fitted, small, vprog, transfer.rref)
+        vprog = model.tuning_vprog(fitted, code, rref)
         print(f"# code {code}")
         print(f"vprog_v = {vprog:.6g}")
-        for name in ("beta", "vos", "a3", "a5", "a7", "tau", "go", "cin", "cout", "c1", "c2", "cload1", "cload2"):
-            print(f"{name} = {values[name]:.6g}")
+        print(f"card_vprog_v = {model.card_vprog(values, code):.6g}")
+        print(f"tau_ns = {1e9 * model.evaluate(values, 'tau', vprog):.4g}")
         index = abs(fitted.vprog - vprog).argmin()
         print(f"valid_swing_vpp = {fitted.valid_swing[index]:.4g}")
 
@@ -51,8 +51,8 @@ def main():
         print(f"model_cutoff_mhz = {modelled:.6g}")
         print(f"signed_cutoff_error_pct = {error:.4g}")
         print(f"cutoff_error_pct = {abs(error):.4g}")
-        if code == MID_CODE:
-            code_sweep(corner, values)
+
+    code_sweep(corner, values)
 
 
 if __name__ == "__main__":

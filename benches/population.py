@@ -8,7 +8,6 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from wheeltrim import mismatch, model, population, production, sim  # noqa: E402
-from wheeltrim.dac import CODES  # noqa: E402
 from wheeltrim.mismatch import LAW_CODES, MID_CODE, TEMPERATURES, TEST_TEMP, TEST_VDD  # noqa: E402
 
 
@@ -31,9 +30,8 @@ def main():
         print(line)
     parts = population.draw_parts(statistics, measured.nominal_capacitance)
 
-    # every code at 27 C and 3.3 V on every process
-    cards = population.build_cards(processes, fits, {(number, TEST_TEMP, TEST_VDD): range(CODES)
-                                                     for number in numbers}, {})
+    # one card for every code at each condition of every process, and the law at 27 C and 3.3 V
+    cards = population.build_cards(processes, fits)
     laws, nominal = population.laws(corner, parts, cards, numbers)
     for line in population.process_lines(processes, fits, cards, nominal):
         print(line)
@@ -65,7 +63,6 @@ def main():
         # judgement over temperature and supply
         trims = {"untrimmed": {part.index: MID_CODE for part in parts}, "trimmed": codes,
                  "reference": {part.index: population.nearest_code(row) for part, row in zip(parts, law.cutoff)}}
-        population.build_cards(processes, fits, population.judged_codes(parts, trims, name), cards)
         results = population.judge(corner, parts, trims, cards, name)
         best = population.best_codes(law, [codes[part.index] for part in parts])
         for line in population.figures(parts, trims, results, best, name, law):

@@ -42,12 +42,12 @@ class Card:
 
 
 def corner_card(corner, code):
-    """Model card at the corner for a code, as model.characterise makes it, with the block sweep kept."""
+    """The corner's model card, as model.characterise makes it, read at a code, with the block sweep kept."""
     transfer = blocks.transfer(corner, model.VPROG_GRID, name="transfer_corner")
     fitted = model.fit_shape(transfer)
+    points = model.fit_points(corner, fitted, transfer.rref, tag="_corner")
+    values = model.parameters(fitted, points, transfer.rref)
     vprog = model.tuning_vprog(fitted, code, transfer.rref)
-    small = blocks.small_signal(corner, vprog, model.TONE, name="small_signal_corner")
-    values = model.parameters(fitted, small, vprog, transfer.rref)
     passband, cutoff, tone_gain = records.model_gains(corner, values, code, "corner")
     swing = records.valid_swing(fitted, vprog)
     valid = records.output_swing(swing, passband)
@@ -208,7 +208,8 @@ def temperature(corner):
     def point(condition):
         vdd, temp = condition
         tag = f"_{vdd:g}V_{temp:g}C"
-        values, _, vprog = model.characterise(corner, code, temp, vdd, tag=tag)
+        values, fitted, rref = model.characterise(corner, temp, vdd, tag=tag)
+        vprog = model.tuning_vprog(fitted, code, rref)
         log = sim.run(corner, f"cutoff{tag}", model.ac_deck(values, code, trim.AC_BODY))
         cutoff, band_max, band_min = sim.values(log, "cutoff_mhz", "band_max", "band_min")
         return vprog, cutoff, band_min, band_max

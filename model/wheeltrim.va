@@ -21,23 +21,52 @@ module wheeltrim_model(inp, inn, outp, outn, vcm);
     parameter real rref = 100e3 from (0:inf);
     parameter real width_ratio = 4 from (0:inf);
 
-    // transconductor, from block simulations: Gm = beta*(vprog + vos), differential current over
-    // differential input, and its shape over the swing
-    parameter real beta = 2.5e-4 from (0:inf);
-    parameter real vos = 0;
+    // One card covers every code. Each term that moves with Vprog is a polynomial in d = vprog - vmid:
+    // p(vprog) = p + p_1 d + p_2 d^2 (+ p_3 d^3 for Gm and the shape), with p its value at vmid.
+    parameter real vmid = 0.335 from (0:inf);
+
+    // transconductor, from block simulations: Gm, differential current over differential input, and
+    // its shape over the swing
+    parameter real gm = 8.3e-5 from (0:inf);
+    parameter real gm_1 = 2.5e-4 from (0:inf);
+    parameter real gm_2 = 0;
+    parameter real gm_3 = 0;
     parameter real a3 = 0;
+    parameter real a3_1 = 0;
+    parameter real a3_2 = 0;
+    parameter real a3_3 = 0;
     parameter real a5 = 0;
+    parameter real a5_1 = 0;
+    parameter real a5_2 = 0;
+    parameter real a5_3 = 0;
     parameter real a7 = 0;
+    parameter real a7_1 = 0;
+    parameter real a7_2 = 0;
+    parameter real a7_3 = 0;
+
+    // admittances a side at 2 MHz
     parameter real tau = 0 from [0:inf);
+    parameter real tau_1 = 0;
+    parameter real tau_2 = 0;
     parameter real go = 0 from [0:inf);
+    parameter real go_1 = 0;
+    parameter real go_2 = 0;
     parameter real cin = 0 from [0:inf);
+    parameter real cin_1 = 0;
+    parameter real cin_2 = 0;
     parameter real cout = 0 from [0:inf);
+    parameter real cout_1 = 0;
+    parameter real cout_2 = 0;
 
     // node capacitance a side: integrators, then the rest of each node's load
     parameter real c1 = 8.9e-12 from (0:inf);
     parameter real c2 = 3.3e-12 from (0:inf);
     parameter real cload1 = 0 from [0:inf);
+    parameter real cload1_1 = 0;
+    parameter real cload1_2 = 0;
     parameter real cload2 = 0 from [0:inf);
+    parameter real cload2_1 = 0;
+    parameter real cload2_2 = 0;
 
     // one part's mismatch
     (* type="instance" *) parameter real vos_rep = 0;
@@ -57,7 +86,9 @@ module wheeltrim_model(inp, inn, outp, outn, vcm);
     (* type="instance" *) parameter real drref = 0;
     (* type="instance" *) parameter real dsense = 0;
 
-    real k, vtest, gm_rep, vprog, gm1, gm2, gm3, gm4;
+    real k, vtest, target, vprog, d, law, slope, replica, b3, b5, b7;
+    real gm1, gm2, gm3, gm4, lag, gout, cgate, cdrain, load1, load2;
+    integer step;
 
     analog function real shape;
         input v, b3, b5, b7;
@@ -65,46 +96,79 @@ module wheeltrim_model(inp, inn, outp, outn, vcm);
         shape = v*(1 - b3*v*v - b5*pow(v, 4) - b7*pow(v, 6));
     endfunction
 
+    analog function real cubic;
+        input d, p0, p1, p2, p3;
+        real d, p0, p1, p2, p3;
+        cubic = p0 + d*(p1 + d*(p2 + d*p3));
+    endfunction
+
     analog begin
         // the replica's differential current at k*vref equals vref/rref, in error by dsense
         k = kmid*pow(kstep, 15.5 - code)*(1 + kerr);
         vtest = k*vref;
-        gm_rep = vref*(1 + dsense)/(rref*(1 + drref)*shape(vtest, a3, a5, a7));
-        vprog = width_ratio*gm_rep/(beta*(1 + dbeta_rep)) - vos - vos_rep;
+        target = width_ratio*vref*(1 + dsense)/(rref*(1 + drref));
 
-        gm1 = beta*(1 + dbeta1)*(vprog + vos + vos1);
-        gm2 = beta*(1 + dbeta2)*(vprog + vos + vos2);
-        gm3 = beta*(1 + dbeta3)*(vprog + vos + vos3);
-        gm4 = beta*(1 + dbeta4)*(vprog + vos + vos4);
+        // Vprog of the loop by Newton's method from vmid. The step leaves out how the shape terms
+        // move with Vprog, which only slows it a little, so a fixed count of steps is taken.
+        vprog = vmid;
+        for (step = 0; step < 40; step = step + 1) begin
+            d = vprog - vmid;
+            law = cubic(d, gm, gm_1, gm_2, gm_3);
+            slope = gm_1 + d*(2*gm_2 + 3*gm_3*d);
+            b3 = cubic(d, a3, a3_1, a3_2, a3_3);
+            b5 = cubic(d, a5, a5_1, a5_2, a5_3);
+            b7 = cubic(d, a7, a7_1, a7_2, a7_3);
+            replica = (1 + dbeta_rep)*(law + slope*vos_rep)*shape(vtest, b3, b5, b7);
+            vprog = vprog - (replica - target)/((1 + dbeta_rep)*slope*shape(vtest, b3, b5, b7));
+        end
+        d = vprog - vmid;
+        law = cubic(d, gm, gm_1, gm_2, gm_3);
+        slope = gm_1 + d*(2*gm_2 + 3*gm_3*d);
+        b3 = cubic(d, a3, a3_1, a3_2, a3_3);
+        b5 = cubic(d, a5, a5_1, a5_2, a5_3);
+        b7 = cubic(d, a7, a7_1, a7_2, a7_3);
+
+        // each cell's offset in Vprog moves it along the law
+        gm1 = (1 + dbeta1)*(law + slope*vos1);
+        gm2 = (1 + dbeta2)*(law + slope*vos2);
+        gm3 = (1 + dbeta3)*(law + slope*vos3);
+        gm4 = (1 + dbeta4)*(law + slope*vos4);
+
+        lag = cubic(d, tau, tau_1, tau_2, 0);
+        gout = cubic(d, go, go_1, go_2, 0);
+        cgate = cubic(d, cin, cin_1, cin_2, 0);
+        cdrain = cubic(d, cout, cout_1, cout_2, 0);
+        load1 = cubic(d, cload1, cload1_1, cload1_2, 0);
+        load2 = cubic(d, cload2, cload2_1, cload2_2, 0);
 
         // excess phase of each cell, a lag of tau on its input
-        I(x1) <+ V(x1) - shape(V(inp, inn), a3, a5, a7);
-        I(x1) <+ ddt(tau*V(x1));
-        I(x2) <+ V(x2) - shape(V(outn, outp), a3, a5, a7);
-        I(x2) <+ ddt(tau*V(x2));
-        I(x3) <+ V(x3) - shape(V(n1p, n1n), a3, a5, a7);
-        I(x3) <+ ddt(tau*V(x3));
-        I(x4) <+ V(x4) - shape(V(outn, outp), a3, a5, a7);
-        I(x4) <+ ddt(tau*V(x4));
+        I(x1) <+ V(x1) - shape(V(inp, inn), b3, b5, b7);
+        I(x1) <+ ddt(lag*V(x1));
+        I(x2) <+ V(x2) - shape(V(outn, outp), b3, b5, b7);
+        I(x2) <+ ddt(lag*V(x2));
+        I(x3) <+ V(x3) - shape(V(n1p, n1n), b3, b5, b7);
+        I(x3) <+ ddt(lag*V(x3));
+        I(x4) <+ V(x4) - shape(V(outn, outp), b3, b5, b7);
+        I(x4) <+ ddt(lag*V(x4));
 
         // first integrator: G1 forward, G2 crossed feedback
         I(n1p, vcm) <+ -0.5*(gm1*V(x1) + gm2*V(x2));
         I(n1n, vcm) <+ 0.5*(gm1*V(x1) + gm2*V(x2));
-        I(n1p, vcm) <+ 2*go*V(n1p, vcm);
-        I(n1n, vcm) <+ 2*go*V(n1n, vcm);
-        I(n1p, gnd) <+ ddt((c1*(1 + dc1_common + dc1) + 2*cout + cin + cload1)*V(n1p, gnd));
-        I(n1n, gnd) <+ ddt((c1*(1 + dc1_common - dc1) + 2*cout + cin + cload1)*V(n1n, gnd));
+        I(n1p, vcm) <+ 2*gout*V(n1p, vcm);
+        I(n1n, vcm) <+ 2*gout*V(n1n, vcm);
+        I(n1p, gnd) <+ ddt((c1*(1 + dc1_common + dc1) + 2*cdrain + cgate + load1)*V(n1p, gnd));
+        I(n1n, gnd) <+ ddt((c1*(1 + dc1_common - dc1) + 2*cdrain + cgate + load1)*V(n1n, gnd));
 
         // second integrator, damped by G4
         I(outp, vcm) <+ -0.5*(gm3*V(x3) + gm4*V(x4));
         I(outn, vcm) <+ 0.5*(gm3*V(x3) + gm4*V(x4));
-        I(outp, vcm) <+ 2*go*V(outp, vcm);
-        I(outn, vcm) <+ 2*go*V(outn, vcm);
-        I(outp, gnd) <+ ddt((c2*(1 + dc2_common + dc2) + 2*cout + 2*cin + cload2)*V(outp, gnd));
-        I(outn, gnd) <+ ddt((c2*(1 + dc2_common - dc2) + 2*cout + 2*cin + cload2)*V(outn, gnd));
+        I(outp, vcm) <+ 2*gout*V(outp, vcm);
+        I(outn, vcm) <+ 2*gout*V(outn, vcm);
+        I(outp, gnd) <+ ddt((c2*(1 + dc2_common + dc2) + 2*cdrain + 2*cgate + load2)*V(outp, gnd));
+        I(outn, gnd) <+ ddt((c2*(1 + dc2_common - dc2) + 2*cdrain + 2*cgate + load2)*V(outn, gnd));
 
         // G1's input gates
-        I(inp, gnd) <+ ddt(cin*V(inp, gnd));
-        I(inn, gnd) <+ ddt(cin*V(inn, gnd));
+        I(inp, gnd) <+ ddt(cgate*V(inp, gnd));
+        I(inn, gnd) <+ ddt(cgate*V(inn, gnd));
     end
 endmodule

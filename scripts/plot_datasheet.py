@@ -84,7 +84,7 @@ def code_plot(spec, folder):
     if not points:
         raise PlotError("the model testbench's log has no transistor cutoff")
     fig, axis = figure()
-    axis.plot(codes, cutoffs, label="model, mid-code card")
+    axis.plot(codes, cutoffs, label="model, one card for every code")
     axis.plot([int(code) for code, _ in points], [float(value) for _, value in points], "o",
               label="transistors, extracted core")
     axis.axhspan(TARGET_MHZ * (1 - BAND), TARGET_MHZ * (1 + BAND), color="green", alpha=0.1)
@@ -165,16 +165,22 @@ def population_plot(spec, folder):
     save(fig, folder, "population.png")
 
 
+PLOTS = {"response": response_plot, "cutoff_code": code_plot, "thd_spectrum": thd_plot, "noise": noise_plot,
+         "cutoff_corners": temperature_plot, "population": population_plot}
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", type=Path, help="the sign-off's folder, build/signoff/wheeltrim")
     parser.add_argument("out", type=Path, help="folder for the PNGs")
+    parser.add_argument("--only", choices=PLOTS, action="append",
+                        help="draw this plot alone, for instance from one testbench's run of signoff sim --out")
     options = parser.parse_args()
     spec = options.run / "spec"
     options.out.mkdir(parents=True, exist_ok=True)
     try:
-        for plot in (response_plot, code_plot, thd_plot, noise_plot, temperature_plot, population_plot):
-            plot(spec, options.out)
+        for name in options.only or PLOTS:
+            PLOTS[name](spec, options.out)
     except (PlotError, spectrum.RecordError) as error:
         print(f"plot_datasheet: {error}", file=sys.stderr)
         return 1

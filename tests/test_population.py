@@ -223,7 +223,7 @@ def test_draws_that_move_between_conditions_fail():
     conditions = population.conditions()
     fitted = {(number, temp, vdd): (None, 1e5 * (1 + 0.03 * number) * (1 + 0.001 * temp))
               for number in (0, 1) for temp, vdd in conditions}
-    cards = {(number, temp, vdd, 16): {"c1": 8.9e-12 * (1 - 0.02 * number) * (1 + 1e-5 * temp)}
+    cards = {(number, temp, vdd): {"c1": 8.9e-12 * (1 - 0.02 * number) * (1 + 1e-5 * temp)}
              for number in (0, 1) for temp, vdd in conditions}
     population.check_draws(fitted, cards, [1])
     moved = dict(fitted)
@@ -231,7 +231,7 @@ def test_draws_that_move_between_conditions_fail():
     with pytest.raises(PopulationError):
         population.check_draws(moved, cards, [1])
     moved = dict(cards)
-    moved[1, -40.0, 3.0, 16] = {"c1": cards[1, -40.0, 3.0, 16]["c1"] * 0.99}
+    moved[1, -40.0, 3.0] = {"c1": cards[1, -40.0, 3.0]["c1"] * 0.99}
     with pytest.raises(PopulationError):
         population.check_draws(fitted, moved, [1])
     with pytest.raises(PopulationError):

@@ -20,6 +20,20 @@ FIT_SWING = 0.9  # largest |vd| of the shape fit, 1.8 Vpp at a cell's input
 VALID_ERROR = 0.01  # the fit holds where it is within 1 % of the cell's current
 TONE = 2.0e6  # the admittances are read near the cutoff, where they set Q
 
+# One card covers every code: its terms are polynomials in vprog - vmid, with vmid the Vprog of MID_CODE
+FIT_CODES = (0, 8, 16, 24, 31)
+MID_CODE = 16
+LAW_DEGREE = 3  # Gm and the shape terms, from the DC sweep
+ADMITTANCE_DEGREE = 2  # tau, go and the capacitances, from the ac points at FIT_CODES
+LAW_POINTS = 41
+# The law fit reaches this far beyond the Vprog of the end codes, where the sweep allows, so that a
+# part's offsets stay inside it.
+LAW_MARGIN = 0.02
+# the card's terms that move with Vprog, and those that do not
+LAW_TERMS = ("gm", "a3", "a5", "a7")
+ADMITTANCE_TERMS = ("tau", "go", "cin", "cout", "cload1", "cload2")
+FIXED_TERMS = ("c1", "c2")
+
 
 class ModelError(RuntimeError):
     """The block simulations cannot give the model its parameters."""
@@ -81,16 +95,13 @@ def tuning_vprog(fitted, code, rref, vref=blocks.VREF, kerr=0.0):
     return brentq(excess, low, high, xtol=1e-7)
 
 
-def parameters(fitted, small, vprog, rref):
-    """The model card's parameters at one condition, from the fits and the admittances there."""
-    gm, beta, a3, a5, a7 = fitted.at(vprog)
+def admittances(small):
+    """The cell's lag, admittances and the node loads at one ac point."""
     omega = 2 * math.pi * small.frequency
     phase = math.atan2(small.gm.imag, small.gm.real)
     if not -math.pi / 4 < phase <= 0:
         raise ModelError(f"the cell's Gm has {math.degrees(phase):.2f} deg of phase at {small.frequency:g} Hz")
     return {
-        "kmid": KMID, "kstep": RATIO, "vref": blocks.VREF, "rref": rref, "width_ratio": WIDTH_RATIO,
-        "beta": beta, "vos": gm / beta - vprog, "a3": a3, "a5": a5, "a7": a7,
         "tau": -math.tan(phase) / omega,
         "go": small.output_admittance.real, "cin": small.input_admittance.imag / omega,
         "cout": small.output_admittance.imag / omega,
@@ -100,13 +111,85 @@ def parameters(fitted, small, vprog, rref):
     }
 
 
-def characterise(corner, code, temp=None, vdd=None, tag=""):
-    """Block simulations at one condition, and the model card there for a code."""
+def polynomial(name, offsets, values, degree):
+    """Least-squares polynomial in vprog - vmid, as the card names its coefficients."""
+    coefficients = np.polynomial.polynomial.polyfit(offsets, values, degree)
+    return {name if power == 0 else f"{name}_{power}": float(value) for power, value in enumerate(coefficients)}
+
+
+def evaluate(values, name, vprog):
+    """A card's term at a Vprog, as the model evaluates it."""
+    offset = vprog - values["vmid"]
+    return sum(values.get(name if power == 0 else f"{name}_{power}", 0.0) * offset**power
+               for power in range(LAW_DEGREE + 1))
+
+
+def parameters(fitted, points, rref):
+    """One card for every code, from the sweep's fits and an ac point at each of FIT_CODES.
+
+    ``points`` maps each code of FIT_CODES to its (Vprog, SmallSignal).
+    """
+    if sorted(points) != sorted(FIT_CODES):
+        raise ModelError(f"the card needs an ac point at codes {FIT_CODES}, not {sorted(points)}")
+    vmid = points[MID_CODE][0]
+    vprogs = np.array([points[code][0] for code in FIT_CODES])
+
+    # Gm and shape over the codes' Vprog range, and a margin inside the sweep
+    if vprogs.min() < fitted.vprog[0] or vprogs.max() > fitted.vprog[-1]:
+        raise ModelError(f"the codes need Vprog {vprogs.min():.3f} to {vprogs.max():.3f} V, beyond the swept "
+                         f"{fitted.vprog[0]:g} to {fitted.vprog[-1]:g} V")
+    low = max(vprogs.min() - LAW_MARGIN, fitted.vprog[0])
+    high = min(vprogs.max() + LAW_MARGIN, fitted.vprog[-1])
+    span = np.linspace(low, high, LAW_POINTS)
+    samples = np.array([fitted.at(vprog) for vprog in span])
+    values = {"kmid": KMID, "kstep": RATIO, "vref": blocks.VREF, "rref": rref, "width_ratio": WIDTH_RATIO,
+              "vmid": vmid}
+    for column, name in zip((0, 2, 3, 4), LAW_TERMS):
+        values.update(polynomial(name, span - vmid, samples[:, column], LAW_DEGREE))
+    slope = np.polynomial.polynomial.polyder([values["gm"], values["gm_1"], values["gm_2"], values["gm_3"]])
+    if not (np.polynomial.polynomial.polyval(span - vmid, slope) > 0).all():
+        raise ModelError(f"the fitted Gm law does not rise over Vprog {low:.3f} to {high:.3f} V")
+
+    # admittances at the ac points
+    rows = [admittances(points[code][1]) for code in FIT_CODES]
+    for name in ADMITTANCE_TERMS:
+        values.update(polynomial(name, vprogs - vmid, [row[name] for row in rows], ADMITTANCE_DEGREE))
+    middle = rows[FIT_CODES.index(MID_CODE)]
+    values.update({name: middle[name] for name in FIXED_TERMS})
+    return values
+
+
+def card_vprog(values, code, steps=40):
+    """The card's own tuning point at a code without mismatch, by the model's own Newton steps."""
+    vtest = values["kmid"] * values["kstep"] ** (15.5 - code) * values["vref"]
+    target = values["width_ratio"] * values["vref"] / values["rref"]
+    vprog = values["vmid"]
+    for _ in range(steps):
+        offset = vprog - values["vmid"]
+        factor = shape(vtest, *(evaluate(values, name, vprog) for name in ("a3", "a5", "a7")))
+        slope = values["gm_1"] + offset * (2 * values["gm_2"] + 3 * values["gm_3"] * offset)
+        vprog -= (evaluate(values, "gm", vprog) * factor - target) / (slope * factor)
+    return vprog
+
+
+def fit_points(corner, fitted, rref, temp=None, vdd=None, tag=""):
+    """{code: (Vprog, SmallSignal)} at each of FIT_CODES, one run after another."""
+    points = {}
+    for code in FIT_CODES:
+        vprog = tuning_vprog(fitted, code, rref)
+        points[code] = vprog, blocks.small_signal(corner, vprog, TONE, temp, vdd, name=f"small_signal{tag}_code{code}")
+    return points
+
+
+def characterise(corner, temp=None, vdd=None, tag=""):
+    """Block simulations at one condition, and the model card there for every code.
+
+    Returns the card, the sweep's fits and the reference resistance.
+    """
     transfer = blocks.transfer(corner, VPROG_GRID, temp, vdd, name=f"transfer{tag}")
     fitted = fit_shape(transfer)
-    vprog = tuning_vprog(fitted, code, transfer.rref)
-    small = blocks.small_signal(corner, vprog, TONE, temp, vdd, name=f"small_signal{tag}")
-    return parameters(fitted, small, vprog, transfer.rref), fitted, vprog
+    points = fit_points(corner, fitted, transfer.rref, temp, vdd, tag)
+    return parameters(fitted, points, transfer.rref), fitted, transfer.rref
 
 
 def card(name, values):

@@ -190,43 +190,35 @@ def guess_groups(codes, width=GUESS_CODES):
     return groups
 
 
-def _group_cards(job):
-    process, fitted, codes, temp, vdd, tag = job
+def _condition_card(job):
+    process, fitted, temp, vdd, tag = job
     shape, rref = fitted
-    guess = None
-    if len(codes) > 1:
-        middle = (codes[0] + codes[-1]) // 2
-        guess = blocks.small_signal_guess(process.corner, model.tuning_vprog(shape, middle, rref), temp, vdd,
-                                          name=f"small_signal_guess_{tag}_code{middle}")
-    result = {}
-    for code in codes:
-        vprog = model.tuning_vprog(shape, code, rref)
-        small = blocks.small_signal(process.corner, vprog, model.TONE, temp, vdd,
-                                    name=f"small_signal_{tag}_code{code}", guess=guess)
-        result[code] = model.parameters(shape, small, vprog, rref)
-    return (process.number, temp, vdd), result
+    points = {}
+    for codes in guess_groups(model.FIT_CODES):
+        guess = None
+        if len(codes) > 1:
+            middle = (codes[0] + codes[-1]) // 2
+            guess = blocks.small_signal_guess(process.corner, model.tuning_vprog(shape, middle, rref), temp, vdd,
+                                              name=f"small_signal_guess_{tag}_code{middle}")
+        for code in codes:
+            vprog = model.tuning_vprog(shape, code, rref)
+            points[code] = vprog, blocks.small_signal(process.corner, vprog, model.TONE, temp, vdd,
+                                                      name=f"small_signal_{tag}_code{code}", guess=guess)
+    return (process.number, temp, vdd), model.parameters(shape, points, rref)
 
 
-def build_cards(processes_run, fitted, wanted, known):
-    """Model cards, as model.characterise gives them, of the wanted codes: ``wanted`` maps (process, temp,
-    vdd) to codes, and ``known`` maps (process, temp, vdd, code) to a card and gains the missing ones."""
-    by_number = {process.number: process for process in processes_run}
-    jobs = []
-    for (number, temp, vdd), codes in sorted(wanted.items()):
-        missing = [code for code in codes if (number, temp, vdd, code) not in known]
-        tag = f"{by_number[number].name}_{condition_name(temp, vdd)}"
-        jobs += [(by_number[number], fitted[number, temp, vdd], group, temp, vdd, tag)
-                 for group in guess_groups(missing)]
-    for (number, temp, vdd), result in sim.parallel(_group_cards, jobs):
-        known.update({(number, temp, vdd, code): values for code, values in result.items()})
-    return known
+def build_cards(processes_run, fitted):
+    """{(process, temp, vdd): card} at every condition, one card for every code as model.characterise makes it."""
+    jobs = [(process, fitted[process.number, temp, vdd], temp, vdd, f"{process.name}_{condition_name(temp, vdd)}")
+            for process in processes_run for temp, vdd in conditions()]
+    return dict(sim.parallel(_condition_card, jobs))
 
 
 # model decks
 
 def card_name(key):
-    number, temp, vdd, code = key
-    return f"wheeltrim_p{number}_t{conditions().index((temp, vdd))}_code{code}"
+    number, temp, vdd = key
+    return f"wheeltrim_p{number}_t{conditions().index((temp, vdd))}"
 
 
 def _fixture(tag):
@@ -403,12 +395,12 @@ def laws(corner, parts, cards, numbers):
         for part in parts:
             number = process_of(population, part)
             for code in range(CODES):
-                instances.append((f"{population[0]}{part.index}c{code}", (number, TEST_TEMP, TEST_VDD, code),
+                instances.append((f"{population[0]}{part.index}c{code}", (number, TEST_TEMP, TEST_VDD),
                                   part.instance(code, TEST_TEMP)))
                 places.append(population)
     for number in numbers:
         for code in range(CODES):
-            instances.append((f"n{number}c{code}", (number, TEST_TEMP, TEST_VDD, code), {"code": code}))
+            instances.append((f"n{number}c{code}", (number, TEST_TEMP, TEST_VDD), {"code": code}))
             places.append(number)
     cutoff, gain = cutoffs(corner, "every code at 27 C, 3.3 V", cards, instances, "law")
 
@@ -430,7 +422,7 @@ def model_shape(corner, cards):
     The model's cutoff agrees with the transistors' to a few tenths of a per cent, which is more than the
     production trim resolves, so model parts are read against the model's own shape.
     """
-    instances = [(f"s{code}", (0, TEST_TEMP, TEST_VDD, code), {"code": code}) for code in range(CODES)]
+    instances = [(f"s{code}", (0, TEST_TEMP, TEST_VDD), {"code": code}) for code in range(CODES)]
     low, high = SHAPE_TONES_MHZ[0] * 1e6, SHAPE_TONES_MHZ[-1] * 1e6
     [(frequency, tones)] = _run(corner, "tones of the nominal model", cards, instances,
                                 [(f"lin {len(SHAPE_TONES_MHZ)} {low:g} {high:g}", "shape", COMPLEX)], "shape")
@@ -469,7 +461,7 @@ def trim(corner, parts, cards, population, design=production.DESIGN):
     """Each part's code from its own tone readings, pass by pass as the production trim asks for them, with
     reading noise from one generator a part.
 
-    ``cards`` must hold every code at TEST_TEMP and TEST_VDD of the parts' processes. Returns
+    ``cards`` must hold the card at TEST_TEMP and TEST_VDD of the parts' processes. Returns
     ({part: code or None}, {part: its refusal, a production.TrimRefused}).
     """
     readings = {part.index: [] for part in parts}
@@ -494,11 +486,12 @@ def trim(corner, parts, cards, population, design=production.DESIGN):
         if not wanted:
             break
         by_index = {part.index: part for part in pending}
-        instances = [(f"p{index}c{code}", (process_of(population, by_index[index]), TEST_TEMP, TEST_VDD, code),
+        instances = [(f"p{index}c{code}", (process_of(population, by_index[index]), TEST_TEMP, TEST_VDD),
                       by_index[index].instance(code, TEST_TEMP)) for index, more in wanted.items() for code in more]
         lost = [key for _, key, _ in instances if key not in cards]
         if lost:
-            raise PopulationError(f"the trim reads code {lost[0][3]} of process {lost[0][0]}, which has no card")
+            raise PopulationError(f"the trim reads process {lost[0][0]}, which has no card at {TEST_TEMP:g} C and "
+                                  f"{TEST_VDD:g} V")
         values = iter(responses(corner, "tone readings", cards, instances, tone, f"tone_{population}_{rounds}"))
         for index, more in wanted.items():
             found = [reading(next(values), code) for code in more]
@@ -508,22 +501,11 @@ def trim(corner, parts, cards, population, design=production.DESIGN):
     return codes, refusals
 
 
-def judged_codes(parts, trims, population):
-    """{(process, temp, vdd): codes} that the judgement of these sets needs."""
-    wanted = {}
-    for codes in trims.values():
-        for part in parts:
-            if codes[part.index] is not None:
-                for temp, vdd in conditions():
-                    wanted.setdefault((process_of(population, part), temp, vdd), set()).add(codes[part.index])
-    return wanted
-
-
 def judge(corner, parts, trims, cards, population):
     """Cutoffs[part, condition] in MHz of each set of codes, every part, set and condition in decks side by side.
 
     ``trims`` maps a set's name to {part: code, or None where the part has none}; such a part's cutoffs
-    are nan. ``cards`` must hold every code that judged_codes names.
+    are nan. ``cards`` must hold every condition of the parts' processes.
     """
     results = {name: np.full((len(parts), len(conditions())), np.nan) for name in trims}
     instances, places = [], []
@@ -532,7 +514,7 @@ def judge(corner, parts, trims, cards, population):
             for row, part in enumerate(parts):
                 if codes[part.index] is not None:
                     instances.append((f"{name[0]}{part.index}t{column}",
-                                      (process_of(population, part), temp, vdd, codes[part.index]),
+                                      (process_of(population, part), temp, vdd),
                                       part.instance(codes[part.index], temp)))
                     places.append((name, row, column))
     found, _ = cutoffs(corner, "cutoff over temperature and supply", cards, instances, f"judge_{population}")
@@ -561,9 +543,9 @@ def check_draws(fitted, cards, numbers):
         for label, ratios in (
                 ("reference resistor", [fitted[number, temp, vdd][1] / fitted[0, temp, vdd][1]
                                         for temp, vdd in conditions()]),
-                ("integrator c1", [cards[number, temp, vdd, code]["c1"] / cards[0, temp, vdd, code]["c1"]
-                                   for temp, vdd in conditions() for code in range(CODES)
-                                   if (number, temp, vdd, code) in cards and (0, temp, vdd, code) in cards])):
+                ("integrator c1", [cards[number, temp, vdd]["c1"] / cards[0, temp, vdd]["c1"]
+                                   for temp, vdd in conditions()
+                                   if (number, temp, vdd) in cards and (0, temp, vdd) in cards])):
             if len(ratios) < 2:
                 raise PopulationError(f"process {number}: its {label} is known at fewer than two conditions")
             if max(ratios) / min(ratios) - 1 > 1e-3:
@@ -579,20 +561,21 @@ def _statistic(values):
 
 def process_lines(processes_run, fitted, cards, nominal_laws):
     """Comments on every process draw, and the spread over the draws as figures."""
-    base = cards[0, TEST_TEMP, TEST_VDD, MID_CODE]
+    base = cards[0, TEST_TEMP, TEST_VDD]
     rows = []
     lines = []
     for process in processes_run:
-        card = cards[process.number, TEST_TEMP, TEST_VDD, MID_CODE]
+        card = cards[process.number, TEST_TEMP, TEST_VDD]
         resistor = fitted[process.number, TEST_TEMP, TEST_VDD][1] / fitted[0, TEST_TEMP, TEST_VDD][1] - 1
         capacitor = card["c1"] / base["c1"] - 1
-        beta = card["beta"] / base["beta"] - 1
+        beta = card["gm_1"] / base["gm_1"] - 1
         cutoff = nominal_laws[process.number].cutoff[0]
         best = nearest_code(cutoff)
         lines.append(f"# {process.name}" + (f" (seed {process.seed})" if process.seed else "") +
                      f": rppd {100 * resistor:+.2f} %, cap_cmim {100 * capacitor:+.2f} %, cell beta "
-                     f"{100 * beta:+.2f} %, tau {1e9 * card['tau']:.3f} ns; without mismatch {cutoff[MID_CODE]:.4f} "
-                     f"MHz at code {MID_CODE}, best code {best}, law bend {nominal_laws[process.number].bend[0]:+.4f}")
+                     f"{100 * beta:+.2f} %, tau {1e9 * card['tau']:.3f} ns at code {model.MID_CODE}; without "
+                     f"mismatch {cutoff[MID_CODE]:.4f} MHz at code {MID_CODE}, best code {best}, law bend "
+                     f"{nominal_laws[process.number].bend[0]:+.4f}")
         if process.seed is not None:
             rows.append((resistor, capacitor, beta, cutoff[MID_CODE], best))
     if len(rows) > 1:

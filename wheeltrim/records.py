@@ -115,26 +115,16 @@ def transistor_tone_gain(corner, code):
 def model_trim(corner, report=print):
     """(code, how it was found) at 27 C and 3.3 V: the production trim on the model's tone readings.
 
-    Each code read gets its own card, with the admittances at that code's Vprog, and the readings get
-    the same reading noise and seed as the transistor testbench's. Where the production procedure
+    One card at 27 C and 3.3 V serves every code read, and the readings get the same reading noise and
+    seed as the transistor testbench's. Where the production procedure
     refuses the readings, the refusal is reported and the code is the one whose -3 dB point on the
     model lies nearest the production target, found as the sign-off's search found it before the
     production procedure.
     """
-    transfer = blocks.transfer(corner, model.VPROG_GRID, trim.TEST_TEMP, trim.TEST_VDD, name="transfer_test")
-    fitted = model.fit_shape(transfer)
-    cards = {}
-
-    def card(code):
-        if code not in cards:
-            vprog = model.tuning_vprog(fitted, code, transfer.rref)
-            small = blocks.small_signal(corner, vprog, model.TONE, trim.TEST_TEMP, trim.TEST_VDD,
-                                        name=f"small_signal_test_code{code}")
-            cards[code] = model.parameters(fitted, small, vprog, transfer.rref)
-        return cards[code]
+    card, _, _ = model.characterise(corner, trim.TEST_TEMP, trim.TEST_VDD, tag="_test")
 
     def reading(code):
-        log = sim.run(corner, f"tone_code{code}", model.ac_deck(card(code), code, trim.TONE_BODY))
+        log = sim.run(corner, f"tone_code{code}", model.ac_deck(card, code, trim.TONE_BODY))
         gain, phase = sim.values(log, "gain_db", "phase_deg")
         return production.Reading(code, gain, phase, production.TONE_PEAK * 10 ** (gain / 20))
 
@@ -160,7 +150,7 @@ def model_trim(corner, report=print):
 
     def cutoff(code):
         if code not in cutoffs:
-            log = sim.run(corner, f"search_code{code}", model.ac_deck(card(code), code, trim.AC_BODY))
+            log = sim.run(corner, f"search_code{code}", model.ac_deck(card, code, trim.AC_BODY))
             (cutoffs[code],) = sim.values(log, "cutoff_mhz")
             report(f"# model search: code {code} cutoff {cutoffs[code]:.4f} MHz")
         return cutoffs[code]
