@@ -28,8 +28,12 @@ def code_sweep(corner, values):
 def main():
     corner = sim.Corner()
     values, fitted, rref = model.characterise(corner)
+    beyond = [code for code in range(32) if not model.covers(values, code)]
+    if beyond:
+        raise model.ModelError(f"codes {beyond} lie beyond the card's Vprog range")
     print(f"rref_kohm = {rref / 1e3:.6g}")
-    print(f"vmid_v = {values['vmid']:.6g}")
+    for name in ("vmid", "vprog_min", "vprog_max"):
+        print(f"{name}_v = {values[name]:.6g}")
     for name in (*model.LAW_TERMS, *model.ADMITTANCE_TERMS, *model.FIXED_TERMS):
         for key in sorted(key for key in values if key == name or key.startswith(f"{name}_")):
             print(f"{key} = {values[key]:.6g}")

@@ -24,6 +24,9 @@ module wheeltrim_model(inp, inn, outp, outn, vcm);
     // One card covers every code. Each term that moves with Vprog is a polynomial in d = vprog - vmid:
     // p(vprog) = p + p_1 d + p_2 d^2 (+ p_3 d^3 for Gm and the shape), with p its value at vmid.
     parameter real vmid = 0.335 from (0:inf);
+    // The fits hold from vprog_min to vprog_max. The equations do not use them, the testbenches check them.
+    parameter real vprog_min = 0 from [0:inf);
+    parameter real vprog_max = 1 from [0:inf);
 
     // transconductor, from block simulations: Gm, differential current over differential input, and
     // its shape over the swing

@@ -47,10 +47,12 @@ def points(fitted, codes=model.FIT_CODES):
 
 def test_one_card_follows_every_code():
     fitted = sweep()
+    assert model.fit_codes(fitted, RREF) == list(model.FIT_CODES)
     values = model.parameters(fitted, points(fitted), RREF)
     assert values["vmid"] == pytest.approx(model.tuning_vprog(fitted, model.MID_CODE, RREF))
     for code in range(32):
         vprog = model.tuning_vprog(fitted, code, RREF)
+        assert model.covers(values, code)
         assert model.card_vprog(values, code) == pytest.approx(vprog, abs=2e-4)
         assert model.evaluate(values, "gm", vprog) == pytest.approx(law(vprog), rel=1e-4)
         assert model.evaluate(values, "tau", vprog) == pytest.approx(lag(vprog), rel=0.02)
@@ -60,10 +62,21 @@ def test_one_card_follows_every_code():
     assert values["c2"] == pytest.approx(3.3e-12)
 
 
-def test_card_needs_every_fit_code():
+def test_card_needs_the_mid_code_and_three_points():
     fitted = sweep()
     with pytest.raises(ModelError):
-        model.parameters(fitted, points(fitted, model.FIT_CODES[:-1]), RREF)
+        model.parameters(fitted, points(fitted, (0, 8, 24, 31)), RREF)
+    with pytest.raises(ModelError):
+        model.parameters(fitted, points(fitted, (8, 16)), RREF)
+
+
+def test_card_stops_where_the_sweep_does():
+    # a Gm law that flattens leaves the top codes' tuning points beyond the sweep
+    fitted = sweep(lambda vprog: 1.05e-4 * np.tanh(vprog / 0.4))
+    codes = model.fit_codes(fitted, RREF)
+    assert codes[:4] == [0, 8, 16, 24] and codes[-1] < 31
+    values = model.parameters(fitted, points(fitted, codes), RREF)
+    assert model.covers(values, codes[-1]) and not model.covers(values, 31)
 
 
 def test_card_refuses_a_falling_gm_law():

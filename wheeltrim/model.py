@@ -11,7 +11,7 @@ from scipy.interpolate import CubicSpline
 from scipy.optimize import brentq
 
 from . import blocks, sim
-from .dac import KMID, RATIO
+from .dac import CODES, KMID, RATIO
 
 # tuning law of the design: the replica is a quarter of a cell and carries vref/R at k*vref
 WIDTH_RATIO = 4.0
@@ -24,7 +24,7 @@ TONE = 2.0e6  # the admittances are read near the cutoff, where they set Q
 FIT_CODES = (0, 8, 16, 24, 31)
 MID_CODE = 16
 LAW_DEGREE = 3  # Gm and the shape terms, from the DC sweep
-ADMITTANCE_DEGREE = 2  # tau, go and the capacitances, from the ac points at FIT_CODES
+ADMITTANCE_DEGREE = 2  # tau, go and the capacitances, from the ac points
 LAW_POINTS = 41
 # The law fit reaches this far beyond the Vprog of the end codes, where the sweep allows, so that a
 # part's offsets stay inside it.
@@ -124,15 +124,32 @@ def evaluate(values, name, vprog):
                for power in range(LAW_DEGREE + 1))
 
 
-def parameters(fitted, points, rref):
-    """One card for every code, from the sweep's fits and an ac point at each of FIT_CODES.
+def fit_codes(fitted, rref):
+    """FIT_CODES, with an end code whose tuning point lies beyond the sweep moved in to the last code
+    that the sweep reaches."""
+    reached = []
+    for code in range(CODES):
+        try:
+            tuning_vprog(fitted, code, rref)
+        except ModelError:
+            continue
+        reached.append(code)
+    if MID_CODE not in reached:
+        raise ModelError(f"the sweep does not reach the tuning point of code {MID_CODE}")
+    return sorted({min(max(code, reached[0]), reached[-1]) for code in FIT_CODES})
 
-    ``points`` maps each code of FIT_CODES to its (Vprog, SmallSignal).
+
+def parameters(fitted, points, rref):
+    """One card for every code, from the sweep's fits and an ac point at each code of fit_codes.
+
+    ``points`` maps each of those codes to its (Vprog, SmallSignal).
     """
-    if sorted(points) != sorted(FIT_CODES):
-        raise ModelError(f"the card needs an ac point at codes {FIT_CODES}, not {sorted(points)}")
+    codes = sorted(points)
+    if MID_CODE not in codes or len(codes) <= ADMITTANCE_DEGREE:
+        raise ModelError(f"the card needs code {MID_CODE} among at least {ADMITTANCE_DEGREE + 1} ac points, "
+                         f"not codes {codes}")
     vmid = points[MID_CODE][0]
-    vprogs = np.array([points[code][0] for code in FIT_CODES])
+    vprogs = np.array([points[code][0] for code in codes])
 
     # Gm and shape over the codes' Vprog range, and a margin inside the sweep
     if vprogs.min() < fitted.vprog[0] or vprogs.max() > fitted.vprog[-1]:
@@ -143,7 +160,7 @@ def parameters(fitted, points, rref):
     span = np.linspace(low, high, LAW_POINTS)
     samples = np.array([fitted.at(vprog) for vprog in span])
     values = {"kmid": KMID, "kstep": RATIO, "vref": blocks.VREF, "rref": rref, "width_ratio": WIDTH_RATIO,
-              "vmid": vmid}
+              "vmid": vmid, "vprog_min": low, "vprog_max": high}
     for column, name in zip((0, 2, 3, 4), LAW_TERMS):
         values.update(polynomial(name, span - vmid, samples[:, column], LAW_DEGREE))
     slope = np.polynomial.polynomial.polyder([values["gm"], values["gm_1"], values["gm_2"], values["gm_3"]])
@@ -151,10 +168,10 @@ def parameters(fitted, points, rref):
         raise ModelError(f"the fitted Gm law does not rise over Vprog {low:.3f} to {high:.3f} V")
 
     # admittances at the ac points
-    rows = [admittances(points[code][1]) for code in FIT_CODES]
+    rows = [admittances(points[code][1]) for code in codes]
     for name in ADMITTANCE_TERMS:
         values.update(polynomial(name, vprogs - vmid, [row[name] for row in rows], ADMITTANCE_DEGREE))
-    middle = rows[FIT_CODES.index(MID_CODE)]
+    middle = rows[codes.index(MID_CODE)]
     values.update({name: middle[name] for name in FIXED_TERMS})
     return values
 
@@ -172,10 +189,15 @@ def card_vprog(values, code, steps=40):
     return vprog
 
 
+def covers(values, code):
+    """Whether the card's tuning point at a code lies within the Vprog range of its fits."""
+    return values["vprog_min"] <= card_vprog(values, code) <= values["vprog_max"]
+
+
 def fit_points(corner, fitted, rref, temp=None, vdd=None, tag=""):
-    """{code: (Vprog, SmallSignal)} at each of FIT_CODES, one run after another."""
+    """{code: (Vprog, SmallSignal)} at each code of fit_codes, one run after another."""
     points = {}
-    for code in FIT_CODES:
+    for code in fit_codes(fitted, rref):
         vprog = tuning_vprog(fitted, code, rref)
         points[code] = vprog, blocks.small_signal(corner, vprog, TONE, temp, vdd, name=f"small_signal{tag}_code{code}")
     return points

@@ -194,7 +194,7 @@ def _condition_card(job):
     process, fitted, temp, vdd, tag = job
     shape, rref = fitted
     points = {}
-    for codes in guess_groups(model.FIT_CODES):
+    for codes in guess_groups(model.fit_codes(shape, rref)):
         guess = None
         if len(codes) > 1:
             middle = (codes[0] + codes[-1]) // 2
@@ -247,6 +247,8 @@ def _model_deck(title, cards, instances, analyses, name):
     lines += [f"Vcm vcm 0 {VCM}", "Vip drv_p2 vcm dc 0 ac 0.5", "Vin drv_n2 vcm dc 0 ac -0.5"]
     tags = []
     for tag, key, values in instances:
+        if not model.covers(cards[key], values["code"]):
+            raise PopulationError(f"{name}: code {values['code']} lies beyond the Vprog range of {card_name(key)}")
         settings = " ".join(f"{parameter}={value:.9g}" for parameter, value in values.items())
         lines += [*_fixture(tag),
                   f"N{tag} inp_{tag} inn_{tag} outp_{tag} outn_{tag} vcm {card_name(key)} {settings}",
