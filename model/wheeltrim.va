@@ -21,8 +21,8 @@ module wheeltrim_model(inp, inn, outp, outn, vcm);
     parameter real rref = 100e3 from (0:inf);
     parameter real width_ratio = 4 from (0:inf);
 
-    // One card covers every code. Each term that moves with Vprog is a polynomial in d = vprog - vmid:
-    // p(vprog) = p + p_1 d + p_2 d^2 (+ p_3 d^3 for Gm and the shape), with p its value at vmid.
+    // One card covers every code. Each term that moves with Vprog is a cubic in d = vprog - vmid,
+    // p(vprog) = p + p_1 d + p_2 d^2 + p_3 d^3, with p its value at vmid.
     parameter real vmid = 0.335 from (0:inf);
     // The fits hold from vprog_min to vprog_max. The equations do not use them, the testbenches check them.
     parameter real vprog_min = 0 from [0:inf);
@@ -51,15 +51,19 @@ module wheeltrim_model(inp, inn, outp, outn, vcm);
     parameter real tau = 0 from [0:inf);
     parameter real tau_1 = 0;
     parameter real tau_2 = 0;
+    parameter real tau_3 = 0;
     parameter real go = 0 from [0:inf);
     parameter real go_1 = 0;
     parameter real go_2 = 0;
+    parameter real go_3 = 0;
     parameter real cin = 0 from [0:inf);
     parameter real cin_1 = 0;
     parameter real cin_2 = 0;
+    parameter real cin_3 = 0;
     parameter real cout = 0 from [0:inf);
     parameter real cout_1 = 0;
     parameter real cout_2 = 0;
+    parameter real cout_3 = 0;
 
     // node capacitance a side: integrators, then the rest of each node's load
     parameter real c1 = 8.9e-12 from (0:inf);
@@ -67,9 +71,11 @@ module wheeltrim_model(inp, inn, outp, outn, vcm);
     parameter real cload1 = 0 from [0:inf);
     parameter real cload1_1 = 0;
     parameter real cload1_2 = 0;
+    parameter real cload1_3 = 0;
     parameter real cload2 = 0 from [0:inf);
     parameter real cload2_1 = 0;
     parameter real cload2_2 = 0;
+    parameter real cload2_3 = 0;
 
     // one part's mismatch
     (* type="instance" *) parameter real vos_rep = 0;
@@ -137,12 +143,12 @@ module wheeltrim_model(inp, inn, outp, outn, vcm);
         gm3 = (1 + dbeta3)*(law + slope*vos3);
         gm4 = (1 + dbeta4)*(law + slope*vos4);
 
-        lag = cubic(d, tau, tau_1, tau_2, 0);
-        gout = cubic(d, go, go_1, go_2, 0);
-        cgate = cubic(d, cin, cin_1, cin_2, 0);
-        cdrain = cubic(d, cout, cout_1, cout_2, 0);
-        load1 = cubic(d, cload1, cload1_1, cload1_2, 0);
-        load2 = cubic(d, cload2, cload2_1, cload2_2, 0);
+        lag = cubic(d, tau, tau_1, tau_2, tau_3);
+        gout = cubic(d, go, go_1, go_2, go_3);
+        cgate = cubic(d, cin, cin_1, cin_2, cin_3);
+        cdrain = cubic(d, cout, cout_1, cout_2, cout_3);
+        load1 = cubic(d, cload1, cload1_1, cload1_2, cload1_3);
+        load2 = cubic(d, cload2, cload2_1, cload2_2, cload2_3);
 
         // excess phase of each cell, a lag of tau on its input
         I(x1) <+ V(x1) - shape(V(inp, inn), b3, b5, b7);

@@ -55,19 +55,19 @@ def test_one_card_follows_every_code():
         assert model.covers(values, code)
         assert model.card_vprog(values, code) == pytest.approx(vprog, abs=2e-4)
         assert model.evaluate(values, "gm", vprog) == pytest.approx(law(vprog), rel=1e-4)
-        assert model.evaluate(values, "tau", vprog) == pytest.approx(lag(vprog), rel=0.02)
+        assert model.evaluate(values, "tau", vprog) == pytest.approx(lag(vprog), rel=0.005)
         assert model.evaluate(values, "go", vprog) == pytest.approx(1.5e-7 + 3e-7 * vprog, rel=1e-6)
         assert model.evaluate(values, "cin", vprog) == pytest.approx(4.6e-13 - 1e-13 * vprog, rel=1e-6)
     assert values["cload1"] == pytest.approx(1.3e-13)
     assert values["c2"] == pytest.approx(3.3e-12)
 
 
-def test_card_needs_the_mid_code_and_three_points():
+def test_card_needs_the_mid_code_and_four_points():
     fitted = sweep()
     with pytest.raises(ModelError):
         model.parameters(fitted, points(fitted, (0, 8, 24, 31)), RREF)
     with pytest.raises(ModelError):
-        model.parameters(fitted, points(fitted, (8, 16)), RREF)
+        model.parameters(fitted, points(fitted, (0, 8, 16)), RREF)
 
 
 def test_card_stops_where_the_sweep_does():

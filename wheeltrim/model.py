@@ -20,11 +20,10 @@ FIT_SWING = 0.9  # largest |vd| of the shape fit, 1.8 Vpp at a cell's input
 VALID_ERROR = 0.01  # the fit holds where it is within 1 % of the cell's current
 TONE = 2.0e6  # the admittances are read near the cutoff, where they set Q
 
-# One card covers every code: its terms are polynomials in vprog - vmid, with vmid the Vprog of MID_CODE
+# One card covers every code: its terms are cubics in vprog - vmid, with vmid the Vprog of MID_CODE
 FIT_CODES = (0, 8, 16, 24, 31)
 MID_CODE = 16
-LAW_DEGREE = 3  # Gm and the shape terms, from the DC sweep
-ADMITTANCE_DEGREE = 2  # tau, go and the capacitances, from the ac points
+DEGREE = 3
 LAW_POINTS = 41
 # The law fit reaches this far beyond the Vprog of the end codes, where the sweep allows, so that a
 # part's offsets stay inside it.
@@ -121,7 +120,7 @@ def evaluate(values, name, vprog):
     """A card's term at a Vprog, as the model evaluates it."""
     offset = vprog - values["vmid"]
     return sum(values.get(name if power == 0 else f"{name}_{power}", 0.0) * offset**power
-               for power in range(LAW_DEGREE + 1))
+               for power in range(DEGREE + 1))
 
 
 def fit_codes(fitted, rref):
@@ -145,8 +144,8 @@ def parameters(fitted, points, rref):
     ``points`` maps each of those codes to its (Vprog, SmallSignal).
     """
     codes = sorted(points)
-    if MID_CODE not in codes or len(codes) <= ADMITTANCE_DEGREE:
-        raise ModelError(f"the card needs code {MID_CODE} among at least {ADMITTANCE_DEGREE + 1} ac points, "
+    if MID_CODE not in codes or len(codes) <= DEGREE:
+        raise ModelError(f"the card needs code {MID_CODE} among at least {DEGREE + 1} ac points, "
                          f"not codes {codes}")
     vmid = points[MID_CODE][0]
     vprogs = np.array([points[code][0] for code in codes])
@@ -162,7 +161,7 @@ def parameters(fitted, points, rref):
     values = {"kmid": KMID, "kstep": RATIO, "vref": blocks.VREF, "rref": rref, "width_ratio": WIDTH_RATIO,
               "vmid": vmid, "vprog_min": low, "vprog_max": high}
     for column, name in zip((0, 2, 3, 4), LAW_TERMS):
-        values.update(polynomial(name, span - vmid, samples[:, column], LAW_DEGREE))
+        values.update(polynomial(name, span - vmid, samples[:, column], DEGREE))
     slope = np.polynomial.polynomial.polyder([values["gm"], values["gm_1"], values["gm_2"], values["gm_3"]])
     if not (np.polynomial.polynomial.polyval(span - vmid, slope) > 0).all():
         raise ModelError(f"the fitted Gm law does not rise over Vprog {low:.3f} to {high:.3f} V")
@@ -170,7 +169,7 @@ def parameters(fitted, points, rref):
     # admittances at the ac points
     rows = [admittances(points[code][1]) for code in codes]
     for name in ADMITTANCE_TERMS:
-        values.update(polynomial(name, vprogs - vmid, [row[name] for row in rows], ADMITTANCE_DEGREE))
+        values.update(polynomial(name, vprogs - vmid, [row[name] for row in rows], DEGREE))
     middle = rows[codes.index(MID_CODE)]
     values.update({name: middle[name] for name in FIXED_TERMS})
     return values
