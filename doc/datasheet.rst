@@ -124,9 +124,12 @@ Plots
 -----
 
 The plots are drawn by ``scripts/plot_datasheet.py`` from the same sign-off run as the table, at
-tt unless they say otherwise. In the trimmed cutoff against temperature, ss_cold and ss_hot
-coincide, because both trim the same process at 27 C and are judged at the same temperatures and
-supplies (and so do ff_cold and ff_hot). The model's trimmed cutoff from -40 to 125 C in 15 C steps
+tt unless they say otherwise. The cutoff against code is the exception. Its line is the model's
+cutoff at every code from the one card of the tt corner, and its points are the extracted core at
+codes 0, 8, 16, 24 and 31, both from ``signoff sim signoff/wheeltrim.toml model --corner tt`` at
+2581299, drawn with ``--only cutoff_code``. In the trimmed cutoff against temperature, ss_cold and
+ss_hot coincide, because both trim the same process at 27 C and are judged at the same temperatures
+and supplies (and so do ff_cold and ff_hot). The model's trimmed cutoff from -40 to 125 C in 15 C steps
 and its THD against output swing are records of ``make records`` (doc/records.rst).
 
 .. image:: plots/response.png

@@ -4,7 +4,8 @@ Behavioural model
 ``model/wheeltrim.va`` is a Verilog-A model of the whole filter with its tuning loop, compiled by
 OpenVAF (``make osdi``) and loaded by ngspice through OSDI. It is what the population, the long
 records and the datasheet's code sweep run on, because a transistor run of the whole filter takes
-minutes and the model's takes a fraction of a second.
+minutes and the model's takes a fraction of a second. One model card describes the filter at one
+corner for every trim code, so a customer needs one card per corner.
 
 Equations
 ---------
@@ -20,49 +21,92 @@ capacitance cin of the cells that it drives, its integrating capacitor (c1 or c2
 rest of its load (cload1, cload2: the common-mode amplifier's inputs and the wire loads). G1's input
 gates load the driver.
 
-The tuning loop is solved in closed form. The DAC gives k = 0.5 * 1.0215^(15.5 - code). The replica
-is a quarter of a cell (``width_ratio`` = 4) and the loop makes its differential current at k Vref
-equal to Vref/R, so
+Every one of these terms except c1 and c2 moves with Vprog, and so with the code. The lag moves
+most: at tt it falls from 4.25 ns at code 0 to 2.03 ns at code 31 (Results below). The card gives each
+term as a cubic in d = Vprog - vmid, where vmid is the Vprog of code 16 at the card's corner:
 
-    Gm_replica * k Vref * (1 - a3 (k Vref)^2 - ...) = Vref / rref,
-    Vprog = width_ratio * Gm_replica / beta - vos,
-    Gm = beta * (Vprog + vos)
+    p(Vprog) = p + p_1 d + p_2 d^2 + p_3 d^3
 
-for each cell. The tuning law (width ratio, tap law, Vref) is taken from the design. Only device
-behaviour comes from block simulations: beta and vos, the shape terms, tau, go, the capacitances and
-the reference resistor at the corner. A slip in the replica or the DAC therefore moves the
-transistors' cutoff and not the model's, and the model_cutoff row catches it (fault
-replica_three_fingers).
+The card parameter named after the term (``gm``, ``tau``) is its value at vmid, and ``gm_1``,
+``tau_2`` and so on are the coefficients.
 
-One part's mismatch enters through instance parameters: a VDS offset (vos1 to vos4, vos_rep) and a
-beta error (dbeta1 to dbeta4, dbeta_rep) per cell and replica, the selected tap pair's k error
-(kerr), the capacitors' side and common errors, the reference resistor's error and the sense path's
-error (drref, dsense). They are drawn in the population testbench (doc/population.rst).
+.. list-table::
+   :header-rows: 1
+
+   * - terms
+     - fitted to
+   * - gm (Gm), a3, a5, a7
+     - the DC sweep of one cell
+   * - tau, go, cin, cout, cload1, cload2
+     - ac points of one cell at the Vprog of codes 0, 8, 16, 24 and 31
+   * - c1, c2 (constant)
+     - the ac point at code 16
+
+The tuning loop is solved inside the model. The DAC gives k = 0.5 * 1.0215^(15.5 - code). The
+replica is a quarter of a cell (``width_ratio`` = 4) and the loop makes its differential current at
+k Vref equal to Vref/R, so Vprog is the root of
+
+    Gm(Vprog) * k Vref * (1 - a3 (k Vref)^2 - a5 (k Vref)^4 - a7 (k Vref)^6) = width_ratio * Vref / rref
+
+with the shape terms taken at Vprog too. The model takes 40 Newton steps from vmid. The step uses
+Gm's slope and leaves out how the shape terms move, so it needs a few more steps than a full Newton
+step would, and 40 are far more than the cards below need. Each cell then takes Gm and every other
+term at that Vprog.
+
+The tuning law (width ratio, tap law, Vref) is taken from the design. Only device behaviour comes
+from block simulations: Gm against Vprog, the shape terms, tau, go, the capacitances and the
+reference resistor at the corner. A slip in the replica or the DAC therefore moves the transistors'
+cutoff and not the model's, and the model_cutoff row catches it (fault replica_three_fingers).
+
+One part's mismatch enters through instance parameters. A cell or the replica with a VDS offset
+(vos1 to vos4, vos_rep) and a beta error (dbeta1 to dbeta4, dbeta_rep) takes
+
+    Gm_part = (1 + dbeta) (Gm(Vprog) + Gm'(Vprog) vos)
+
+which is the straight line beta (Vprog + Vos) that the mismatch measurement fits about each code's
+tuning point. The others are the selected tap pair's k error (kerr), the capacitors' side and common
+errors, the reference resistor's error and the sense path's error (drref, dsense). They are drawn in
+the population testbench (Model population, section Mismatch of the blocks).
 
 Parameters from block simulations
 ---------------------------------
 
-``benches/model.py`` (bench ``model``) and ``wheeltrim/model.py`` take every parameter at the corner
-that the bench runs at, and nothing is carried over from another run:
+``benches/model.py`` (testbench ``model``) and ``wheeltrim/model.py`` build one card at the corner
+that the testbench runs at, and nothing is carried over from another run:
 
 * a DC sweep of the extracted gm_cell with its outputs held at vcm, its input swept from 0 to 1 V
-  differential at Vprog from 0.15 to 0.75 V, and the reference rppd of tune_sense between its two
-  held nodes. An odd seventh-order fit over +-0.9 V gives Gm, a3, a5 and a7 at each Vprog, and the
-  tuning equation above, solved on the fit, gives the code's Vprog, beta and vos;
-* an ac point at 2 MHz and that Vprog: Gm's phase (tau), the input and output admittances (cin, go,
-  cout), and the integrator nodes of the top level with the cells taken out (c1, c2, cload1, cload2);
-* the whole filter on transistors at the same corner and code, with the same driver and ADC load as
-  the model.
+  differential at Vprog from 0.15 to 0.85 V in 50 mV steps, and the reference rppd of tune_sense
+  between its two held nodes. An odd seventh-order fit over +-0.9 V gives Gm, a3, a5 and a7 at each
+  swept Vprog, and the tuning equation above, solved on splines through them, gives each code's
+  Vprog. The cubics are least-squares fits to the splines at 41 points from 20 mV below code 0's
+  Vprog to 20 mV above code 31's, so that a part's offsets stay inside them;
+* an ac point at 2 MHz at the Vprog of codes 0, 8, 16, 24 and 31: Gm's phase (tau), the input and
+  output admittances (cin, go, cout), and the integrator nodes of the top level with the cells taken
+  out (c1, c2, cload1, cload2). Their cubics are least-squares fits to the five points;
+* the whole filter on transistors at the same corner and at codes 0, 8, 16, 24 and 31, with the same
+  driver and ADC load as the model.
 
-The bench prints the model's and the transistors' -3 dB points at codes 0, 16 and 31 and their
-difference, model.cutoff_error_pct, which the model_cutoff row holds to 2 %. It also writes the
-transistors' magnitude responses and the model's cutoff at every code for the datasheet.
+The card also carries the Vprog range of its DC cubics (``vprog_min``, ``vprog_max``). The
+equations do not use it. The model testbench fails when a code's tuning point lies outside it, and
+the population testbench stops when a part's instance falls outside it. At 125 C, on the two process
+draws of the population with the lowest rppd (-4.4 and -8.2 %), code 31 needs more Gm than the cell
+gives at 0.85 V, the top of the sweep. There the card is fitted up to the last code that the sweep
+reaches, and the end point of the ac fit moves in to that code. No part of the population is
+trimmed above code 21 (population testbench at tt, 2581299).
+
+The testbench prints the card, each code's Vprog from the sweep (``vprog_v``) and from the card
+(``card_vprog_v``), the model's and the transistors' -3 dB points at codes 0, 8, 16, 24 and 31, and
+their difference, model.cutoff_error_pct, which the model_cutoff row holds to 2 %. It also writes
+the transistors' magnitude responses and the card's cutoff at all 32 codes (``model_codes.csv``),
+from which the datasheet draws its cutoff against code.
 
 Results
 -------
 
-From the sign-off run of ``bash .ci/run`` in a clean clone at e84b09b (model testbench, every corner;
-the transistors are the extracted core):
+Every figure below comes from ``signoff sim signoff/wheeltrim.toml model --corner CORNER`` at
+2581299, one run per corner. The model's parameters come from block simulations of the extracted
+gm_cell and cmff, and the transistors are the extracted core (gm_cell and cmff from Magic's
+extraction, the other blocks as schematics).
 
 .. list-table::
    :header-rows: 1
@@ -80,11 +124,23 @@ the transistors are the extracted core):
      - 1.4370 MHz
      - +0.26 %
    * - tt
+     - 8
+     - 0.284 V
+     - 1.6934 MHz
+     - 1.6978 MHz
+     - +0.26 %
+   * - tt
      - 16
      - 0.335 V
      - 2.0028 MHz
-     - 2.0073 MHz
-     - +0.23 %
+     - 2.0071 MHz
+     - +0.22 %
+   * - tt
+     - 24
+     - 0.396 V
+     - 2.3700 MHz
+     - 2.3748 MHz
+     - +0.20 %
    * - tt
      - 31
      - 0.459 V
@@ -98,10 +154,22 @@ the transistors are the extracted core):
      - 1.2171 MHz
      - +0.29 %
    * - ss_cold
+     - 8
+     - 0.186 V
+     - 1.4294 MHz
+     - 1.4337 MHz
+     - +0.30 %
+   * - ss_cold
      - 16
      - 0.220 V
      - 1.6869 MHz
-     - 1.6918 MHz
+     - 1.6917 MHz
+     - +0.28 %
+   * - ss_cold
+     - 24
+     - 0.261 V
+     - 1.9932 MHz
+     - 1.9990 MHz
      - +0.29 %
    * - ss_cold
      - 31
@@ -113,20 +181,32 @@ the transistors are the extracted core):
      - 0
      - 0.371 V
      - 1.1590 MHz
-     - 1.1620 MHz
-     - +0.26 %
+     - 1.1622 MHz
+     - +0.28 %
+   * - ss_hot
+     - 8
+     - 0.437 V
+     - 1.3713 MHz
+     - 1.3736 MHz
+     - +0.17 %
    * - ss_hot
      - 16
      - 0.516 V
      - 1.6252 MHz
-     - 1.6280 MHz
-     - +0.18 %
+     - 1.6285 MHz
+     - +0.21 %
+   * - ss_hot
+     - 24
+     - 0.614 V
+     - 1.9292 MHz
+     - 1.9314 MHz
+     - +0.11 %
    * - ss_hot
      - 31
      - 0.744 V
      - 2.2345 MHz
-     - 2.2377 MHz
-     - +0.14 %
+     - 2.2380 MHz
+     - +0.16 %
    * - ff_cold
      - 0
      - 0.165 V
@@ -134,43 +214,73 @@ the transistors are the extracted core):
      - 1.7902 MHz
      - +0.17 %
    * - ff_cold
+     - 8
+     - 0.195 V
+     - 2.1090 MHz
+     - 2.1128 MHz
+     - +0.18 %
+   * - ff_cold
      - 16
      - 0.231 V
      - 2.4922 MHz
-     - 2.4967 MHz
+     - 2.4965 MHz
+     - +0.17 %
+   * - ff_cold
+     - 24
+     - 0.273 V
+     - 2.9480 MHz
+     - 2.9534 MHz
      - +0.18 %
    * - ff_cold
      - 31
      - 0.318 V
      - 3.4162 MHz
-     - 3.4218 MHz
+     - 3.4217 MHz
      - +0.16 %
    * - ff_hot
      - 0
      - 0.399 V
      - 1.7137 MHz
-     - 1.7170 MHz
-     - +0.20 %
+     - 1.7175 MHz
+     - +0.22 %
+   * - ff_hot
+     - 8
+     - 0.470 V
+     - 2.0286 MHz
+     - 2.0308 MHz
+     - +0.11 %
    * - ff_hot
      - 16
      - 0.553 V
      - 2.4046 MHz
-     - 2.4072 MHz
-     - +0.11 %
+     - 2.4079 MHz
+     - +0.14 %
+   * - ff_hot
+     - 24
+     - 0.658 V
+     - 2.8545 MHz
+     - 2.8554 MHz
+     - +0.03 %
    * - ff_hot
      - 31
      - 0.789 V
      - 3.3113 MHz
-     - 3.3084 MHz
-     - -0.09 %
+     - 3.3088 MHz
+     - -0.07 %
 
-The model errs high by 0.09 to 0.29 % everywhere, against the row's 2 %. With the replica's input
-devices planted at three fingers instead of two (fault replica_three_fingers), the transistors'
-cutoff falls by a third and the model's does not, so the same run reads 50.3 to 50.8 % at every
-corner and code and the fault is caught.
+The one card errs by -0.07 to +0.30 % at every corner and code, against the row's 2 %, and its
+own tuning point lies within 0.23 mV of the sweep's. With the replica's input devices
+planted at three fingers instead of two (fault replica_three_fingers, the same command at tt on a
+copy at 2581299 with the fault's patch), the transistors' cutoff falls by a third and the model's
+does not, so the run reads 50.38 to 50.71 % at the five codes and the fault is caught.
 
-The valid swing that the bench prints is where the shape fit stays within 1 % of the cell's DC
+Up to 777a486 the card was built for one code, with every term read at that code's Vprog. Each such
+card met its own code within 0.3 %, but the datasheet's code sweep drawn from the code 16 card read
+2.03 % high at code 31 and 0.97 % low at code 0 at tt (the same command at 777a486), because tau kept
+its code 16 value of 2.98 ns.
+
+The valid swing that the testbench prints is where the shape fit stays within 1 % of the cell's DC
 current. That is not a THD bound: at ss_hot the model's THD follows the transistors' to 1.2 Vpp
-and reads 8.5 dB too good at 1.6 Vpp (doc/records.rst, section THD against output swing), because
+and reads 8.5 dB too good at 1.6 Vpp (Model records, section THD against output swing), because
 the held-output sweep cannot show what the outputs' own swing does to the cells and the
 common-mode loops.

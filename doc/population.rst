@@ -26,8 +26,9 @@ flat-band voltage, mobility and oxide thickness. The testbench takes ten draws (
 Parts 1 to 20 sit on the first draw, parts 21 to 40 on the second, and so on.
 
 Every draw gets its own block simulations, exactly as the model testbench makes them for a corner:
-a transfer fit of gm_cell and the reference resistor at each of the nine conditions, and a
-small-signal card at every code that a part of that draw uses there. The testbench checks that a
+a transfer fit of gm_cell and the reference resistor at each of the nine conditions, and one model
+card there for every code, with its ac points at codes 0, 8, 16, 24 and 31 (Behavioural model,
+section Parameters from block simulations). The testbench checks that a
 draw is the same at every condition. Its reference resistor and its first integrator, taken over the
 typical process's, must not move by more than 0.1 % between conditions, or the run stops.
 
@@ -154,7 +155,7 @@ Trim and judgement
 
 The tester is simulated as the production procedure describes it. ``production.next_codes`` names
 the codes to read, pass by pass, and each part is read at the procedure's tone with the model card of
-that code, its process, 27 C and 3.3 V. The gain and phase of the output over the source's tone
+its process at 27 C and 3.3 V. The gain and phase of the output over the source's tone
 become a reading, ``production.add_noise`` adds the stated reading noise with seed 8100 plus the part
 number, and ``production.choose`` returns the code or refuses. A refused part is a loss.
 
@@ -167,9 +168,8 @@ sweeps the nominal model on the typical process at every code, takes its shape t
 ``make trim-design`` takes the transistors', and moves the whole design shape by the difference
 (``production.moved``). The model's parts are then read as the tester reads the transistors.
 
-Each part is then judged at its code at -40, 27 and 125 C by 3.0, 3.3 and 3.6 V. The cards come from
-its process's block simulations at that condition, one small-signal run per code that any part of
-the draw uses, and the part takes its own mismatch at that temperature. The cutoff is the point 3 dB
+Each part is then judged at its code at -40, 27 and 125 C by 3.0, 3.3 and 3.6 V, with its process's
+card at that condition and its own mismatch at that temperature. The cutoff is the point 3 dB
 below the gain at 1 kHz, read on a sweep from 0.6 to 6 MHz at 200 points a decade. A part passes when
 all nine cutoffs lie within 1.92 to 2.08 MHz (+-4 %), and the narrow yield asks for 1.94 to 2.06 MHz
 (+-3 %). Two more sets of codes are judged the same way. The untrimmed set holds every part at code
@@ -491,6 +491,59 @@ and to 125 C by -2.18 % (sigma 0.23 %) and -2.25 % (sigma 0.23 %). At 3.0 V the 
 parts drift by +1.52 % (sigma 0.27 %) and -2.32 % (sigma 0.25 %) (the CI run at 249d00b, the same
 parts and procedure as 13d2b11). The drift sigmas agree within 0.02 %, and the model's mean drift
 lies 0.02 to 0.12 % beyond the transistors' to -40 C and 0.07 to 0.14 % beyond to 125 C.
+
+One card per condition
+~~~~~~~~~~~~~~~~~~~~~~
+
+The runs above built a model card per code, with the lag, the output conductance and the node loads
+read at that code's nominal Vprog. Since 2581299 every condition of every draw has one card for all
+codes (Behavioural model), and each part's terms follow the Vprog that its own loop sets. A part
+whose replica or sense path pushes Vprog up by a few millivolts now also gets the shorter lag of that
+Vprog, which moves its cutoff at code 16 by up to +-0.14 % (sigma 0.056 %) against the card per
+code. The table sets the two runs of ``signoff sim signoff/wheeltrim.toml population --corner tt``
+side by side, at 777a486 (card per code) and 2581299 (one card), both with the same parts and
+production trim.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - figure
+     - card per code
+     - one card
+   * - yield +-4 % after trim, process draws
+     - 100 %
+     - 100 %
+   * - yield +-3 % after trim, process draws
+     - 87.5 %
+     - 87 %
+   * - yield +-4 % untrimmed, process draws
+     - 24.5 %
+     - 24.5 %
+   * - yield +-4 % after trim, typical
+     - 100 %
+     - 100 %
+   * - yield +-3 % after trim, typical
+     - 89 %
+     - 89 %
+   * - yield +-4 % untrimmed, typical
+     - 91.5 %
+     - 92.5 %
+   * - cutoff after trim, process draws
+     - 1.9317 to 2.0711 MHz
+     - 1.9282 to 2.0708 MHz
+   * - code errors, process draws (worst cost)
+     - 21 (0.70 %)
+     - 26 (0.86 %)
+   * - code errors, typical (worst cost)
+     - 2 (0.10 %)
+     - 5 (0.19 %)
+   * - law bend mean, typical
+     - +0.0062
+     - +0.0062
+
+The yields hold. The code errors grow because the lag now moves with each part's Vprog, which one
+tone cannot read, the same limit that the process draws show (section Law against the transistors).
 
 Limits and what was not run
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~

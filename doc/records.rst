@@ -3,11 +3,13 @@ Model records
 
 The Verilog-A model of the filter runs in seconds where the transistor filter takes minutes, so it
 carries the records that are too long for CI: THD over a range of output swings, a spectrum of many
-periods and the trimmed cutoff at every temperature and supply. Each record takes its model card at
-its own condition from block simulations of the extracted gm_cell (a DC sweep of one held cell at
-13 values of Vprog for the shape of its transfer, and an ac point at the trimmed code's Vprog for
-Gm's phase, the output conductance and the node loads). The model sits between the testbench's
-100 Ohm driver and the 0.5 pF ADC load, as the transistor filter does.
+periods and the trimmed cutoff at every temperature and supply. Each record takes the model card of
+its own condition, built from block simulations of the extracted gm_cell as the model testbench
+builds it for a corner (Behavioural model, section Parameters from block simulations), and one card
+serves every code read at that condition. The records below were run at b346893, before the card
+covered every code. Each code then took a card of its own, with the ac point at that code's Vprog.
+The model sits between the testbench's 100 Ohm driver and the 0.5 pF ADC load, as the transistor
+filter does.
 
 ``make records`` runs the benches of ``records/records.toml``, which is kept out of ``signoff/`` so
 that CI does not run them, writes each run's output to ``build/records_RUN.txt`` and its data to
@@ -51,7 +53,7 @@ Trim
 ----
 
 Each record trims the model as the tester would trim a part, at 27 C and 3.3 V at the record's
-process corner, each code read with its own card and with the transistor testbench's reading noise
+process corner, with the card of that condition and with the transistor testbench's reading noise
 and seed. The records below were run at b346893, when the procedure read a 1.5 MHz tone at codes 0,
 8, 16, 24 and 31. They were not run again with the reworked procedure (0.5 MHz tone, read against the
 transistors' design shape, Production trim notes). That procedure reads the model against the

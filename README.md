@@ -61,7 +61,9 @@ five corners are tt (3.3 V, 27 C), ss_cold and ss_hot (3.0 V, -40 and 125 C, slo
 ff_cold and ff_hot (3.6 V, -40 and 125 C, fast passives). Mismatch rows use fixed-seed samples at tt.
 The trim and thd testbenches trim each part with the production procedure at 27 C and 3.3 V, and
 the trim testbench judges it at 3.0 and 3.6 V and at -40, 27 and 125 C. model_cutoff compares the
-Verilog-A model with the extracted core at codes 0, 16 and 31. The table was printed by
+Verilog-A model with the extracted core at codes 0, 16 and 31. Since 2581299 the model testbench
+builds one card per corner for every code and judges it at codes 0, 8, 16, 24 and 31, where it
+reads 0.03 to 0.30 % (Behavioural model notes, section Results). The table was printed by
 `scripts/results_table.py` from that run's report. Rows after model_cutoff are the project's own,
 from the design review. The datasheet's electrical table (`doc/datasheet.rst`) lists the same rows
 with their conditions, limits and sources.
