@@ -544,6 +544,8 @@ production trim.
 
 The yields hold. The code errors grow because the lag now moves with each part's Vprog, which one
 tone cannot read, the same limit that the process draws show (section Law against the transistors).
+With at most two ngspice processes at a time, the run took 6.3 minutes of wall time at 2581299
+against 4.5 minutes at 777a486, because every condition of every draw now takes five ac points.
 
 Limits and what was not run
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
