@@ -118,7 +118,8 @@ module wheeltrim_model(inp, inn, outp, outn, vcm);
         target = width_ratio*vref*(1 + dsense)/(rref*(1 + drref));
 
         // Vprog of the loop by Newton's method from vmid. The step leaves out how the shape terms
-        // move with Vprog, which only slows it a little, so a fixed count of steps is taken.
+        // move with Vprog, so it needs a few more steps. Eight settle every sign-off corner's card,
+        // and 40 are taken.
         vprog = vmid;
         for (step = 0; step < 40; step = step + 1) begin
             d = vprog - vmid;
