@@ -1,0 +1,188 @@
+#!/usr/bin/env python3
+"""The regulated cascodes and followers of gm_replica and cmff on their own loads, in every reachable state."""
+
+import math
+import re
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from wheeltrim import sim  # noqa: E402
+from cell import states  # noqa: E402
+
+# Copies of the replica stay within this of the real one's DC point, or the bench stops.
+OFFSET_LIMIT_MV = {"s_offset_mv": 1.0, "drive_offset_mv": 10.0}
+
+# A copy of the tuning loop, wired as in tune, with a 0 V probe in each replica drain.
+# Its Vprog is a buffered copy of the real one, so the tuning loop is open in the copy and only the
+# inner loops act. The amplifier still drives the filter capacitor of its own tune_sense.
+REPLICA = """
+Xr{name} vdd 0 vtp_copy vtn_copy r{name}_ib_pin r{name}_s_pin {vprog} nbias pbias gm_replica
+Vr{name}_s r{name}_s_pin r{name}_s dc 0
+Vr{name}_ib r{name}_ib_pin r{name}_ib dc 0
+Xr{name}_sense vdd 0 vrefp r{name}_s r{name}_ib r{name}_drive nbias tune_sense
+Xr{name}_amp vdd 0 r{name}_s vrefn r{name}_drive pbias nbias tune_amp
+"""
+
+# A copy of cmff with the M3 gates of the core's four cells on its pcm. Their outputs are held at vcm
+# and their M4 gates at a copy of pcm, so only the M3 gates load the line.
+CMFF = "Xc{name} vdd 0 hold {vprog} c{name}_pcm ncm_copy nbias pbias cmff\n" + "".join(
+    f"Xc{{name}}_m3_{index} vdd 0 hold hold hold hold {{vprog}} c{{name}}_pcm pcm_copy nbias pbias gm_cell\n"
+    for index in range(4))
+
+CIRCUIT = """
+.param vcm0=1.65 vref=1.0
+Vdd vdd 0 {vdd}
+Vrp vrp_src 0 {vcm0+vref/2}
+Vrn vrn_src 0 {vcm0-vref/2}
+Rrp vrp_src vrefp 50
+Rrn vrn_src vrefn 50
+Ib vdd ibias 10u
+Rib vdd ibias 20meg
+
+* static trim code, 1 kOhm register outputs
+Vt0 t0_src 0 0
+Vt1 t1_src 0 0
+Vt2 t2_src 0 0
+Vt3 t3_src 0 0
+Vt4 t4_src 0 0
+Rt0 t0_src trim0 1k
+Rt1 t1_src trim1 1k
+Rt2 t2_src trim2 1k
+Rt3 t3_src trim3 1k
+Rt4 t4_src trim4 1k
+
+Xbias vdd 0 ibias nbias pbias bias_gen
+Xtune vdd 0 vrefp vrefn trim0 trim1 trim2 trim3 trim4 vcm vprog vprog nbias pbias tune
+Xcmff vdd 0 vcm vprog pcm ncm nbias pbias cmff
+
+* buffered copies of the real nodes
+Ehold hold 0 vcm 0 1
+Evprog vprog_copy 0 vprog 0 1
+Etp vtp_copy 0 xtune.vtp 0 1
+Etn vtn_copy 0 xtune.vtn 0 1
+Epcm pcm_copy 0 pcm 0 1
+Encm ncm_copy 0 ncm 0 1
+Vprobe vprog_ac vprog_copy dc 0 ac 1m
+
+* replica, test currents into M1A's and M1B's drains, and Vprog
+@REPLICA_A@
+Ira 0 xra.da dc 0 ac 1u
+@REPLICA_B@
+Irb 0 xrb.db dc 0 ac 1u
+@REPLICA_F@
+
+* cmff, test currents into M1C's drain and into pcm, and Vprog
+@CMFF_I@
+Ici 0 xci.dc dc 0 ac 1u
+@CMFF_Z@
+Icz 0 cz_pcm dc 0 ac 1u
+@CMFF_F@
+
+* Idle schematic transistors whose VDS are the offsets of a copy's DC point from the real one. After the
+* ac analysis node voltages are small-signal values, so these are read as device quantities.
+Es s_offset 0 ra_s xtune.s 1
+XSPROBE s_offset 0 0 0 sg13_hv_nmos w=1u l=1u
+Ed drive_offset 0 ra_drive vprog 1
+XDPROBE drive_offset 0 0 0 sg13_hv_nmos w=1u l=1u
+"""
+
+# Closed-loop transfers with unity or flat gain at 1 kHz, each judged by its peak over that value.
+# cmff's pcm net also holds its diode inside the drawn block, so no series probe reaches the cascode's
+# current. It is the pcm voltage over the node's impedance, both from copies with the whole load.
+TRANSFERS = {
+    "replica_cascode_s": "mag(i(vra_s))",
+    "replica_cascode_ib": "mag(i(vrb_ib))",
+    "replica_track_a": "mag(v(xrf.da)/v(xrf.x))",
+    "replica_track_b": "mag(v(xrf.db)/v(xrf.x))",
+    "replica_follower": "mag(v(xrf.x)/v(vprog_ac))",
+    "replica_vprog_a": "mag(v(xrf.da)/v(vprog_ac))",
+    "replica_vprog_b": "mag(v(xrf.db)/v(vprog_ac))",
+    "cmff_cascode": "mag(v(ci_pcm)/v(cz_pcm))",
+    "cmff_track": "mag(v(xcf.dc)/v(xcf.xc))",
+    "cmff_follower": "mag(v(xcf.xc)/v(vprog_ac))",
+    "cmff_vprog": "mag(v(xcf.dc)/v(vprog_ac))",
+}
+
+MEASURE = """let {name} = {expression}
+meas ac {name}_low find {name} at=1e3
+meas ac {name}_high max {name}
+let {name}_db = db({name}_high/{name}_low)
+print {name}_db
+"""
+
+STATE = """
+echo state code {code} vdd {vdd} temp {temp}
+alter vdd dc={vdd}
+{pins}
+option temp={temp}
+ac dec 20 1e3 1e9
+let s_offset_mv = 1000*@n.xsprobe.nsg13_hv_nmos[vds]
+let drive_offset_mv = 1000*@n.xdprobe.nsg13_hv_nmos[vds]
+print s_offset_mv drive_offset_mv
+{measures}destroy all
+"""
+
+
+def circuit():
+    text = CIRCUIT
+    for tag, block in {"REPLICA_A": REPLICA.format(name="a", vprog="vprog_copy"),
+                       "REPLICA_B": REPLICA.format(name="b", vprog="vprog_copy"),
+                       "REPLICA_F": REPLICA.format(name="f", vprog="vprog_ac"),
+                       "CMFF_I": CMFF.format(name="i", vprog="vprog_copy"),
+                       "CMFF_Z": CMFF.format(name="z", vprog="vprog_copy"),
+                       "CMFF_F": CMFF.format(name="f", vprog="vprog_ac")}.items():
+        text = text.replace(f"@{tag}@", block.strip())
+    return text
+
+
+def results(log):
+    """[(state, {name: value})] in the order of the log. A missing or failed measure raises."""
+    failed = re.search(r"(?mi)^\s*(?:error|.*failed!)", log)
+    if failed:
+        raise sim.SimulationError(f"a measure failed: {failed[0].strip()}")
+
+    found = []
+    names = [*OFFSET_LIMIT_MV, *(f"{name}_db" for name in TRANSFERS)]
+    for block in re.split(r"(?m)^(?=state code )", log)[1:]:
+        state = block.splitlines()[0].strip()
+        figures = {}
+        for name in names:
+            match = re.search(rf"(?m)^{name}\s*=\s*(\S+)\s*$", block)
+            value = float(match[1]) if match else math.nan
+            if not math.isfinite(value):
+                raise sim.SimulationError(f"{state}: {name} found nothing")
+            figures[name] = value
+        for name, limit in OFFSET_LIMIT_MV.items():
+            if abs(figures[name]) > limit:
+                raise sim.SimulationError(f"{state}: the replica copy is {figures[name]:.3g} mV off ({name})")
+        found.append((state, figures))
+    return found
+
+
+def main():
+    corner = sim.Corner()
+    chosen = states(corner)
+    measures = "".join(MEASURE.format(name=name, expression=expression) for name, expression in TRANSFERS.items())
+    body = []
+    for code, vdd, temp in chosen:
+        pins = "\n".join(f"alter vt{bit} dc={vdd * (code >> bit & 1):g}" for bit in range(5))
+        body.append(STATE.format(code=code, vdd=f"{vdd:g}", temp=f"{temp:g}", pins=pins, measures=measures))
+    text = "\n".join([f"* gm_replica and cmff inner loops at {corner.name}", corner.header_at(),
+                      f'.include "{corner.netlist}"', f'.include "{sim.ROOT / "netlists" / "tune.spice"}"',
+                      f".param vdd={corner.vdd:g}", circuit(), ".control", *body, ".endc", ".end", ""])
+    log = sim.run(corner, "inner_loops", text)
+
+    found = results(log)
+    if len(found) != len(chosen):
+        raise sim.SimulationError(f"{len(found)} of {len(chosen)} states printed their figures")
+    for state, figures in found:
+        print(f"# {state}, DC offsets of the replica copy: s {figures['s_offset_mv']:.3g} mV, "
+              f"amplifier output {figures['drive_offset_mv']:.3g} mV")
+        for name in TRANSFERS:
+            print(f"peaking_db = {figures[name + '_db']:.6g}  # {name}")
+
+
+if __name__ == "__main__":
+    sim.bench_main(main, "inner_loops")
