@@ -73,33 +73,44 @@ Ira 0 xra.da dc 0 ac 1u
 Irb 0 xrb.db dc 0 ac 1u
 @REPLICA_F@
 
-* cmff, test currents into M1C's drain and into pcm, and Vprog
-@CMFF_I@
-Ici 0 xci.dc dc 0 ac 1u
-@CMFF_Z@
-Icz 0 cz_pcm dc 0 ac 1u
+* the cell testbench's transfers, drains held at the real s and ib
+Es s_copy 0 xtune.s 0 1
+Eib ib_copy 0 xtune.ib 0 1
+Xrha vdd 0 vtp_copy vtn_copy rha_ib rha_s vprog_copy nbias pbias gm_replica
+Vrha_s rha_s s_copy dc 0
+Vrha_ib rha_ib ib_copy dc 0
+Irha 0 xrha.da dc 0 ac 1u
+Xrhb vdd 0 vtp_copy vtn_copy rhb_ib rhb_s vprog_copy nbias pbias gm_replica
+Vrhb_s rhb_s s_copy dc 0
+Vrhb_ib rhb_ib ib_copy dc 0
+Irhb 0 xrhb.db dc 0 ac 1u
+
+* cmff, Vprog with the whole pcm load, and a test current into M1C's drain with pcm held
 @CMFF_F@
+Xch vdd 0 hold vprog_copy ch_pcm ncm_copy nbias pbias cmff
+Vch_pcm ch_pcm pcm_copy dc 0
+Ich 0 xch.dc dc 0 ac 1u
 
 * Idle schematic transistors whose VDS are the offsets of a copy's DC point from the real one. After the
 * ac analysis node voltages are small-signal values, so these are read as device quantities.
-Es s_offset 0 ra_s xtune.s 1
+Eso s_offset 0 ra_s xtune.s 1
 XSPROBE s_offset 0 0 0 sg13_hv_nmos w=1u l=1u
-Ed drive_offset 0 ra_drive vprog 1
+Edo drive_offset 0 ra_drive vprog 1
 XDPROBE drive_offset 0 0 0 sg13_hv_nmos w=1u l=1u
 """
 
-# Closed-loop transfers with unity or flat gain at 1 kHz, each judged by its peak over that value.
-# cmff's pcm net also holds its diode inside the drawn block, so no series probe reaches the cascode's
-# current. It is the pcm voltage over the node's impedance, both from copies with the whole load.
+# Closed-loop transfers with unity or flat gain at 1 kHz, each judged by its peak over that value
 TRANSFERS = {
     "replica_cascode_s": "mag(i(vra_s))",
     "replica_cascode_ib": "mag(i(vrb_ib))",
+    "replica_cascode_held_a": "mag(i(vrha_s))",
+    "replica_cascode_held_b": "mag(i(vrhb_ib))",
     "replica_track_a": "mag(v(xrf.da)/v(xrf.x))",
     "replica_track_b": "mag(v(xrf.db)/v(xrf.x))",
     "replica_follower": "mag(v(xrf.x)/v(vprog_ac))",
     "replica_vprog_a": "mag(v(xrf.da)/v(vprog_ac))",
     "replica_vprog_b": "mag(v(xrf.db)/v(vprog_ac))",
-    "cmff_cascode": "mag(v(ci_pcm)/v(cz_pcm))",
+    "cmff_cascode_held": "mag(i(vch_pcm))",
     "cmff_track": "mag(v(xcf.dc)/v(xcf.xc))",
     "cmff_follower": "mag(v(xcf.xc)/v(vprog_ac))",
     "cmff_vprog": "mag(v(xcf.dc)/v(vprog_ac))",
@@ -130,8 +141,6 @@ def circuit():
     for tag, block in {"REPLICA_A": REPLICA.format(name="a", vprog="vprog_copy"),
                        "REPLICA_B": REPLICA.format(name="b", vprog="vprog_copy"),
                        "REPLICA_F": REPLICA.format(name="f", vprog="vprog_ac"),
-                       "CMFF_I": CMFF.format(name="i", vprog="vprog_copy"),
-                       "CMFF_Z": CMFF.format(name="z", vprog="vprog_copy"),
                        "CMFF_F": CMFF.format(name="f", vprog="vprog_ac")}.items():
         text = text.replace(f"@{tag}@", block.strip())
     return text

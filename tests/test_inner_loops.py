@@ -35,8 +35,8 @@ def test_missing_figure_raises():
 
 
 def test_failed_measure_raises():
-    log = state_log(0).replace("cmff_cascode_high           =  1.02e+00 at=  6.3e+06",
-                               "meas ac cmff_cascode_high max cmff_cascode failed!")
+    log = state_log(0).replace("cmff_cascode_held_high           =  1.02e+00 at=  6.3e+06",
+                               "meas ac cmff_cascode_held_high max cmff_cascode_held failed!")
     with pytest.raises(sim.SimulationError, match="failed"):
         inner_loops.results(log)
 
