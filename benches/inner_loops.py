@@ -11,8 +11,27 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from wheeltrim import sim  # noqa: E402
 from cell import states  # noqa: E402
 
-# Copies of the replica stay within this of the real one's DC point, or the bench stops.
-OFFSET_LIMIT_MV = {"s_offset_mv": 1.0, "drive_offset_mv": 10.0}
+# Each copy's DC point against the real one's: node, real node, largest offset in mV
+OFFSETS = {
+    "s_a": ("ra_s", "xtune.s", 1.0),
+    "s_b": ("rb_s", "xtune.s", 1.0),
+    "s_f": ("rf_s", "xtune.s", 1.0),
+    "drive_a": ("ra_drive", "vprog", 10.0),
+    "drive_b": ("rb_drive", "vprog", 10.0),
+    "drive_f": ("rf_drive", "vprog", 10.0),
+    "da_a": ("xra.da", "xtune.xreplica.da", 1.0),
+    "db_b": ("xrb.db", "xtune.xreplica.db", 1.0),
+    "da_f": ("xrf.da", "xtune.xreplica.da", 1.0),
+    "db_f": ("xrf.db", "xtune.xreplica.db", 1.0),
+    "da_held": ("xrha.da", "xtune.xreplica.da", 1.0),
+    "db_held": ("xrhb.db", "xtune.xreplica.db", 1.0),
+    "dc_f": ("xcf.dc", "xcmff.dc", 1.0),
+    "dc_held": ("xch.dc", "xcmff.dc", 1.0),
+}
+
+# Transient operating points to try in turn on a state whose operating point fails. The first is the
+# project's own. The larger copies make the 20 ns transient stall on a few states (ff_cold, code 9).
+OPERATING_POINTS = ["optran 0 0 0 20n 20u 0", "optran 0 0 0 10n 20u 0", "optran 0 1 1 5n 20u 0"]
 
 # A copy of the tuning loop, wired as in tune, with a 0 V probe in each replica drain.
 # Its Vprog is a buffered copy of the real one, so the tuning loop is open in the copy and only the
@@ -93,10 +112,7 @@ Ich 0 xch.dc dc 0 ac 1u
 
 * Idle schematic transistors whose VDS are the offsets of a copy's DC point from the real one. After the
 * ac analysis node voltages are small-signal values, so these are read as device quantities.
-Eso s_offset 0 ra_s xtune.s 1
-XSPROBE s_offset 0 0 0 sg13_hv_nmos w=1u l=1u
-Edo drive_offset 0 ra_drive vprog 1
-XDPROBE drive_offset 0 0 0 sg13_hv_nmos w=1u l=1u
+@OFFSETS@
 """
 
 # Closed-loop transfers with unity or flat gain at 1 kHz, each judged by its peak over that value
@@ -129,68 +145,98 @@ alter vdd dc={vdd}
 {pins}
 option temp={temp}
 ac dec 20 1e3 1e9
-let s_offset_mv = 1000*@n.xsprobe.nsg13_hv_nmos[vds]
-let drive_offset_mv = 1000*@n.xdprobe.nsg13_hv_nmos[vds]
-print s_offset_mv drive_offset_mv
 {measures}destroy all
 """
 
 
 def circuit():
     text = CIRCUIT
+    offsets = "\n".join(f"Eoffset_{name} offset_{name} 0 {node} {real} 1\n"
+                         f"Xoffset_{name} offset_{name} 0 0 0 sg13_hv_nmos w=1u l=1u" for name, (node, real, _) in OFFSETS.items())
     for tag, block in {"REPLICA_A": REPLICA.format(name="a", vprog="vprog_copy"),
                        "REPLICA_B": REPLICA.format(name="b", vprog="vprog_copy"),
                        "REPLICA_F": REPLICA.format(name="f", vprog="vprog_ac"),
-                       "CMFF_F": CMFF.format(name="f", vprog="vprog_ac")}.items():
+                       "CMFF_F": CMFF.format(name="f", vprog="vprog_ac"),
+                       "OFFSETS": offsets}.items():
         text = text.replace(f"@{tag}@", block.strip())
     return text
 
 
-def results(log):
-    """[(state, {name: value})] in the order of the log. A missing or failed measure raises."""
-    failed = re.search(r"(?mi)^\s*(?:error|.*failed!)", log)
-    if failed:
-        raise sim.SimulationError(f"a measure failed: {failed[0].strip()}")
+def measures():
+    lines = [f"let offset_{name}_mv = 1000*@n.xoffset_{name}.nsg13_hv_nmos[vds]\nprint offset_{name}_mv"
+             for name in OFFSETS]
+    lines += [MEASURE.format(name=name, expression=expression) for name, expression in TRANSFERS.items()]
+    return "\n".join(lines) + "\n"
 
-    found = []
-    names = [*OFFSET_LIMIT_MV, *(f"{name}_db" for name in TRANSFERS)]
+
+def results(log):
+    """{state line: its figures, or None where its run failed}, in the order of the log.
+
+    A copy off the real DC point raises, because then the figures belong to another circuit.
+    """
+    names = [*(f"offset_{name}_mv" for name in OFFSETS), *(f"{name}_db" for name in TRANSFERS)]
+    found = {}
     for block in re.split(r"(?m)^(?=state code )", log)[1:]:
         state = block.splitlines()[0].strip()
         figures = {}
         for name in names:
             match = re.search(rf"(?m)^{name}\s*=\s*(\S+)\s*$", block)
-            value = float(match[1]) if match else math.nan
-            if not math.isfinite(value):
-                raise sim.SimulationError(f"{state}: {name} found nothing")
-            figures[name] = value
-        for name, limit in OFFSET_LIMIT_MV.items():
-            if abs(figures[name]) > limit:
-                raise sim.SimulationError(f"{state}: the replica copy is {figures[name]:.3g} mV off ({name})")
-        found.append((state, figures))
+            figures[name] = float(match[1]) if match else math.nan
+        broken = re.search(r"(?mi)^\s*(?:error|.*failed!)|timestep too small", block)
+        if broken or not all(map(math.isfinite, figures.values())):
+            found[state] = None
+            continue
+        for name, (node, real, limit) in OFFSETS.items():
+            offset = figures[f"offset_{name}_mv"]
+            if abs(offset) > limit:
+                raise sim.SimulationError(f"{state}: {node} lies {offset:.3g} mV from {real}")
+        found[state] = figures
     return found
+
+
+def simulate(corner, chosen, operating_point, name):
+    """Figures of each state, or None where its operating point failed."""
+    body = [operating_point]
+    for code, vdd, temp in chosen:
+        pins = "\n".join(f"alter vt{bit} dc={vdd * (code >> bit & 1):g}" for bit in range(5))
+        body.append(STATE.format(code=code, vdd=f"{vdd:g}", temp=f"{temp:g}", pins=pins, measures=measures()))
+    text = "\n".join([f"* gm_replica and cmff inner loops at {corner.name}", corner.header_at(),
+                      f'.include "{corner.netlist}"', f'.include "{sim.ROOT / "netlists" / "tune.spice"}"',
+                      f".param vdd={corner.vdd:g}", circuit(), ".control", *body, ".endc", ".end", ""])
+    path = corner.folder / f"{name}.log"
+    path.unlink(missing_ok=True)
+    try:
+        log = sim.run(corner, name, text)
+    except sim.SimulationError:
+        if not path.exists():
+            raise
+        log = path.read_text()
+    found = results(log)
+    return [found.get(f"state code {code} vdd {vdd:g} temp {temp:g}") for code, vdd, temp in chosen]
 
 
 def main():
     corner = sim.Corner()
     chosen = states(corner)
-    measures = "".join(MEASURE.format(name=name, expression=expression) for name, expression in TRANSFERS.items())
-    body = []
-    for code, vdd, temp in chosen:
-        pins = "\n".join(f"alter vt{bit} dc={vdd * (code >> bit & 1):g}" for bit in range(5))
-        body.append(STATE.format(code=code, vdd=f"{vdd:g}", temp=f"{temp:g}", pins=pins, measures=measures))
-    text = "\n".join([f"* gm_replica and cmff inner loops at {corner.name}", corner.header_at(),
-                      f'.include "{corner.netlist}"', f'.include "{sim.ROOT / "netlists" / "tune.spice"}"',
-                      f".param vdd={corner.vdd:g}", circuit(), ".control", *body, ".endc", ".end", ""])
-    log = sim.run(corner, "inner_loops", text)
+    figures = [None] * len(chosen)
+    how = [""] * len(chosen)
+    for attempt, operating_point in enumerate(OPERATING_POINTS):
+        left = [index for index, found in enumerate(figures) if found is None]
+        if not left:
+            break
+        name = "inner_loops" if attempt == 0 else f"inner_loops_retry{attempt}"
+        for index, found in zip(left, simulate(corner, [chosen[index] for index in left], operating_point, name)):
+            figures[index], how[index] = found, operating_point
 
-    found = results(log)
-    if len(found) != len(chosen):
-        raise sim.SimulationError(f"{len(found)} of {len(chosen)} states printed their figures")
-    for state, figures in found:
-        print(f"# {state}, DC offsets of the replica copy: s {figures['s_offset_mv']:.3g} mV, "
-              f"amplifier output {figures['drive_offset_mv']:.3g} mV")
+    for (code, vdd, temp), found, operating_point in zip(chosen, figures, how):
+        state = f"state code {code} vdd {vdd:g} temp {temp:g}"
+        if found is None:
+            raise sim.SimulationError(f"{state}: no operating point with any of {OPERATING_POINTS}")
+        worst = max(OFFSETS, key=lambda name: abs(found[f"offset_{name}_mv"]))
+        note = "" if operating_point == OPERATING_POINTS[0] else f", operating point by {operating_point}"
+        print(f"# {state}, largest DC offset of a copy {found[f'offset_{worst}_mv']:.3g} mV ({worst}){note}")
         for name in TRANSFERS:
-            print(f"peaking_db = {figures[name + '_db']:.6g}  # {name}")
+            print(f"peaking_db = {found[name + '_db']:.6g}  # {name}")
 
 
 if __name__ == "__main__":
