@@ -94,6 +94,91 @@ Peaking, VDS error and gm5/gds1 move monotonically with Vprog across the codes (
 first-release cell), so the worst state of each set is one of its ends. The loops testbench runs at
 codes 31 and 0.
 
+Loops of the replica and cmff
+-----------------------------
+
+gm_replica has two regulated cascodes and one shared follower, and cmff has one cascode and its own
+follower. They are quarter-width copies of the cell's loops, but their cascodes drive other loads.
+The replica's outn goes into node s of tune_sense, which also holds the 99.9 kOhm reference
+resistor, the mirror's output and tune_amp's input gate. Its outp goes into the mirror's cascoded
+diode at ib. cmff's cascode drain is pcm, which holds cmff's own diode and the gates of the eight
+M3s in the core. The replica's two sides also run at different currents, because their gates sit at
+vcm + k Vref/2 and vcm - k Vref/2.
+
+The tuning loop is closed around the replica, so a transfer taken in place would mix it with the
+inner loops. The inner-loop testbench (bench inner_loops) therefore builds copies that run from
+buffered copies of the real nodes (vtp, vtn, Vprog, vcm, pcm and ncm) and share the real bias lines.
+A copy sees the tuning loop's DC point but none of its feedback. Each replica copy is wired to its
+own tune_sense and tune_amp as in tune, with a 0 V probe in each drain, and its amplifier still
+drives the sense's 1 pF filter capacitor. The loaded cmff copy carries four gm_cells on its pcm,
+with their outputs held at vcm and their M4 gates at a copy of pcm, so only the M3 gates load the
+line. The testbench stops if any copy's M1 drain, or a replica copy's s, lies more than 1 mV from
+the real node, or a replica copy's amplifier output more than 10 mV from Vprog. In practice the
+amplifier outputs lie within 0.011 mV and the other nodes closer still. The states are those of the
+cell testbench. The larger deck stalls the 20 ns transient operating point at ff_cold, code 9, so a
+state whose operating point fails is run again with a 10 ns one.
+
+Each figure is the peak of a closed-loop transfer over its value at 1 kHz, and the row
+inner_loop_stability holds every one to the cell's 1 dB.
+
+======================  ===========================================  ===============================
+transfer                input to output                              load
+======================  ===========================================  ===============================
+replica_cascode_s       test current into M1A's drain to the         tune_sense and tune_amp input
+                        current into s
+replica_cascode_ib      test current into M1B's drain to the         mirror diode at ib
+                        current into ib
+replica_cascode_held_a  the same two transfers with the drains       held, as in the cell testbench
+replica_cascode_held_b  held at the real s and ib
+replica_track_a, _b     x to da and db, during the Vprog transfer    tune_sense and tune_amp input
+replica_follower        Vprog to x                                   tune_sense and tune_amp input
+replica_vprog_a, _b     Vprog to da and db                           tune_sense and tune_amp input
+cmff_cascode_held       test current into M1C's drain to the         held
+                        current into pcm
+cmff_track              xc to dc, during the Vprog transfer          eight M3 gates
+cmff_follower           Vprog to xc                                  eight M3 gates
+cmff_vprog              Vprog to dc                                  eight M3 gates
+======================  ===========================================  ===============================
+
+x is the source of M5, so the drain follows x through the cascode loop alone, and the ratio of the
+two node voltages is that loop's closed-loop transfer with its real load. The current into s rolls
+off above a few MHz, because s is a 100 kOhm node with the amplifier's gate on it. That figure
+therefore hides the loop, and the held transfer of the same side shows it. cmff's diode shares the
+pcm net inside the drawn block, so no probe can reach the cascode's current with the load in place.
+Its held transfer is the cell testbench's, and the tracking and Vprog transfers carry the load.
+
+The figures do see the loops. With the compensation capacitors of both blocks cut to 3 um by 3 um
+at the cascode gates and 5 um by 5 um at the follower (on a scratch copy of the tt netlist, code
+31), every transfer peaked 1.4 to 5.6 dB, the tracking transfers included. With the cascode gates
+alone cut, the followers peaked too (1.3 to 4.8 dB), because a ringing cascode moves the current
+that M5 draws from x.
+
+The table gives the worst peaking in dB over each corner's states
+(``signoff sim signoff/wheeltrim.toml inner_loops --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2
+--samples 0`` at 320bfc2, gm_cell and cmff extracted, the tuning loop's blocks as schematics).
+
+======================  =====  =======  ======  =======  ======
+transfer                tt     ss_cold  ss_hot  ff_cold  ff_hot
+======================  =====  =======  ======  =======  ======
+replica_cascode_s       0.014  0.012    0.012   0.017    0.020
+replica_cascode_ib      0.530  0.546    0.618   0.509    0.509
+replica_cascode_held_a  0.071  0.073    0.244   0.071    0.071
+replica_cascode_held_b  0.520  0.545    0.686   0.499    0.569
+replica_track_a, _b     0      0        0       0        0
+replica_follower        0.529  0.480    0.548   0.589    0.678
+replica_vprog_a         0.447  0.402    0.497   0.500    0.608
+replica_vprog_b         0.509  0.460    0.527   0.569    0.658
+cmff_cascode_held       0.189  0.202    0.363   0.181    0.181
+cmff_track              0      0        0       0        0
+cmff_follower           0.393  0.370    0.390   0.432    0.465
+cmff_vprog              0.329  0.299    0.344   0.367    0.413
+======================  =====  =======  ======  =======  ======
+
+The replica's low side runs at the lower current and peaks most, 0.69 dB at ss_hot (code 28,
+125 C, 3.0 V), against at most 0.24 dB on its high side. The mirror diode at ib moves that side's
+figure by at most 0.13 dB in any state. The tracking transfers fall off monotonically in every
+state. Every figure meets the 1 dB limit with at least 0.31 dB to spare.
+
 Common mode
 -----------
 
