@@ -1,7 +1,7 @@
 # wheeltrim-gmc
 
 CONFIG := signoff/wheeltrim.toml
-BENCHES := ac reach supply recovery loops cm_tone cell vds function trim thd model population
+BENCHES := ac reach supply recovery loops cm_tone cell inner_loops vds function trim thd model population
 PYTHON ?= python3
 
 # built views

@@ -31,8 +31,15 @@ Each side has an input device M1 in triode whose drain is held at Vprog by a reg
 with the PMOS amplifier M5), so Gm = beta1 * Vprog. A flipped voltage follower (M6, the NMOS shunt M7
 and the fixed PMOS source M8) holds the shared source node x of M5a, M5b and M6 at Vprog + VSG6. M8
 feeds about 1.1 times the M5 and M6 currents into x (1.10 at ss_hot), and M7 sinks the excess straight
-from x. The M5 and M6 wells sit at vdd, because the body effect lifts |VTP5| above VGS2 and keeps M5
+from x. The M5 and M6 wells sit at vdd, because the body effect lifts the magnitude of VTP5 above VGS2 and keeps M5
 saturated.
+
+M1's drain equals Vprog only if VSG5 equals VSG6, and at L = 0.75 um that needs equal VSD as well as
+equal current density. M5's drain is M2's gate, at Vprog + VGS2. M6 reaches d6 through the cascode M11,
+whose gate is on Vprog and whose body is its own source in a well of its own, so M6's drain sits at
+Vprog + VSG11. M11 is sized for VSG11 = 0.79 V at 12.5 uA, between VGS2 at the lowest and highest
+codes, and the two drains then move together with the code. Without M11, M6's drain sat at VGS7 and
+M1's drain 0.5 % below Vprog at every code (see the failures document).
 
 Each side's load is M3, which mirrors 0.4 ICM from the common-mode feedforward branch, in parallel
 with M4, which carries 0.6 ICM at the middle of the common-mode feedback range. M1 (96 um2) and M3
