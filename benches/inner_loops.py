@@ -215,9 +215,19 @@ def simulate(corner, chosen, operating_point, name):
     return [found.get(f"state code {code} vdd {vdd:g} temp {temp:g}") for code, vdd, temp in chosen]
 
 
+def ends(chosen):
+    """The lowest and highest code of each supply and temperature among the states."""
+    groups = {}
+    for code, vdd, temp in chosen:
+        groups.setdefault((vdd, temp), []).append(code)
+    return [(code, vdd, temp) for (vdd, temp), codes in groups.items() for code in sorted({min(codes), max(codes)})]
+
+
 def main():
     corner = sim.Corner()
-    chosen = states(corner)
+    # Every transfer peaks most at one end of each set of codes (every state of every corner at 54c9a31),
+    # so only the ends are run, which keeps this testbench to a tenth of the time.
+    chosen = ends(states(corner))
     figures = [None] * len(chosen)
     how = [""] * len(chosen)
     for attempt, operating_point in enumerate(OPERATING_POINTS):

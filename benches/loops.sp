@@ -31,11 +31,13 @@ alterparam code=$&code_high
 reset
 echo code $&code_high
 
-* regulation: node S against vrefn, at the operating point
-op
-let tune_error_mv = 1000*(v(xdut.xtune.s)-v(vrefn))
-let vprog_v = v(vprog)
-print tune_error_mv vprog_v
+* regulation: node S against vrefn, settled
+* The operating point is the state after optran's 20 us transient, and from power-up the tuning loop
+* needs up to 50 us to settle at ss_hot and code 31, so S is read after a further 100 us.
+tran 100n 100u
+let s_error = 1000*(v(xdut.xtune.s)-v(vrefn))
+meas tran tune_error_mv find s_error at=100u
+meas tran vprog_v find v(vprog) at=100u
 
 * tuning loop at Vprog
 alter @vtune[acmag]=1
@@ -118,10 +120,10 @@ alterparam code=$&code_low
 reset
 echo code $&code_low
 
-op
-let tune_error_mv = 1000*(v(xdut.xtune.s)-v(vrefn))
-let vprog_v = v(vprog)
-print tune_error_mv vprog_v
+tran 100n 100u
+let s_error = 1000*(v(xdut.xtune.s)-v(vrefn))
+meas tran tune_error_mv find s_error at=100u
+meas tran vprog_v find v(vprog) at=100u
 
 * tuning loop at Vprog
 alter @vtune[acmag]=1

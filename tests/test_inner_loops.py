@@ -66,3 +66,9 @@ def test_state_that_fails_every_operating_point_raises(monkeypatch, tmp_path):
     with pytest.raises(sim.SimulationError, match="state code 1 vdd 3.3 temp 27: no operating point"):
         inner_loops.main()
     assert tried == [(inner_loops.OPERATING_POINTS[0], [0, 1])] + [(point, [1]) for point in inner_loops.OPERATING_POINTS[1:]]
+
+
+def test_ends_keep_lowest_and_highest_code_of_each_condition():
+    chosen = [(code, 3.3, 27.0) for code in range(32)] + [(code, 3.0, 125.0) for code in range(20, 29)]
+    assert inner_loops.ends(chosen) == [(0, 3.3, 27.0), (31, 3.3, 27.0), (20, 3.0, 125.0), (28, 3.0, 125.0)]
+    assert inner_loops.ends([(5, 3.3, 27.0)]) == [(5, 3.3, 27.0)]

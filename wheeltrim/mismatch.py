@@ -199,6 +199,10 @@ def measure_transconductors(corner, header, vprogs, copies, temp, vdd=TEST_VDD, 
         _nodesets(nodes, copies, ("xcell", "xreplica", "vcmfb")) if nodes else "",
         _save_lines([f"i(V{side}{copy})" for copy in range(1, copies + 1) for side in ("op", "on", "rp", "rn")])
         if nodes else "",
+        "",
+        "* d6 of each follower sees only drains at DC, and gmin stepping meets a singular matrix at the",
+        "* replica's R6. 1 TOhm from every node leaks a few picoamperes.",
+        ".option rshunt=1e12",
     ])
     vectors = " ".join(f"i(Vop{copy})-i(Von{copy}) i(Vrp{copy})-i(Vrn{copy})" for copy in range(1, copies + 1))
     control = "\n".join([
