@@ -99,7 +99,8 @@ ff_hot          codes 0 to 31 at 27 C, 1 to  0.25 to 0.51 V
 
 Peaking, VDS error and gm5/gds1 move monotonically with Vprog across the codes (a full sweep at tt,
 first-release cell), so the worst state of each set is one of its ends. The loops testbench runs at
-codes 31 and 0.
+codes 31 and 0, or where a corner's parts cannot reach code 31 and the loop cannot regulate there, at
+the highest code they reach (doc/crossings.rst).
 
 Loops of the replica and cmff
 -----------------------------
@@ -160,31 +161,37 @@ at the cascode gates and 5 um by 5 um at the follower (on a scratch copy of the 
 alone cut, the followers peaked too (1.3 to 4.8 dB), because a ringing cascode moves the current
 that M5 draws from x.
 
-The table gives the worst peaking in dB over each corner's states
-(``signoff sim signoff/wheeltrim.toml inner_loops --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2
---samples 0`` at 320bfc2, gm_cell and cmff extracted, the tuning loop's blocks as schematics).
+The table gives the worst peaking in dB over every state of each corner, from the sign-off run of
+``bash .ci/run`` in a clean clone at 54c9a31 (gm_cell and cmff extracted, with the follower cascode
+M11, the tuning loop's blocks as schematics). In that run every transfer peaked most at one end of a
+set of codes (code 0 or 31 at 27 C and 3.3 V, or the lowest or highest trimmed code at the corner's
+own supply and temperature). The testbench has since run those four states a corner only, which
+takes a tenth of the time.
 
 ======================  =====  =======  ======  =======  ======
 transfer                tt     ss_cold  ss_hot  ff_cold  ff_hot
 ======================  =====  =======  ======  =======  ======
-replica_cascode_s       0.014  0.012    0.012   0.017    0.020
-replica_cascode_ib      0.530  0.546    0.618   0.509    0.509
-replica_cascode_held_a  0.071  0.073    0.244   0.071    0.071
-replica_cascode_held_b  0.520  0.545    0.686   0.499    0.569
-replica_track_a, _b     0      0        0       0        0
-replica_follower        0.529  0.480    0.548   0.589    0.678
-replica_vprog_a         0.447  0.402    0.497   0.500    0.608
-replica_vprog_b         0.509  0.460    0.527   0.569    0.658
-cmff_cascode_held       0.189  0.202    0.363   0.181    0.181
+replica_cascode_s       0.014  0.012    0.012   0.017    0.021
+replica_cascode_ib      0.558  0.574    0.634   0.538    0.538
+replica_cascode_held_a  0.086  0.088    0.237   0.087    0.087
+replica_cascode_held_b  0.522  0.558    0.678   0.490    0.548
+replica_track_a         0      0        0       0        0
+replica_track_b         0      0        0       0        0
+replica_follower        0.573  0.513    0.597   0.652    0.758
+replica_vprog_a         0.480  0.429    0.540   0.550    0.679
+replica_vprog_b         0.550  0.493    0.575   0.628    0.734
+cmff_cascode_held       0.251  0.267    0.409   0.239    0.239
 cmff_track              0      0        0       0        0
-cmff_follower           0.393  0.370    0.390   0.432    0.465
-cmff_vprog              0.329  0.299    0.344   0.367    0.413
+cmff_follower           0.585  0.673    0.522   0.684    0.672
+cmff_vprog              0.411  0.354    0.444   0.489    0.553
 ======================  =====  =======  ======  =======  ======
 
-The replica's low side runs at the lower current and peaks most, 0.69 dB at ss_hot (code 28,
-125 C, 3.0 V), against at most 0.24 dB on its high side. The mirror diode at ib moves that side's
-figure by at most 0.13 dB in any state. The tracking transfers fall off monotonically in every
-state. Every figure meets the 1 dB limit with at least 0.31 dB to spare.
+The largest figure is the replica's follower, 0.76 dB at ff_hot (code 1, 125 C, 3.6 V). M11 adds a
+pole at M6's drain, and the followers peak about 0.1 dB more than without it (0.68 dB in the run at
+320bfc2). Of the cascodes, the replica's low side runs at the lower current and peaks most, 0.68 dB
+at ss_hot (code 28, 125 C, 3.0 V), against at most 0.24 dB on its high side. The tracking transfers
+fall off monotonically in every state. Every figure meets the 1 dB limit with at least 0.24 dB to
+spare.
 
 Common mode
 -----------
@@ -233,6 +240,14 @@ pole at s, so the loop keeps about 90 deg of phase margin. Vprog carries a 1 pF 
 beside the M6 gates. The replica's Gm is then 1/(k R), each
 cell's is four times that, and the cutoff follows 1/(R C). Vprog and ICM feed only gates, so a later
 sixth-order filter can share cmff and the tuning loop.
+
+The loop regulates while the replica's cascodes keep their headroom. The replica's drains sit near
+vrefn (1.15 V), so M2's VDS is about 1.15 V - Vprog. At ss MOS, 3.6 V and 125 C, node S stays within
+2 mV of vrefn (0.2 % of the replica's current, the tune_regulation row) up to a Vprog of about
+1.1 V, and above it Vprog runs to the supply (doc/crossings.rst). The sign-off corners need at most
+0.79 V (ff_hot, code 31), where S sits 0.25 mV off. The loops testbench prints the error at each
+code it runs, read after a 100 us transient, because from power-up the loop needs up to 50 us to
+settle at ss_hot and code 31.
 
 The top netlist keeps the three feedback nets (Vprog and the two M4 lines) as two ports each on
 wheeltrim_core, driver side and load side. The wheeltrim wrapper joins them, and the loops testbench

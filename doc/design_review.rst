@@ -377,9 +377,9 @@ Review of the second and third releases
 ---------------------------------------
 
 A fresh reviewer ran the landed design at e145105 on mismatch draws and crossings that the project's
-own runs had not used. Its first two findings concern the production trim and the model population.
-The others (the VDS offset's systematic part, the model card per code, the tuning loop's regulation
-and the stability of the replica's and cmff's own loops) are taken up with the next repairs.
+own runs had not used. Its first two findings concern the production trim and the model population,
+and the other four the VDS offset's systematic part, the model card per code, the tuning loop's
+regulation and the stability of the replica's and cmff's own loops.
 
 .. list-table::
    :header-rows: 1
@@ -428,3 +428,51 @@ and the stability of the replica's and cmff's own loops) are taken up with the n
        +-3 %, against 24.5 % and 12 % untrimmed over the process draws; code errors 2 of 200 on the
        typical process and 21 of 200 over the process draws (the limit of H1's fix at crossings)
        (``signoff sim ... population`` at 13d2b11)
+   * - H3
+     - M1's VDS error reached -1.134 % (code 0, side db) on a fresh draw of 16 and -1.017 % on
+       another, against +-1 %, with a systematic part of about -0.45 %.
+     - serious
+     - The follower's M6 drove d6 directly, so it ran 0.3 to 0.6 V more VSD than M5, and
+       channel-length modulation took 1 to 2 mV off VSG6. A PMOS cascode M11 (gate on Vprog, body on
+       its source) now puts M6's drain at Vprog + VSG11, near M5's at Vprog + VGS2, in gm_cell, the
+       replica and cmff, and the drawn cells carry it in a well of its own.
+     - vds testbench (row vds_tracking_mismatch, 16 samples), cell testbench (vds_tracking, every
+       state), gm_cell's own row cell_vds, the vds testbench on 30 and 30 draws (doc/mismatch.rst)
+     - met: every cell-testbench state within -0.222 to +0.183 % (CI at 54c9a31, against -0.607 to
+       -0.419 % before); 16 sign-off draws -0.785 to +0.429 % and 16 of seed 7919 -0.796 to +0.589 %,
+       mean -0.093 % over the 32; all 60 draws of both sets inside +-1 %, worst +0.804 % (``signoff
+       sim ... vds --samples 30`` at c094337). The spread (sigma 0.24 to 0.27 %) is now the whole error
+   * - H4
+     - The datasheet's cutoff against code, drawn from the mid-code model card, was 2.03 to 2.06 %
+       high at code 31 and about 1 % low at code 0, because the lag kept its mid-code value.
+     - minor
+     - The lag, the admittances and the shape terms are cubics in Vprog, fitted from block
+       simulations at five codes' Vprog, so one card a corner covers every code. The model solves
+       the tuning loop for Vprog itself.
+     - model testbench (row model_cutoff at codes 0, 8, 16, 24 and 31), tests/test_model.py, the
+       datasheet's cutoff-against-code plot
+     - met: 0.015 to 0.224 % at the five codes and five corners from one card a corner (CI at
+       54c9a31); replica_three_fingers still caught at 50.4 to 50.7 % (Behavioural model notes)
+   * - H5
+     - With ss MOS, fast passives, 3.6 V and 125 C the tuning loop stops regulating at code 31
+       (Vprog 1.27 V, S 76 mV above vrefn), the loops testbench loses its figures there, and no
+       figure showed the loop's regulation.
+     - minor
+     - The loops testbench prints S against vrefn and Vprog at each code it runs, read after a
+       100 us transient because the loop settles slowly from power-up at ss_hot, and the row
+       tune_regulation holds S to 2 mV. The loop regulates up to a Vprog of about 1.1 V (doc/design.rst,
+       section Tuning loop). ``make crossings`` includes that crossing, where the loops testbench runs
+       the codes that parts reach (10 and 0), because code 28 and up cannot regulate there.
+     - loops testbench (row tune_regulation), ``make crossings`` (doc/crossings.rst)
+     - met: S within 0.15 to 0.26 mV at every state of the sign-off corners and crossings; at the
+       new crossing the loop holds 2 mV to code 27 (Vprog 1.08 V) and loses it at code 28
+   * - H6
+     - The regulated cascodes and followers inside gm_replica and cmff, with their own loads, had
+       no stability figure.
+     - minor
+     - A testbench drives copies of the replica and cmff from buffered copies of the real nodes,
+       with their real loads (tune_sense and tune_amp on the replica's drains, eight M3 gates on
+       pcm), and reads the peaking of each loop's closed-loop transfers.
+     - inner_loops testbench (row inner_loop_stability, 1 dB)
+     - met: at most 0.76 dB (the replica's follower at ff_hot, code 1) over every state of every
+       corner (CI at 54c9a31, doc/design.rst, section Loops of the replica and cmff)

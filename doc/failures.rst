@@ -431,6 +431,31 @@ Fix: every configuration runs ngspice's sparse solver (``method=gear sparse``), 
 set it on their own no longer need to. On the old netlist sparse takes about 12 % longer than KLU
 (6.7 s against 6.0 s for one ac point).
 
+Population's held transconductors meet a singular matrix
+--------------------------------------------------------
+
+Cause: with M11, d6 of each held follower sees only transistor drains and gates at DC. The
+population's transconductor deck (held gm_cell and replica copies) stepped gmin into a singular
+matrix at the replica's R6 (the CI run at 54c9a31), and the population testbench stopped.
+
+Fix: that deck carries ``.option rshunt=1e12``, as the sense deck already did. 1 TOhm leaks a few
+picoamperes, against microamperes in every branch.
+
+Tuning loop's regulation read before it settles
+-----------------------------------------------
+
+Cause: every operating point is the state at the end of optran's 20 us transient from power-up.
+At ss_hot and code 31 the tuning loop crosses over at 37 kHz and Vprog slews from zero, so at 20 us
+node S still sat 2.12 mV above vrefn and Vprog 2.5 mV below its final value. The first loops
+testbench read the regulation error at that point, and the CI run at 54c9a31 failed the row
+tune_regulation (2 mV) at that state. A 300 us transient from zero settles to 0.236 mV by 50 us.
+The same reading put the edge of regulation at the slow MOS, fast passives crossing near code 23,
+where the settled loop still regulates at code 24.
+
+Fix: the loops testbench reads S and Vprog after a further 100 us transient at each code. The
+other figures keep the 20 us operating point. At ss_hot, code 25 and 125 C, the trim testbench's
+cutoff moves by 0.013 % between a 20 us and a 50 or 100 us optran (1.97166 against 1.97191 MHz).
+
 Margins still short of their aims
 ---------------------------------
 

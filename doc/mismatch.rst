@@ -11,7 +11,8 @@ the statistics below.
 
 Run: ``make mismatch JOBS=7`` at 13d2b11 (production trim at 0.5 MHz, target 2.008 MHz), extracted
 core (gm_cell and cmff as Magic extracted them, fingers joined, every other block schematic). The
-make target ends in an error, because the vds testbench misses its row on both sets (below).
+make target ended in an error, because the vds testbench missed its row on both sets (below, and its
+repair).
 
 Trimmed cutoff
 --------------
@@ -145,6 +146,19 @@ Other figures
      - -1.166 to +0.066 %, 2 values outside
      - -1.125 to +0.293 %, 3 values outside
 
-The VDS error misses its +-1 % on both sets (sample 24 of the sign-off's draws, 79190021 of the
-other), while the sign-off's 16 samples hold it. Its systematic part, about -0.45 %, is the cause
-(review finding H3), and the miss is in the pending list.
+These VDS figures are from the run above, before the follower cascode M11. The error then had a
+systematic part of about -0.5 % (review finding H3, and the failures document). With M11 the vds
+testbench alone was run again on the same two sets of draws (``signoff sim signoff/wheeltrim.toml vds
+--corner tt --samples 30 [--seed 7919] -j 2`` at c094337, extracted core):
+
+=======================  ======================  ======================
+draws                    range                   mean, sigma
+=======================  ======================  ======================
+sign-off, samples 1-30   -0.785 to +0.695 %      -0.078 %, 0.273 %
+seed 7919, 30 samples    -0.796 to +0.804 %      -0.006 %, 0.238 %
+sign-off, samples 1-16   -0.785 to +0.429 %      -0.154 %, 0.223 %
+seed 7919, samples 1-16  -0.796 to +0.589 %      -0.033 %, 0.228 %
+=======================  ======================  ======================
+
+Every value of the 60 draws lies inside +-1 %, and the mean over the 16 and 16 draws is -0.093 %. The
+trim, ac and thd figures above were not run again after M11.

@@ -103,10 +103,10 @@ from which the datasheet draws its cutoff against code.
 Results
 -------
 
-Every figure below comes from ``signoff sim signoff/wheeltrim.toml model --corner CORNER`` at
-2581299, one run per corner. The model's parameters come from block simulations of the extracted
-gm_cell and cmff, and the transistors are the extracted core (gm_cell and cmff from Magic's
-extraction, the other blocks as schematics).
+Every figure below comes from the model testbench in the sign-off run of ``bash .ci/run`` in a clean
+clone at 54c9a31, one run per corner, with the follower cascode M11 in every cell. The model's
+parameters come from block simulations of the extracted gm_cell and cmff, and the transistors are
+the extracted core (gm_cell and cmff from Magic's extraction, the other blocks as schematics).
 
 .. list-table::
    :header-rows: 1
@@ -119,156 +119,156 @@ extraction, the other blocks as schematics).
      - error
    * - tt
      - 0
-     - 0.241 V
-     - 1.4333 MHz
-     - 1.4370 MHz
-     - +0.26 %
-   * - tt
-     - 8
-     - 0.284 V
-     - 1.6934 MHz
-     - 1.6978 MHz
-     - +0.26 %
-   * - tt
-     - 16
-     - 0.335 V
-     - 2.0028 MHz
-     - 2.0071 MHz
-     - +0.22 %
-   * - tt
-     - 24
-     - 0.396 V
-     - 2.3700 MHz
-     - 2.3748 MHz
-     - +0.20 %
-   * - tt
-     - 31
-     - 0.459 V
-     - 2.7478 MHz
-     - 2.7521 MHz
+     - 0.240 V
+     - 1.4346 MHz
+     - 1.4369 MHz
      - +0.16 %
-   * - ss_cold
-     - 0
-     - 0.158 V
-     - 1.2135 MHz
-     - 1.2171 MHz
-     - +0.29 %
-   * - ss_cold
+   * - tt
      - 8
-     - 0.186 V
-     - 1.4294 MHz
-     - 1.4337 MHz
-     - +0.30 %
-   * - ss_cold
-     - 16
-     - 0.220 V
-     - 1.6869 MHz
-     - 1.6917 MHz
-     - +0.28 %
-   * - ss_cold
-     - 24
-     - 0.261 V
-     - 1.9932 MHz
-     - 1.9990 MHz
-     - +0.29 %
-   * - ss_cold
-     - 31
-     - 0.304 V
-     - 2.3080 MHz
-     - 2.3142 MHz
-     - +0.27 %
-   * - ss_hot
-     - 0
-     - 0.371 V
-     - 1.1590 MHz
-     - 1.1622 MHz
-     - +0.28 %
-   * - ss_hot
-     - 8
-     - 0.437 V
-     - 1.3713 MHz
-     - 1.3736 MHz
-     - +0.17 %
-   * - ss_hot
-     - 16
-     - 0.516 V
-     - 1.6252 MHz
-     - 1.6285 MHz
-     - +0.21 %
-   * - ss_hot
-     - 24
-     - 0.614 V
-     - 1.9292 MHz
-     - 1.9314 MHz
-     - +0.11 %
-   * - ss_hot
-     - 31
-     - 0.744 V
-     - 2.2345 MHz
-     - 2.2380 MHz
-     - +0.16 %
-   * - ff_cold
-     - 0
-     - 0.165 V
-     - 1.7872 MHz
-     - 1.7902 MHz
-     - +0.17 %
-   * - ff_cold
-     - 8
-     - 0.195 V
-     - 2.1090 MHz
-     - 2.1128 MHz
+     - 0.283 V
+     - 1.6947 MHz
+     - 1.6977 MHz
      - +0.18 %
-   * - ff_cold
+   * - tt
      - 16
-     - 0.231 V
-     - 2.4922 MHz
-     - 2.4965 MHz
-     - +0.17 %
-   * - ff_cold
+     - 0.334 V
+     - 2.0040 MHz
+     - 2.0069 MHz
+     - +0.15 %
+   * - tt
      - 24
-     - 0.273 V
-     - 2.9480 MHz
-     - 2.9534 MHz
-     - +0.18 %
-   * - ff_cold
-     - 31
-     - 0.318 V
-     - 3.4162 MHz
-     - 3.4217 MHz
-     - +0.16 %
-   * - ff_hot
-     - 0
-     - 0.399 V
-     - 1.7137 MHz
-     - 1.7175 MHz
-     - +0.22 %
-   * - ff_hot
-     - 8
-     - 0.470 V
-     - 2.0286 MHz
-     - 2.0308 MHz
-     - +0.11 %
-   * - ff_hot
-     - 16
-     - 0.553 V
-     - 2.4046 MHz
-     - 2.4079 MHz
+     - 0.395 V
+     - 2.3712 MHz
+     - 2.3746 MHz
      - +0.14 %
-   * - ff_hot
+   * - tt
+     - 31
+     - 0.457 V
+     - 2.7489 MHz
+     - 2.7519 MHz
+     - +0.11 %
+   * - ss_cold
+     - 0
+     - 0.157 V
+     - 1.2148 MHz
+     - 1.2170 MHz
+     - +0.18 %
+   * - ss_cold
+     - 8
+     - 0.185 V
+     - 1.4306 MHz
+     - 1.4335 MHz
+     - +0.21 %
+   * - ss_cold
+     - 16
+     - 0.219 V
+     - 1.6880 MHz
+     - 1.6915 MHz
+     - +0.20 %
+   * - ss_cold
      - 24
-     - 0.658 V
-     - 2.8545 MHz
-     - 2.8554 MHz
+     - 0.260 V
+     - 1.9943 MHz
+     - 1.9988 MHz
+     - +0.22 %
+   * - ss_cold
+     - 31
+     - 0.302 V
+     - 2.3090 MHz
+     - 2.3140 MHz
+     - +0.22 %
+   * - ss_hot
+     - 0
+     - 0.370 V
+     - 1.1599 MHz
+     - 1.1621 MHz
+     - +0.19 %
+   * - ss_hot
+     - 8
+     - 0.435 V
+     - 1.3722 MHz
+     - 1.3735 MHz
+     - +0.09 %
+   * - ss_hot
+     - 16
+     - 0.514 V
+     - 1.6260 MHz
+     - 1.6284 MHz
+     - +0.15 %
+   * - ss_hot
+     - 24
+     - 0.612 V
+     - 1.9299 MHz
+     - 1.9313 MHz
+     - +0.07 %
+   * - ss_hot
+     - 31
+     - 0.741 V
+     - 2.2348 MHz
+     - 2.2378 MHz
+     - +0.13 %
+   * - ff_cold
+     - 0
+     - 0.164 V
+     - 1.7890 MHz
+     - 1.7901 MHz
+     - +0.06 %
+   * - ff_cold
+     - 8
+     - 0.194 V
+     - 2.1108 MHz
+     - 2.1126 MHz
+     - +0.09 %
+   * - ff_cold
+     - 16
+     - 0.230 V
+     - 2.4939 MHz
+     - 2.4963 MHz
+     - +0.09 %
+   * - ff_cold
+     - 24
+     - 0.272 V
+     - 2.9496 MHz
+     - 2.9531 MHz
+     - +0.12 %
+   * - ff_cold
+     - 31
+     - 0.316 V
+     - 3.4177 MHz
+     - 3.4214 MHz
+     - +0.11 %
+   * - ff_hot
+     - 0
+     - 0.397 V
+     - 1.7151 MHz
+     - 1.7173 MHz
+     - +0.13 %
+   * - ff_hot
+     - 8
+     - 0.467 V
+     - 2.0299 MHz
+     - 2.0306 MHz
      - +0.03 %
    * - ff_hot
+     - 16
+     - 0.551 V
+     - 2.4058 MHz
+     - 2.4076 MHz
+     - +0.07 %
+   * - ff_hot
+     - 24
+     - 0.655 V
+     - 2.8555 MHz
+     - 2.8551 MHz
+     - -0.01 %
+   * - ff_hot
      - 31
-     - 0.789 V
-     - 3.3113 MHz
-     - 3.3088 MHz
-     - -0.07 %
+     - 0.786 V
+     - 3.3118 MHz
+     - 3.3085 MHz
+     - -0.10 %
 
-The one card errs by -0.07 to +0.30 % at every corner and code, against the row's 2 %, and its
+The one card errs by -0.10 to +0.22 % at every corner and code, against the row's 2 %, and its
 own tuning point lies within 0.23 mV of the sweep's. With the replica's input devices
 planted at three fingers instead of two (fault replica_three_fingers, the same command at tt on a
 copy at 2581299 with the fault's patch), the transistors' cutoff falls by a third and the model's

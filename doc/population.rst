@@ -547,6 +547,16 @@ tone cannot read, the same limit that the process draws show (section Law agains
 With at most two ngspice processes at a time, the run took 6.3 minutes of wall time at 2581299
 against 4.5 minutes at 777a486, because every condition of every draw now takes five ac points.
 
+With the follower cascode
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The same command at c094337 (the follower cascode M11 in every cell, the replica and cmff, one model
+card a condition), run once more outside CI after the transconductor deck gained a 1 TOhm shunt
+(see the failures document), gave 100 % within +-4 % after trim and 86 % within +-3 %, against 26 %
+and 14.5 % untrimmed. 13 of the 200 parts were trimmed a code off (worst 0.32 % farther from the
+target). The typical population gave 100 % and 88 % after trim, with 4 code errors (worst 0.11 %).
+The tables above were not run again.
+
 Limits and what was not run
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
