@@ -29,6 +29,8 @@ of the matched devices. gm_cell looks like this (north is up)::
     | M1  d B A A B d                               |   |     |    CA      |
     | ptap                                          |   |     |  (ga)      |
     | M1  d A B B A d                               |   |     |            |
+    | ntap (y)                                      |   |     |            |
+    | M11                                           |   |     |            |
     | ptap                                          |   |     |            |
     | M10  M7                                       |   |     |            |
     | ptap                                          |   |     |            |
@@ -50,7 +52,9 @@ a unit of M3D, and in the M5C row A is a unit of M5C and C one of M6C::
     | M2C                                        | d |  in     |  CC   |
     | ptap                                       | 6 |  series | (gc)  |
     | M1C  d C d                                 | z |         |       |
-    | ptap                                       | c |         |       |
+    | ntap (yc)                                  | c |         |       |
+    | M11C                                       |   |         |       |
+    | ptap                                       |   |         |       |
     | M9C  M10C  M7C  MND                        |   |         |       |
     +--------------------------------------------+---+---------+-------+
 
@@ -99,7 +103,9 @@ Every row carries a tie strip 1 um high along its full length, just north of its
 (ptap1 in NMOS rows, ntap1 in PMOS rows). The NMOS rows thus have a substrate tie within 14 um of
 every N+ diffusion, well inside the 20 um of rule LU.b, and a resize of the bias sinks to 8 um
 fingers keeps that margin. Each PMOS row has its own n-well, drawn as one box over the row and its
-ntap strip, and every well is at vdd. The 20 um fingers of the M5 row are too tall for one strip to
+ntap strip. Every well is at vdd except that of the follower cascode M11 (M11C in cmff), whose body
+is its own source y (yc). Its tie strip runs east to y's own spine, and NMOS rows stand on either
+side, so no other well comes near it. The 20 um fingers of the M5 row are too tall for one strip to
 reach every P+ diffusion within the 20 um of rule LU.a, so that row has a second ntap strip under
 its buses.
 
@@ -111,8 +117,8 @@ Every label is a text on Metal3 (layer 30/25) at the middle of its net's spine, 
 ========  ======================================================  ======================
 Cell      Ports                                                   Inner nets labelled
 ========  ======================================================  ======================
-gm_cell   vdd vss inp inn outp outn vprog pcm vcmfb nbias pbias    da db ga gb x d6
-cmff      vdd vss vcm vprog pcm ncm nbias pbias                    dc gc xc d6c
+gm_cell   vdd vss inp inn outp outn vprog pcm vcmfb nbias pbias    da db ga gb x d6 y
+cmff      vdd vss vcm vprog pcm ncm nbias pbias                    dc gc xc d6c yc
 ========  ======================================================  ======================
 
 Area
@@ -121,11 +127,13 @@ Area
 =======  ===============  =========
 Cell     Size (um)        Area (um2)
 =======  ===============  =========
-gm_cell  188.8 x 132.3    24,972
-cmff     110.8 x 90.3     9,999
+gm_cell  188.8 x 145.4    27,452
+cmff     110.8 x 103.4    11,455
 =======  ===============  =========
 
-The figures are signoff's CELL.area_um2 from ``signoff run signoff/gm_cell.toml --only drc,lvs``.
+The figures are signoff's CELL.area_um2 from ``signoff run signoff/gm_cell.toml`` and
+``signoff/cmff.toml`` at 840c865. The M11 row added 13.1 um to each cell's height (2,480 and
+1,456 um2), most of it the row's buses and ties rather than the device.
 The bias sinks (2.5 um by 8 um fingers) set the width of gm_cell's bottom row, and the capacitors
 stand beside the transistors rather than over them, so both cells have room to shrink.
 
