@@ -19,7 +19,8 @@ MISMATCH_CODES = 4
 
 FIGURES = ("vds_error_pct", "gm5_over_gds1", "peaking_db", "vprog_v", "gm_us")
 
-CIRCUIT = """
+# supply, references, code pins, bias and the tuning loop and cmff of one part
+TUNED_CORE = """
 .param vcm0=1.65 vref=1.0
 Vdd vdd 0 {vdd}
 Vrp vrp_src 0 {vcm0+vref/2}
@@ -44,7 +45,9 @@ Rt4 t4_src trim4 1k
 Xbias vdd 0 ibias nbias pbias bias_gen
 Xtune vdd 0 vrefp vrefn trim0 trim1 trim2 trim3 trim4 vcm vprog vprog nbias pbias tune
 Xcmff vdd 0 vcm vprog pcm ncm nbias pbias cmff
+"""
 
+CIRCUIT = TUNED_CORE + """
 * cascode current transfer, from a test current into M1A's drain to the held output
 * Both test signals are small and the second cell's Vprog is a buffered copy. The two cells share
 * their bias lines, and a large signal on one would reach the other through them.
@@ -79,12 +82,15 @@ XVPROBE vp 0 0 0 sg13_hv_nmos w=1u l=1u
 
 # The states share one netlist: sources are altered in place, because a reset per state costs more
 # than the analyses.
-STATE = """
+# one state's code, supply and temperature, set in place
+STATE_SETUP = """
 echo state code {code} vdd {vdd} temp {temp}
 alter vdd dc={vdd}
 {pins}
 option temp={temp}
+"""
 
+STATE = STATE_SETUP + """
 * M1's gate-drain feedthrough is left out on purpose. Near 200 MHz it is larger than gm1 and no loop
 * acts on it, so a Gm into held outputs would show the model's capacitance there, not the loop.
 ac dec 20 1e3 1e9

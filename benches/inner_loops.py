@@ -9,7 +9,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from wheeltrim import sim  # noqa: E402
-from cell import states  # noqa: E402
+from cell import STATE_SETUP, TUNED_CORE, states  # noqa: E402
 
 # Each copy's DC point against the real one's: node, real node, largest offset in mV
 OFFSETS = {
@@ -50,32 +50,7 @@ CMFF = "Xc{name} vdd 0 hold {vprog} c{name}_pcm ncm_copy nbias pbias cmff\n" + "
     f"Xc{{name}}_m3_{index} vdd 0 hold hold hold hold {{vprog}} c{{name}}_pcm pcm_copy nbias pbias gm_cell\n"
     for index in range(4))
 
-CIRCUIT = """
-.param vcm0=1.65 vref=1.0
-Vdd vdd 0 {vdd}
-Vrp vrp_src 0 {vcm0+vref/2}
-Vrn vrn_src 0 {vcm0-vref/2}
-Rrp vrp_src vrefp 50
-Rrn vrn_src vrefn 50
-Ib vdd ibias 10u
-Rib vdd ibias 20meg
-
-* static trim code, 1 kOhm register outputs
-Vt0 t0_src 0 0
-Vt1 t1_src 0 0
-Vt2 t2_src 0 0
-Vt3 t3_src 0 0
-Vt4 t4_src 0 0
-Rt0 t0_src trim0 1k
-Rt1 t1_src trim1 1k
-Rt2 t2_src trim2 1k
-Rt3 t3_src trim3 1k
-Rt4 t4_src trim4 1k
-
-Xbias vdd 0 ibias nbias pbias bias_gen
-Xtune vdd 0 vrefp vrefn trim0 trim1 trim2 trim3 trim4 vcm vprog vprog nbias pbias tune
-Xcmff vdd 0 vcm vprog pcm ncm nbias pbias cmff
-
+CIRCUIT = TUNED_CORE + """
 * buffered copies of the real nodes
 Ehold hold 0 vcm 0 1
 Evprog vprog_copy 0 vprog 0 1
@@ -139,12 +114,7 @@ let {name}_db = db({name}_high/{name}_low)
 print {name}_db
 """
 
-STATE = """
-echo state code {code} vdd {vdd} temp {temp}
-alter vdd dc={vdd}
-{pins}
-option temp={temp}
-ac dec 20 1e3 1e9
+STATE = STATE_SETUP + """ac dec 20 1e3 1e9
 {measures}destroy all
 """
 
