@@ -355,7 +355,7 @@ reference rppd 0.074 %, tune_amp offset 2.215 mV, cap_cmim units 0.020 % and 0.0
 Law against the transistors
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The transistor column comes from the tone sweeps of ``make trim-design`` at e242791: all 32 codes at
+The transistor column comes from the tone sweeps of ``make trim-design`` at e242791 (before M11): all 32 codes at
 27 C and 3.3 V on 12 mismatch samples of the extracted core at tt (seed 700), kept in
 ``tests/cases/trim/transistor.json``, with the same definitions. Their code errors are those of the
 production trim on their exact readings.

@@ -92,10 +92,11 @@ it. The 60 draws of ``make mismatch`` are.
 Accuracy
 --------
 
-Transistor parts. The tone sweeps of ``make trim-design`` at e242791 hold 33 parts of the extracted
-filter at 27 C and 3.3 V, typed into ``tests/cases/trim/transistor.json`` by
-``scripts/trim_design.py``. Read with exact readings (no reading noise), every part gets the code whose
-.ac cutoff lies nearest the target:
+Transistor parts. The tone sweeps of ``make trim-design`` at d63b613 (the follower cascode M11 in
+every cell) hold 33 parts of the extracted filter at 27 C and 3.3 V, typed into
+``tests/cases/trim/transistor.json`` by ``scripts/trim_design.py``. Read with exact readings (no
+reading noise), 31 parts get the code whose .ac cutoff lies nearest the target, and two take its
+neighbour:
 
 .. list-table::
    :header-rows: 1
@@ -107,21 +108,25 @@ filter at 27 C and 3.3 V, typed into ``tests/cases/trim/transistor.json`` by
    * - nominal ss, tt, ff
      - 3
      - 0
-     - -0.017 to +0.005 %
+     - -0.017 to +0.004 %
    * - mismatch at tt, seed 700
      - 12
-     - 0
-     - -0.145 to +0.069 %
+     - 2
+     - -0.127 to +0.046 %
    * - mismatch at ss and ff, seed 600
      - 12
      - 0
-     - -0.043 to +0.027 %
+     - -0.033 to +0.048 %
    * - crossings of MOS and passive corners
      - 6
      - 0
-     - -0.551 to +0.535 %
+     - -0.552 to +0.535 %
 
-``python3 scripts/trim_cases.py --table`` prints each part with the codes it read. The crossings
+``python3 scripts/trim_cases.py --table`` prints each part with the codes it read. The two code
+errors (samples 7000005 and 7000008) are parts whose target lies within 0.03 % of the boundary
+between two codes, so a read error of 0.06 and 0.03 % picks the neighbour, 0.06 % farther from the
+target. The tests accept a neighbour within the stated accuracy of a boundary. With the sweeps at
+e242791, before M11, all 33 parts got their best code. The crossings
 (ss MOS with fast passives, ff MOS with slow passives, sf, fs, tt with slow and with fast passives)
 are read up to 0.55 % off, because the design shape follows the sign-off corners, where MOS and
 passives move together. At a crossing the cells' lag at that pole frequency differs from the design's

@@ -51,9 +51,9 @@ class Nominal:
 # Nominal extracted filter at ss with slow passives, tt, and ff with fast passives (see the production trim
 # notes, section Design shape). A part is placed between them by its own pole frequency.
 DESIGN = (
-    Nominal(1.58013, (0.70688, 0.00063), (0.02981, 0.00236), (-0.03703, -0.01117), 0.00207, 0.00118),
-    Nominal(1.86724, (0.71661, 0.00078), (0.03339, 0.00228), (-0.03876, -0.01003), -0.00028, 0.00111),
-    Nominal(2.24127, (0.72823, 0.00101), (0.03771, 0.00220), (-0.04062, -0.00904), -0.00294, 0.00097),
+    Nominal(1.58108, (0.70694, 0.00064), (0.0298, 0.00236), (-0.03708, -0.01135), 0.00292, 0.00118),
+    Nominal(1.86827, (0.71666, 0.00079), (0.03338, 0.00228), (-0.03881, -0.0102), 0.00052, 0.00111),
+    Nominal(2.24238, (0.7283, 0.00102), (0.0377, 0.0022), (-0.04067, -0.00918), -0.00218, 0.00097),
 )
 
 # A part's own offsets move its gain, Q and pole frequency about the nominal by an amount that scales as

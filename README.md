@@ -129,8 +129,10 @@ On 60 mismatch draws at tt (`make mismatch` at 13d2b11: 30 of the sign-off's and
 the trimmed cutoff spans 1.9397 to 2.0617 MHz, and 59 parts get the code nearest the target, one its
 neighbour (0.13 % farther away). Each part's lowest cutoff gives 1.9245 MHz at mean - 3 sigma and its
 highest 2.0780 MHz at mean + 3 sigma, margins of +0.23 % and +0.09 % against the 0.2 % aimed at. The
-VDS error of those draws reaches -1.17 % against +-1 % (the sign-off's 16 samples hold it). These
-misses, and the trim's limit at crossings of the MOS and passive corners, are in `signoff/pending`.
+VDS error of those draws reached -1.17 % against +-1 %. With the follower cascode M11 (840c865) the
+vds testbench on the same 60 draws gives -0.80 to +0.80 %, mean -0.04 % (at c094337,
+doc/mismatch.rst). The trim, ac and thd testbenches were not run on them again. The trim's misses, and its limit at
+crossings of the MOS and passive corners, are in `signoff/pending`.
 Longer records are in `doc/mismatch.rst` (60 draws), `doc/trim.rst`, `doc/crossings.rst`,
 `doc/records.rst` (the model's THD against swing, a long spectrum and the trimmed cutoff against
 temperature) and `doc/population.rst`.
@@ -178,7 +180,7 @@ Draw the core into `build/gds`, extract it into `build/extracted` and join its f
 
 Records that are too long for CI: the trim, ac, vds and thd testbenches at tt on 30 of the
 sign-off's mismatch samples and on 30 samples of a second seed (`MISMATCH_SEED` in the Makefile),
-and the cell and loops testbenches at three crossings of the sign-off corners
+and the cell and loops testbenches at four crossings of the sign-off corners
 (`crossings/crossings.toml`, kept out of `signoff/`):
 
     make mismatch JOBS=3
