@@ -97,13 +97,13 @@ Cutoff before and after trim
 Before trim, at mid-code (16), the cutoff follows the passives: 2.003 MHz at tt and 1.62 to
 2.49 MHz over the corners, with a mismatch spread (sigma/mean, 8 samples at tt) of 1.53 %. The
 untrimmed differential output offset is 10.3 mV (3 sigma, 8 samples). After trim at 27 C and
-3.3 V, the cutoff lies within 1.941 to 2.038 MHz at every corner, at 3.0 and 3.6 V and at -40, 27
-and 125 C, and within 1.944 to 2.058 MHz over the 8 mismatch samples, each on the code nearest the
+3.3 V, the cutoff lies within 1.943 to 2.039 MHz at every corner, at 3.0 and 3.6 V and at -40, 27
+and 125 C, and within 1.944 to 2.052 MHz over the 8 mismatch samples, each on the code nearest the
 target. These come from the run named in the table above. On 60 mismatch draws at tt (``make
 mismatch``, doc/mismatch.rst) the trimmed cutoff spans 1.9397 to 2.0617 MHz. Of a population of 200
-model parts with process drawn from the kit's statistics and their own mismatch, 24.5 % lie within
-2.0 MHz +-4 % over temperature and supply at mid-code and 100 % after the production trim (12 % and
-87.5 % within +-3 %, doc/population.rst).
+model parts with process drawn from the kit's statistics and their own mismatch, 25 % lie within
+2.0 MHz +-4 % over temperature and supply at mid-code and 100 % after the production trim (11.5 % and
+86 % within +-3 %, doc/population.rst).
 
 Production trim
 ---------------
@@ -126,8 +126,7 @@ Plots
 The plots are drawn by ``scripts/plot_datasheet.py`` from the same sign-off run as the table, at
 tt unless they say otherwise. The cutoff against code is the exception. Its line is the model's
 cutoff at every code from the one card of the tt corner, and its points are the extracted core at
-codes 0, 8, 16, 24 and 31, both from ``signoff sim signoff/wheeltrim.toml model --corner tt`` at
-2581299, drawn with ``--only cutoff_code``. In the trimmed cutoff against temperature, ss_cold and
+codes 0, 8, 16, 24 and 31, both from the model testbench at tt in the same sign-off run. In the trimmed cutoff against temperature, ss_cold and
 ss_hot coincide, because both trim the same process at 27 C and are judged at the same temperatures
 and supplies (and so do ff_cold and ff_hot). The model's trimmed cutoff from -40 to 125 C in 15 C steps
 and its THD against output swing are records of ``make records`` (doc/records.rst).

@@ -54,57 +54,57 @@ and fast corners) judge synthesised logic, so they have nothing to judge here.
 ## Results
 
 The figures come from one run of `bash .ci/run` (which runs `signoff run` on each configuration) in
-a clean clone at commit 249d00b, with CI=true and an empty HOME. It took 998 s (16.6 minutes) on
+a clean clone at commit f7b6c69, with CI=true and an empty HOME. It took 1181 s (19.7 minutes) on
 8 cores and ended with rc 0. "extracted core" means that the testbench simulated Magic's extraction
 of gm_cell and cmff (capacitance only, fingers joined) with every other block as its schematic. The
 five corners are tt (3.3 V, 27 C), ss_cold and ss_hot (3.0 V, -40 and 125 C, slow passives) and
 ff_cold and ff_hot (3.6 V, -40 and 125 C, fast passives). Mismatch rows use fixed-seed samples at tt.
 The trim and thd testbenches trim each part with the production procedure at 27 C and 3.3 V, and
 the trim testbench judges it at 3.0 and 3.6 V and at -40, 27 and 125 C. model_cutoff compares the
-Verilog-A model with the extracted core at codes 0, 16 and 31. Since 2581299 the model testbench
-builds one card per corner for every code and judges it at codes 0, 8, 16, 24 and 31, where it
-reads 0.03 to 0.30 % (Behavioural model notes, section Results). The table was printed by
-`scripts/results_table.py` from that run's report. Rows after model_cutoff are the project's own,
-from the design review. The datasheet's electrical table (`doc/datasheet.rst`) lists the same rows
-with their conditions, limits and sources.
+Verilog-A model, one card a corner, with the extracted core at codes 0, 8, 16, 24 and 31. The table
+was printed by `scripts/results_table.py` from that run's report. Rows after model_cutoff are the
+project's own, from the design review. The datasheet's electrical table (`doc/datasheet.rst`) lists
+the same rows with their conditions, limits and sources.
 
 | row | netlist | at tt | worst over the run | status |
 |---|---|---|---|---|
-| cutoff | extracted core | 1.957 to 2.033 MHz | 1.94145 MHz (at least 1.92, at most 2.08) at ff_cold; 30 values from 1.9414 to 2.038 | pass |
-| cutoff_mismatch | extracted core |  | 2.05762 MHz (at least 1.92, at most 2.08) at tt sample 3; 48 values from 1.9442 to 2.0576 | pass |
-| passband_gain | extracted core | -0.05321 to -0.001845 dB | -0.0594979 dB (at least -0.5, at most 0.5) at ff_cold; 60 values from -0.059498 to 0.017933 | pass |
-| passband_gain_mismatch | extracted core |  | -0.0919146 dB (at least -0.5, at most 0.5) at tt sample 3; 96 values from -0.091915 to 0.036827 | pass |
-| reach_low | extracted core | 1.433 MHz | 1.433257 MHz (at most 1.5) at tt | pass |
-| reach_high | extracted core | 2.748 MHz | 2.747787 MHz (at least 2.7) at tt | pass |
-| thd | extracted core | -63.92 dB | -56.9437 dB (at most -46) at ss_hot; 5 values from -68.117 to -56.944 | pass |
-| thd_mismatch | extracted core |  | -62.6172 dB (at most -46) at tt sample 1; 4 values from -64.102 to -62.617 | pass |
-| noise | extracted core | 141.7 uVrms | 168.207 uVrms (at most 200) at ff_cold; 5 values from 120.19 to 168.21 | pass |
-| supply_current | extracted core | 1.012 mA | 1.121227 mA (at most 1.2) at ff_cold temp=27 vdd=3.3; 5 values from 0.92178 to 1.1212 | pass |
-| function_typical_gain | extracted core | -0.04831 dB | -0.0483067 dB (at least -1, at most 1) at tt | pass |
-| function_typical_rejection | extracted core | 28.44 dB | 28.4428 dB (at least 20) at tt | pass |
-| function_gain | extracted core | -0.04831 dB | -0.0656025 dB (at least -1, at most 1) at ss_cold; 5 values from -0.065602 to -0.038754 | pass |
-| function_rejection | extracted core | 28.44 dB | 25.0705 dB (at least 20) at ff_cold; 5 values from 25.07 to 31.607 | pass |
-| startup | extracted core | 13.84 us | 16.24642 us (at most 50) at ss_hot; 5 values from 12.786 to 16.246 | pass |
-| tune_loop_stability | extracted core | 93.12 to 95.61 deg | 89.94568 deg (at least 60) at ff_hot; 10 values from 89.946 to 105.88 | pass |
-| cmfb_stability | extracted core | 69.37 to 86.65 deg | 65.0219 deg (at least 60) at ff_hot; 20 values from 65.022 to 94.536 | pass |
-| cell_loop_stability | extracted core | 0.05258 to 0.5684 dB | 0.69145 dB (at most 1) at ff_hot; 392 values from 0.047552 to 0.69145 | pass |
-| model_cutoff | extracted core | 0.1589 to 0.2625 % | 0.2939 % (at most 2) at ss_cold; 15 values from 0.08713 to 0.2939 | pass |
-| cm_shift_error | extracted core | -10.78 to 11.52 mV | 16.0474 mV (at least -20, at most 20) at ff_hot; 20 values from -13.014 to 16.047 | pass |
-| cm_shift_error_mismatch | extracted core |  | 13.92906 mV (at least -20, at most 20) at tt sample 1; 32 values from -13.383 to 13.929 | pass |
-| m4_share | extracted core | 53.42 to 59.85 % | 67.55751 % (at least 25, at most 75) at ff_hot; 20 values from 43.836 to 67.558 | pass |
-| butterworth_peaking | extracted core | 0.02693 dB | 0.06749264 dB (at most 0.1) at ff_cold; 5 values from 0.004545 to 0.067493 | pass |
-| vds_tracking | extracted core | -0.5009 to -0.4779 % | -0.607387 % (at least -1, at most 1) at ss_hot; 194 values from -0.60739 to -0.41926 | pass |
-| vds_tracking_mismatch | extracted core |  | -0.9500825 % (at least -1, at most 1) at tt sample 3; 96 values from -0.95008 to -0.15263 | pass |
-| m5_gain | extracted core | 3.284 to 6.07 | 2.38207 (at least 2) at ff_cold; 196 values from 2.3821 to 18.079 | pass |
-| flicker_share | extracted core | 6.513 % | 8.658 % (at most 10) at ss_hot; 5 values from 4.481 to 8.658 | pass |
-| startup_cm_out | extracted core | 0.264 mV | 2.189 mV (at least -20, at most 20) at ff_hot; 5 values from -1.255 to 2.189 | pass |
-| startup_cm_n1 | extracted core | 0.336 mV | 2.914 mV (at least -20, at most 20) at ff_hot; 5 values from -1.583 to 2.914 | pass |
-| recovery_inputs_low | extracted core | 2.146 us | 2.47184 us (at most 20) at ss_hot; 5 values from 1.8899 to 2.4718 | pass |
-| recovery_inputs_high | extracted core | 1.806 us | 2.06895 us (at most 20) at ss_hot; 5 values from 1.6134 to 2.069 | pass |
-| cm_pulse_n1 | extracted core | 0.5165 us | 0.838268 us (at most 2) at ss_hot; 5 values from 0.33307 to 0.83827 | pass |
-| cm_pulse_out | extracted core | 0.1745 us | 0.3189 us (at most 2) at ss_hot; 5 values from 0.10841 to 0.3189 | pass |
-| cm_tone_n1 | extracted core | -0.2079 to 1.025 mV | -10.73853 mV (at least -20, at most 20) at ss_cold; 20 values from -10.739 to 2.6467 | pass |
-| cm_tone_out | extracted core | -0.07005 to 0.2904 mV | -2.685276 mV (at least -20, at most 20) at ss_cold; 20 values from -2.6853 to 1.8226 | pass |
+| cutoff | extracted core | 1.958 to 2.035 MHz | 1.94261 MHz (at least 1.92, at most 2.08) at ff_cold; 30 values from 1.9426 to 2.0393 | pass |
+| cutoff_mismatch | extracted core |  | 1.94392 MHz (at least 1.92, at most 2.08) at tt sample 7; 48 values from 1.9439 to 2.0524 | pass |
+| passband_gain | extracted core | -0.05324 to -0.001797 dB | -0.0595642 dB (at least -0.5, at most 0.5) at ff_cold; 60 values from -0.059564 to 0.01793 | pass |
+| passband_gain_mismatch | extracted core |  | -0.0801323 dB (at least -0.5, at most 0.5) at tt sample 4; 96 values from -0.080132 to 0.019439 | pass |
+| reach_low | extracted core | 1.435 MHz | 1.434602 MHz (at most 1.5) at tt | pass |
+| reach_high | extracted core | 2.749 MHz | 2.748858 MHz (at least 2.7) at tt | pass |
+| thd | extracted core | -63.93 dB | -56.9302 dB (at most -46) at ss_hot; 5 values from -68.14 to -56.93 | pass |
+| thd_mismatch | extracted core |  | -62.7653 dB (at most -46) at tt sample 2; 4 values from -63.929 to -62.765 | pass |
+| noise | extracted core | 141.6 uVrms | 168.071 uVrms (at most 200) at ff_cold; 5 values from 120.14 to 168.07 | pass |
+| supply_current | extracted core | 1.013 mA | 1.121514 mA (at most 1.2) at ff_cold temp=27 vdd=3.3; 5 values from 0.92201 to 1.1215 | pass |
+| function_typical_gain | extracted core | -0.04831 dB | -0.0483139 dB (at least -1, at most 1) at tt | pass |
+| function_typical_rejection | extracted core | 28.43 dB | 28.4338 dB (at least 20) at tt | pass |
+| function_gain | extracted core | -0.04831 dB | -0.0655692 dB (at least -1, at most 1) at ss_cold; 5 values from -0.065569 to -0.03871 | pass |
+| function_rejection | extracted core | 28.43 dB | 25.0604 dB (at least 20) at ff_cold; 5 values from 25.06 to 31.599 | pass |
+| startup | extracted core | 13.84 us | 16.2561 us (at most 50) at ss_hot; 5 values from 12.794 to 16.256 | pass |
+| tune_loop_stability | extracted core | 93.18 to 95.73 deg | 90.01662 deg (at least 60) at ff_hot; 10 values from 90.017 to 106.09 | pass |
+| cmfb_stability | extracted core | 69.41 to 86.91 deg | 65.032 deg (at least 60) at ff_hot; 20 values from 65.032 to 94.566 | pass |
+| cell_loop_stability | extracted core | 0.07205 to 0.603 dB | 0.749518 dB (at most 1) at ff_hot; 392 values from 0.064827 to 0.74952 | pass |
+| model_cutoff | extracted core | 0.1101 to 0.1755 % | 0.2238 % (at most 2) at ss_cold; 25 values from 0.0145 to 0.2238 | pass |
+| cm_shift_error | extracted core | -10.85 to 11.46 mV | 15.9973 mV (at least -20, at most 20) at ff_hot; 20 values from -13.078 to 15.997 | pass |
+| cm_shift_error_mismatch | extracted core |  | 15.76711 mV (at least -20, at most 20) at tt sample 2; 32 values from -14.209 to 15.767 | pass |
+| m4_share | extracted core | 53.45 to 59.88 % | 67.58483 % (at least 25, at most 75) at ff_hot; 20 values from 43.867 to 67.585 | pass |
+| butterworth_peaking | extracted core | 0.02703 dB | 0.06767835 dB (at most 0.1) at ff_cold; 5 values from 0.0045825 to 0.067678 | pass |
+| vds_tracking | extracted core | -0.07829 to 0.03009 % | -0.221566 % (at least -1, at most 1) at ss_hot; 196 values from -0.22157 to 0.18282 | pass |
+| vds_tracking_mismatch | extracted core |  | -0.7849154 % (at least -1, at most 1) at tt sample 6; 96 values from -0.78492 to 0.42911 | pass |
+| m5_gain | extracted core | 3.285 to 6.075 | 2.383 (at least 2) at ff_cold; 196 values from 2.383 to 18.115 | pass |
+| inner_loop_stability | extracted core | 0 to 0.5846 dB | 0.757904 dB (at most 1) at ff_hot; 185 values from 0 to 0.7579 | pass |
+| flicker_share | extracted core | 6.517 % | 8.66 % (at most 10) at ss_hot; 5 values from 4.485 to 8.66 | pass |
+| startup_cm_out | extracted core | 0.21 mV | 2.145 mV (at least -20, at most 20) at ff_hot; 5 values from -1.304 to 2.145 | pass |
+| startup_cm_n1 | extracted core | 0.267 mV | 2.856 mV (at least -20, at most 20) at ff_hot; 5 values from -1.646 to 2.856 | pass |
+| recovery_inputs_low | extracted core | 2.146 us | 2.47231 us (at most 20) at ss_hot; 5 values from 1.8908 to 2.4723 | pass |
+| recovery_inputs_high | extracted core | 1.806 us | 2.06906 us (at most 20) at ss_hot; 5 values from 1.612 to 2.0691 | pass |
+| cm_pulse_n1 | extracted core | 0.5165 us | 0.838455 us (at most 2) at ss_hot; 5 values from 0.3329 to 0.83845 | pass |
+| cm_pulse_out | extracted core | 0.1742 us | 0.31898 us (at most 2) at ss_hot; 5 values from 0.10913 to 0.31898 | pass |
+| tune_regulation | extracted core | 0.1741 to 0.1765 mV | 0.2543663 mV (at least -2, at most 2) at ff_hot; 10 values from 0.14568 to 0.25437 | pass |
+| cm_tone_n1 | extracted core | -0.2596 to 0.9119 mV | -10.95631 mV (at least -20, at most 20) at ss_cold; 20 values from -10.956 to 2.6165 | pass |
+| cm_tone_out | extracted core | -0.1088 to 0.2434 mV | -2.738802 mV (at least -20, at most 20) at ss_cold; 20 values from -2.7388 to 1.8026 | pass |
 | overload_release_n1 | extracted core | 0.4 us | 0.66 us (at most 5) at ss_cold; 5 values from 0.2 to 0.66 | pass |
 | overload_release_out | extracted core | 0.06 us | 0.14 us (at most 5) at ss_hot; 5 values from 0 to 0.14 | pass |
 | trim_code_error | extracted core | 0 | 0 (at least 0, at most 0) at tt; 5 values from 0 to 0 | pass |
@@ -113,17 +113,20 @@ with their conditions, limits and sources.
 The run ended in SIGNOFF OPEN for wheeltrim: every row passes, and the only open item is the planted
 fault halved_tune_cc, which is still not caught (`signoff/pending`). The planted fault
 replica_three_fingers (the replica's input devices at three fingers instead of two) is caught by
-model_cutoff at 50.3 to 50.8 %. gm_cell and cmff signed off PASS in their own configurations.
+model_cutoff at 50.2 to 50.9 %. gm_cell and cmff signed off PASS in their own configurations.
 
 Stretch and reported rows at tt, from the same run: THD -63.9 dB (stretch row, at most -55 dB, met);
 the model population's yield after the production trim 100 % of 200 parts with process drawn from
-the kit's statistics (stretch row, at least 99 %, met), against 24.5 % untrimmed at mid-code, and
-87.5 % against 12 % within +-3 %; the untrimmed mid-code cutoff 2.003 MHz (1.62 to 2.49 MHz over the
-corners) with a mismatch spread of 1.53 % (sigma/mean, 8 samples); and the untrimmed differential
-output offset 10.3 mV (3 sigma, 8 samples). The trimmed codes are 16 at tt, 25 with slow passives and
-6 with fast passives, each the code whose .ac cutoff at 27 C and 3.3 V lies nearest the 2.008 MHz
-target, and so are the codes of the 8 mismatch samples (rows trim_code_error and
-trim_code_error_mismatch).
+the kit's statistics (stretch row, at least 99 %, met), against 25 % untrimmed at mid-code, and 86 %
+against 11.5 % within +-3 %; the untrimmed mid-code cutoff 2.004 MHz (1.63 to 2.49 MHz over the
+corners) with a mismatch spread of 0.99 % (sigma/mean, 8 samples); and the untrimmed differential
+output offset 18.4 mV (3 sigma about a mean of -1.8 mV, 8 samples). The last two were 1.53 % and
+10.3 mV at 249d00b. The follower cascodes add devices to the netlist, so the kit's fixed seeds now
+draw different mismatch for the same sample numbers, and M11 cannot add a differential offset of its
+own, because both sides share the follower. The trimmed
+codes are 16 at tt, 25 with slow passives and 6 with fast passives, each the code whose .ac cutoff
+at 27 C and 3.3 V lies nearest the 2.008 MHz target, and so are the codes of the 8 mismatch samples
+(rows trim_code_error and trim_code_error_mismatch).
 
 On 60 mismatch draws at tt (`make mismatch` at 13d2b11: 30 of the sign-off's and 30 of seed 7919)
 the trimmed cutoff spans 1.9397 to 2.0617 MHz, and 59 parts get the code nearest the target, one its
@@ -141,11 +144,12 @@ gm_cell and cmff, from `signoff run signoff/gm_cell.toml` and `signoff/cmff.toml
 
 | cell | DRC | LVS | block row | area |
 |---|---|---|---|---|
-| gm_cell | 0 errors | match | cell_vds, M1's VDS against an ideal Vprog: -0.646 to -0.442 % | 24,972 um2 (188.8 x 132.3 um) |
-| cmff | 0 errors | match | cmff_share, its DDA tail current against 0.4 ICM: 0.971 to 0.989 | 9,999 um2 (110.8 x 90.3 um) |
+| gm_cell | 0 errors | match | cell_vds, M1's VDS against an ideal Vprog: -0.210 to +0.163 % | 27,452 um2 (188.8 x 145.4 um) |
+| cmff | 0 errors | match | cmff_share, its DDA tail current against 0.4 ICM: 0.973 to 0.993 | 11,455 um2 (110.8 x 103.4 um) |
 
 Wiring capacitance that extraction added in gm_cell (sum of Magic's coupling and ground capacitors
-on each net): da 105 fF, db 108 fF, ga 84 fF, gb 81 fF, x 136 fF, outn 38 fF, outp 36 fF.
+on each net): da 106 fF, db 109 fF, ga 87 fF, gb 81 fF, x 137 fF, outn 40 fF, outp 35 fF, and 41 fF on
+M6's drain y.
 
 ![gm_cell](layout/gm_cell.png)
 ![cmff](layout/cmff.png)
