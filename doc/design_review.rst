@@ -452,7 +452,8 @@ regulation and the stability of the replica's and cmff's own loops.
      - model testbench (row model_cutoff at codes 0, 8, 16, 24 and 31), tests/test_model.py, the
        datasheet's cutoff-against-code plot
      - met: 0.015 to 0.224 % at the five codes and five corners from one card a corner (CI at
-       54c9a31); replica_three_fingers still caught at 50.4 to 50.7 % (Behavioural model notes)
+       54c9a31, the same at f7b6c69); replica_three_fingers still caught at 50.2 to 50.9 % (CI at
+       f7b6c69)
    * - H5
      - With ss MOS, fast passives, 3.6 V and 125 C the tuning loop stops regulating at code 31
        (Vprog 1.27 V, S 76 mV above vrefn), the loops testbench loses its figures there, and no

@@ -270,9 +270,10 @@ the extracted core (gm_cell and cmff from Magic's extraction, the other blocks a
 
 The one card errs by -0.10 to +0.22 % at every corner and code, against the row's 2 %, and its
 own tuning point lies within 0.23 mV of the sweep's. With the replica's input devices
-planted at three fingers instead of two (fault replica_three_fingers, the same command at tt on a
-copy at 2581299 with the fault's patch), the transistors' cutoff falls by a third and the model's
-does not, so the run reads 50.38 to 50.71 % at the five codes and the fault is caught.
+planted at three fingers instead of two (fault replica_three_fingers, the sign-off's fault run at tt
+on a copy with the fault's patch, in the CI run at f7b6c69), the transistors' cutoff falls by a
+third and the model's does not, so the run reads 50.2 to 50.9 % at the five codes and the fault is
+caught.
 
 Up to 777a486 the card was built for one code, with every term read at that code's Vprog. Each such
 card met its own code within 0.3 %, but the datasheet's code sweep drawn from the code 16 card read
