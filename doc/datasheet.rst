@@ -100,7 +100,7 @@ untrimmed differential output offset is 10.3 mV (3 sigma, 8 samples). After trim
 3.3 V, the cutoff lies within 1.943 to 2.039 MHz at every corner, at 3.0 and 3.6 V and at -40, 27
 and 125 C, and within 1.944 to 2.052 MHz over the 8 mismatch samples, each on the code nearest the
 target. These come from the run named in the table above. On 60 mismatch draws at tt (``make
-mismatch``, doc/mismatch.rst) the trimmed cutoff spans 1.9397 to 2.0617 MHz. Of a population of 200
+mismatch``, doc/mismatch.rst) the trimmed cutoff spans 1.9378 to 2.0673 MHz. Of a population of 200
 model parts with process drawn from the kit's statistics and their own mismatch, 25 % lie within
 2.0 MHz +-4 % over temperature and supply at mid-code and 100 % after the production trim (11.5 % and
 86 % within +-3 %, doc/population.rst).
@@ -115,8 +115,8 @@ and phase of the output tone at the codes that ``wheeltrim.production.next_codes
 part's gain, Q and code law moved by its offsets, and returns the code whose -3 dB point lies nearest
 2.008 MHz, or refuses the part. ``wheeltrim.production.trim`` runs the whole program for a tester's
 read function. The readings must be good to 0.003 dB and 0.02 deg rms, and the input and output paths
-must match in phase to a few hundredths of a degree. On 60 mismatch draws at tt, 59 parts got the
-code nearest the target and one its neighbour, 0.13 % farther away (doc/mismatch.rst). At crossings
+must match in phase to a few hundredths of a degree. On 60 mismatch draws at tt, every part got the
+code nearest the target (doc/mismatch.rst). At crossings
 of the MOS and passive corners the -3 dB point is read up to 0.55 % off, which can put a part near a
 code boundary one code off (doc/trim.rst).
 

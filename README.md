@@ -123,19 +123,19 @@ corners) with a mismatch spread of 0.99 % (sigma/mean, 8 samples); and the untri
 output offset 18.4 mV (3 sigma about a mean of -1.8 mV, 8 samples). The last two were 1.53 % and
 10.3 mV at 249d00b. The follower cascodes add devices to the netlist, so the kit's fixed seeds now
 draw different mismatch for the same sample numbers, and M11 cannot add a differential offset of its
-own, because both sides share the follower. The trimmed
+own, because both sides share the follower. On 60 draws the offset is 11.6 to 11.9 mV at 3 sigma
+(below). The trimmed
 codes are 16 at tt, 25 with slow passives and 6 with fast passives, each the code whose .ac cutoff
 at 27 C and 3.3 V lies nearest the 2.008 MHz target, and so are the codes of the 8 mismatch samples
 (rows trim_code_error and trim_code_error_mismatch).
 
-On 60 mismatch draws at tt (`make mismatch` at 13d2b11: 30 of the sign-off's and 30 of seed 7919)
-the trimmed cutoff spans 1.9397 to 2.0617 MHz, and 59 parts get the code nearest the target, one its
-neighbour (0.13 % farther away). Each part's lowest cutoff gives 1.9245 MHz at mean - 3 sigma and its
-highest 2.0780 MHz at mean + 3 sigma, margins of +0.23 % and +0.09 % against the 0.2 % aimed at. The
-VDS error of those draws reached -1.17 % against +-1 %. With the follower cascode M11 (840c865) the
-vds testbench on the same 60 draws gives -0.80 to +0.80 %, mean -0.04 % (at c094337,
-doc/mismatch.rst). The trim, ac and thd testbenches were not run on them again. The trim's misses, and its limit at
-crossings of the MOS and passive corners, are in `signoff/pending`.
+On 60 mismatch draws at tt (`make mismatch` at f7b6c69: 30 of the sign-off's and 30 of seed 7919)
+the trimmed cutoff spans 1.9378 to 2.0673 MHz, and every part gets the code nearest the target. Each
+part's lowest cutoff gives 1.9234 MHz at mean - 3 sigma and its highest 2.0757 MHz at mean + 3 sigma,
+margins of +0.18 % and +0.21 % against the 0.2 % aimed at. M1's VDS error stays within -0.80 to
++0.80 % (mean -0.04 %), and the untrimmed output offset is 11.9 and 11.6 mV at 3 sigma on the two sets
+of 30. The low-side margin, the lowest cutoff's aim and the trim's limit at crossings of the MOS and
+passive corners are in `signoff/pending`.
 Longer records are in `doc/mismatch.rst` (60 draws), `doc/trim.rst`, `doc/crossings.rst`,
 `doc/records.rst` (the model's THD against swing, a long spectrum and the trimmed cutoff against
 temperature) and `doc/population.rst`.
