@@ -412,7 +412,9 @@ regulation and the stability of the replica's and cmff's own loops.
        seed 7919, every part within 1.9397 to 2.0617 MHz (``make mismatch`` at 13d2b11). Margin at
        3 sigma +0.23 % low and +0.09 % high, against 0.2 % aimed at (pending). The 33 swept
        transistor parts all get their best code. At crossings of MOS and passives the -3 dB point is
-       read up to 0.55 % off (pending, doc/trim.rst)
+       read up to 0.55 % off (pending, doc/trim.rst). With the follower cascode (``make mismatch``
+       at f7b6c69) no part of the 60 is a code off, every part lies within 1.9378 to 2.0673 MHz, and
+       the margins at 3 sigma are +0.18 % low and +0.21 % high
    * - H2
      - The model population printed 99.5 % after trim, with every part on typical process and on
        the code law that the fit assumed, so it could not show H1.
