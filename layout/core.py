@@ -408,7 +408,8 @@ class Drawing:
 def main():
     folder = Path(sys.argv[1] if len(sys.argv) > 1 else "build/gds")
     folder.mkdir(parents=True, exist_ok=True)
-    for cell in FLOORPLAN:
+    cells = sys.argv[2:] or list(FLOORPLAN)
+    for cell in cells:
         layout = Drawing(cell).build()
         layout.write(str(folder / f"{cell}.gds"))
         box = layout.top_cell().dbbox()
