@@ -28,9 +28,6 @@ NMOS_SWITCH = "w=1u l=0.45u ng=1"
 PMOS_INVERTER = "w=2u l=0.4u ng=1"
 NMOS_INVERTER = "w=1u l=0.45u ng=1"
 
-WIRE_LOAD = "20f"
-SELECT_LOAD = "15f"
-
 
 def unit_resistance(width, length=UNIT_LENGTH):
     return SHEET * length / (width + WIDTH_OFFSET) + HEAD / width
@@ -145,13 +142,6 @@ def netlist(kmid=KMID, ratio=RATIO, current=STRING_CURRENT, length=UNIT_LENGTH):
         "* NMOS with the body at vss. Taps at 1.30 to 1.47 V leave at least 1.5 V of gate drive.",
     ]
     out += tree_lines("tn", "vtn", "sg13_hv_nmos", NMOS_SWITCH, "vss", "trim{}_n", "trim{}", "minimum L, gate load only")
-
-    out += ["", "* wire loads"]
-    wires = [("vtp", WIRE_LOAD), ("vtn", WIRE_LOAD), ("vcm", WIRE_LOAD)]
-    for bit in range(BITS):
-        wires += [(f"trim{bit}", SELECT_LOAD), (f"trim{bit}_n", SELECT_LOAD)]
-    for index, (net, load) in enumerate(wires, 1):
-        out.append(f"XW{index} {net} vss cparasitic c={load}")
 
     out += ["", ".ends trim_dac", ""]
     return "\n".join(out)
