@@ -67,6 +67,9 @@ SPINES = {
 INNER_LABELS = {
     "gm_cell": ["da", "db", "ga", "gb", "x", "d6", "y"],
     "cmff": ["dc", "gc", "xc", "d6c", "yc"],
+    "trim_dac": [f"{side}{code}" for side in ("tp", "tn") for code in range(32)]
+    + [f"{side}s{bit}_{index}" for side in ("tp", "tn") for bit in range(4) for index in range(16 >> bit)]
+    + [f"trim{bit}_n" for bit in range(5)],
 }
 
 LAYERS = dict(
@@ -82,6 +85,11 @@ SPINE_WIDTH = 0.5
 EAST_PITCH = 1.2
 PASSIVE_GAP = 4.0
 MODELS = {"sg13_hv_nmos": "nmosHV", "sg13_hv_pmos": "pmosHV", "cap_cmim": "cmim", "rppd": "rppd"}
+
+# trim_dac
+UNIT_SPACE = 0.9    # between neighbouring string units, the same at every edge
+RAIL = 2.0          # vdd spine west of the axis, vss spine east of it
+TEXTS = {"m1": (8, 25), "m2": (10, 25), "m3": (30, 25)}
 
 
 def um(value):
@@ -405,12 +413,217 @@ class Drawing:
         return self.layout
 
 
+class DacDrawing(Drawing):
+    """trim_dac: both rppd strings in one row, vrefp to the west, vcm on the axis and vrefn to the east,
+    so that every unit of the lower string is the mirror image of its partner in the upper one. Above
+    the row stands a row of switches for each bit, the PMOS tree over the upper string and the NMOS
+    tree over the lower one, with the bit's inverter on the axis between them."""
+
+    def __init__(self, cell):
+        super().__init__(cell)
+        self.texts = {}     # net -> (layer, x, y)
+        self.wells = []     # (west, bottom, top) of each row's n-well
+        self.rails = []     # (bottom, top) of each row's spine taps
+
+    def label(self, net, layer, x, y):
+        self.texts.setdefault(net, (layer, x, y))
+
+    # string
+
+    def chain(self):
+        """Units from vrefp to vrefn, each with the net at its far end."""
+        left = {name: device for name, device in self.devices.items() if device["model"] == "rppd"}
+        net, order = "vrefp", []
+        while left:
+            name = next(name for name, device in left.items() if net in device["nets"][:2])
+            first, second = left.pop(name)["nets"][:2]
+            net = second if first == net else first
+            order.append((name, net))
+        assert net == "vrefn", "the string does not end at vrefn"
+        return order
+
+    def string(self):
+        """The row of units with a dummy at each end. Returns {net: (x, y)} of every node."""
+        order = self.chain()
+        widths = [self.sizes[name]["w"] for name, _ in order]
+        length = self.sizes[order[0][0]]["l"]
+        assert all(self.sizes[name]["l"] == length for name, _ in order), "string units differ in length"
+        assert widths == widths[::-1] and order[len(order) // 2 - 1][1] == "vcm", "the strings are not mirror images"
+        units = [widths[0]] + widths + [widths[-1]]
+        x = round(-(sum(units) + UNIT_SPACE * (len(units) - 1)) / 2, 3)
+        lefts = []
+        for width in units:
+            self.pcell("rppd", {"w": um(width), "l": um(length), "b": "0"}, x, 0.0)
+            lefts.append(x)
+            x = round(x + width + UNIT_SPACE, 3)
+
+        # Heads join in turn at the bottom and the top, so node k lies in the space east of row unit k.
+        nodes = {}
+        for index, net in enumerate(["vrefp"] + [net for _, net in order]):
+            y = -0.28 if index % 2 == 0 else length + 0.28
+            self.box("m1", lefts[index] + units[index] - 0.2, y - 0.15, lefts[index + 1] + 0.2, y + 0.15)
+            nodes[net] = (round(lefts[index + 1] - UNIT_SPACE / 2, 3), y)
+            self.label(net, "m1", *nodes[net])
+
+        # dummies, both heads on the string's end beside them
+        for index, sign in ((0, -1), (len(units) - 1, 1)):
+            outer = lefts[index] - 0.5 if sign < 0 else lefts[index] + units[index] + 0.5
+            inner = lefts[index] + 0.2 if sign < 0 else lefts[index] + units[index] - 0.2
+            self.box("m1", outer, -0.43, outer - sign * 0.26, length + 0.43)
+            for y in (-0.28, length + 0.28):
+                self.box("m1", outer, y - 0.15, inner, y + 0.15)
+        return nodes
+
+    # switch rows
+
+    def strip(self, x, active, y):
+        """Metal1 from a device's strip down to a Via1 at y."""
+        self.box("m1", x - 0.13, y - 0.16, x + 0.13, active + 0.2)
+        self.square("via1", x, y, 0.095)
+
+    def device(self, name, strip, active, east):
+        """One single-finger MOS with a strip at x = strip, which is its west strip or, with east, its east
+        one. Returns its left edge and its other strip."""
+        size = self.sizes[name]
+        kind = MODELS[self.devices[name]["model"]]
+        pitch = size["l"] + 0.38
+        left = strip - 0.15 - (pitch if east else 0)
+        self.pcell(kind, {"w": um(size["w"]), "l": um(size["l"]), "ng": "1"}, left, active)
+        return left, round(strip - pitch if east else strip + pitch, 3)
+
+    def gate(self, name, left, active, bus):
+        size = self.sizes[name]
+        top = active + size["w"]
+        g0 = left + 0.34
+        g1 = g0 + size["l"]
+        gx = round((g0 + g1) / 2, 3)
+        self.box("poly", g0, top, g1, top + 0.48)
+        count = int((size["l"] - 0.3) / 0.34) + 1
+        for k in range(count):
+            cx = gx + (k - (count - 1) / 2) * 0.34
+            self.box("cont", cx - 0.08, top + 0.25, cx + 0.08, top + 0.41)
+        self.box("m1", g0, top + 0.2, g1, top + 0.46)
+        self.box("m1", gx - 0.13, top + 0.2, gx + 0.13, bus + 0.16)
+        self.square("via1", gx, bus, 0.095)
+        if self.devices[name]["model"] == "sg13_hv_pmos":
+            self.box("psd", left - 0.18, top, left + size["l"] + 0.68 + 0.18, top + 0.6)
+        return gx
+
+    def level(self, bit, inputs, base):
+        """The switches of one bit and its inverter. inputs holds {net: (x, y)} of the nets that the switches
+        pass, a string node or the end of a Metal3 riser. Returns the outputs and the next row's base."""
+        ones, zeros = f"trim{bit}", f"trim{bit}_n"
+        inverters = [name for name, device in self.devices.items() if device["nets"][:2] == [zeros, ones]]
+        switches = {}
+        for name, device in self.devices.items():
+            if device["nets"][1] in (ones, zeros) and name not in inverters:
+                switches.setdefault(device["nets"][2], []).append(name)
+        track, active = base, base + 0.8
+        tallest = max(self.sizes[name]["w"] for name in inverters + sum(switches.values(), []))
+        buses = {ones: active + tallest + 1.1, zeros: active + tallest + 2.1}
+        spans, gates, outputs = [], [], {}
+
+        # each output between its two switches, drains facing
+        for net, pair in switches.items():
+            west, east = sorted(pair, key=lambda name: inputs[self.devices[name]["nets"][0]][0])
+            drains = []
+            for name, flip in ((west, False), (east, True)):
+                x, y = inputs[self.devices[name]["nets"][0]]
+                left, drain = self.device(name, x, active, flip)
+                spans.append((left, left + self.sizes[name]["l"] + 0.68))
+                gates.append(self.gate(name, left, active, buses[self.devices[name]["nets"][1]]))
+                drains.append(drain)
+                self.strip(drain, active, track)
+                if bit == 0:
+                    self.box("m1", x - 0.13, y - 0.15, x + 0.13, active + 0.2)
+                else:
+                    self.strip(x, active, track)
+                    self.box("m2", x - 0.25, track - 0.25, x + 0.25, track + 0.25)
+                    self.square("via2", x, track, 0.095)
+                    self.box("m3", x - 0.25, y - 0.25, x + 0.25, track + 0.25)
+                    self.label(self.devices[name]["nets"][0], "m3", x, (y + track) / 2)
+            self.box("m2", min(drains) - 0.25, track - 0.25, max(drains) + 0.25, track + 0.25)
+            x = round(round(sum(drains) / 0.01) * 0.005, 3)
+            self.square("via2", x, track, 0.095)
+            outputs[net] = (x, track)
+
+        # inverter on the axis, each source out to its spine
+        supply = track - 0.8
+        drains = []
+        for name in inverters:
+            pmos = self.devices[name]["model"] == "sg13_hv_pmos"
+            spine = -RAIL if pmos else RAIL
+            source = spine - 0.9 if pmos else spine + 0.9
+            left, drain = self.device(name, source, active, pmos)
+            spans.append((left, left + self.sizes[name]["l"] + 0.68))
+            gates.append(self.gate(name, left, active, buses[ones]))
+            self.strip(source, active, supply)
+            self.box("m2", min(source, spine) - 0.25, supply - 0.25, max(source, spine) + 0.25, supply + 0.25)
+            self.square("via2", spine, supply, 0.095)
+            self.strip(drain, active, track)
+            drains.append(drain)
+        self.box("m2", min(drains) - 0.25, track - 0.25, max(drains) + 0.25, track + 0.25)
+        self.square("via2", 0.0, track, 0.095)
+        self.box("m3", -0.25, track - 0.25, 0.25, buses[zeros] + 0.25)
+        self.square("via2", 0.0, buses[zeros], 0.095)
+
+        # gate buses
+        west, east = min(gates) - 0.4, max(gates) + 0.4
+        for net, y in buses.items():
+            self.box("m2", west, y - 0.25, east, y + 0.25)
+            self.label(net, "m2", west + 0.3, y)
+
+        # thick oxide, then the well and substrate ties over the buses
+        west, east = min(a for a, _ in spans), max(b for _, b in spans)
+        self.box("tgo", west - 0.7, active - 0.7, east + 0.7, active + tallest + 1.2)
+        tie = buses[zeros] + 1.0
+        self.pcell("ntap1", {"w": um(-RAIL + 0.6 - (west - 1.0)), "l": "1u"}, west - 1.0, tie)
+        self.pcell("ptap1", {"w": um(east + 1.0 - (RAIL - 0.6)), "l": "1u"}, RAIL - 0.6, tie)
+        for spine in (-RAIL, RAIL):
+            self.stack("Metal1", "Metal3", spine, tie + 0.5)
+        self.wells.append((west - 1.5, active - 0.62, tie + 1.5))
+        self.rails.append((supply, tie + 0.5))
+        return outputs, tie + 3.0
+
+    def build(self):
+        inputs = self.string()
+        base = self.sizes[self.chain()[0][0]]["l"] + 2.0
+        for bit in range(5):
+            inputs, base = self.level(bit, inputs, base)
+
+        # tree outputs up to the top edge
+        for net, (x, y) in inputs.items():
+            self.box("m3", x - 0.25, y - 0.25, x + 0.25, base)
+            self.label(net, "m3", x, base - 0.5)
+
+        # one n-well under the PMOS tree and the vdd and vss spines
+        west = min(x for x, _, _ in self.wells)
+        self.box("nwell", west, min(y for _, y, _ in self.wells), -RAIL + 1.1, max(y for _, _, y in self.wells))
+        low, high = min(y for y, _ in self.rails), max(y for _, y in self.rails)
+        for spine, net in ((-RAIL, "vdd"), (RAIL, "vss")):
+            self.box("m3", spine - 0.25, low - 0.25, spine + 0.25, high + 0.4)
+            self.label(net, "m3", spine, high)
+
+        # labels
+        missing = [net for net in self.ports + INNER_LABELS[self.name] if net not in self.texts]
+        assert not missing, f"no shape to label for {missing}"
+        for net in self.ports + INNER_LABELS[self.name]:
+            layer, x, y = self.texts[net]
+            self.top.shapes(self.layout.layer(*TEXTS[layer])).insert(db.DText(net, db.DTrans(x, y)))
+
+        self.top.flatten(-1, True)
+        return self.layout
+
+
+DRAWINGS = {"trim_dac": DacDrawing}
+
+
 def main():
     folder = Path(sys.argv[1] if len(sys.argv) > 1 else "build/gds")
     folder.mkdir(parents=True, exist_ok=True)
-    cells = sys.argv[2:] or list(FLOORPLAN)
+    cells = sys.argv[2:] or [*FLOORPLAN, *DRAWINGS]
     for cell in cells:
-        layout = Drawing(cell).build()
+        layout = DRAWINGS.get(cell, Drawing)(cell).build()
         layout.write(str(folder / f"{cell}.gds"))
         box = layout.top_cell().dbbox()
         print(f"{cell}: {box.width():.1f} x {box.height():.1f} um")
