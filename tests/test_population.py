@@ -125,6 +125,17 @@ def test_string_is_taken_from_the_dac_netlist():
         mismatch._string(netlist.replace("XRN31 tn31 tn30", "XRN31 tx tn30"))
 
 
+def test_drawn_string_drops_its_dummies_and_probes_its_end_units():
+    units = [f"X{code} tp{code - 1} tp{code} vss rppd l=4u w=1u b=0" for code in range(1, 32)]
+    units += [f"X{40 + code} tn{code} tn{code - 1} vss rppd l=4u w=1u b=0" for code in range(1, 32)]
+    netlist = "\n".join([".subckt trim_dac vdd vss vrefp vrefn trim0 vtp vtn vcm", "X90 vrefp vrefp vss rppd l=4u w=1u",
+                         "X91 tp0 vrefp vss rppd l=4u w=1u", "X92 tn0 vrefn vss rppd l=4u w=1u", *units, ".ends"])
+    assert mismatch._string(netlist).count(" rppd ") == 64
+    probes = mismatch._passive_probes(netlist, 2)
+    assert "@n.xdac2.x91.nr1[nsmm_rsh]" in probes and "@n.xdac2.x92.nr1[nsmm_rsh]" in probes
+    assert not any(".x90." in probe for probe in probes)
+
+
 # parts
 
 def part(sides, process=3):

@@ -136,14 +136,14 @@ def _core_lines():
 
 
 def integrator_units():
-    """Geometry of every cap_cmim on each integrator node, from wheeltrim_core."""
+    """Geometry of every cap_cmim on each integrator node, from the int_caps cell."""
     units = {}
-    for line in _core_lines():
-        words = line.split()
+    for line in (sim.ROOT / "cells" / "int_caps.spice").read_text().splitlines():
+        words = line.split("$")[0].split()
         if len(words) > 3 and words[3] == "cap_cmim" and words[1] in ("n1p", "n1n", "outp", "outn"):
             units.setdefault(words[1], []).append(" ".join(words[4:]))
     if sorted(units) != ["n1n", "n1p", "outn", "outp"]:
-        raise sim.SimulationError("wheeltrim_core lacks an integrating capacitor on n1 or out")
+        raise sim.SimulationError("int_caps lacks an integrating capacitor on n1 or out")
     return units
 
 
@@ -155,10 +155,10 @@ def _loads_subcircuits():
         if name.startswith("XG") or name == "XTUNE":
             continue
         kept.append(line)
-        if " cap_cmim " in f" {line} ":
+        if line.split()[-1] == "int_caps":
             integrators.append(line)
-    if not integrators:
-        raise sim.SimulationError("wheeltrim_core has no integrating capacitor")
+    if len(integrators) != 1:
+        raise sim.SimulationError("wheeltrim_core has no single int_caps instance")
     ports = "vdd vss ibias vcm vprog n1p n1n outp outn"
     return "\n".join([f".subckt core_loads {ports}", *kept, ".ends core_loads",
                       f".subckt core_integrators {ports}", *integrators, ".ends core_integrators"])

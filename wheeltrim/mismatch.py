@@ -250,25 +250,34 @@ class Passives:
     probes: dict
 
 
-def _string(netlist):
-    """trim_dac's resistor string alone, from its netlist lines."""
+def _string_units(netlist):
+    """trim_dac's rppd units that carry current, from its netlist lines (drawn dummies are shorted)."""
     body = re.search(r"(?ims)^\.subckt\s+trim_dac\b.*?\n(.*?)^\.ends", netlist)
     if not body:
         raise MismatchError("the netlist has no subcircuit trim_dac")
     unit = re.compile(r"(?i)x\S+(\s+\S+){3}\s+rppd\b")
     units = [line.split("$")[0].strip() for line in body[1].splitlines() if unit.match(line)]
+    units = [line for line in units if line.split()[1] != line.split()[2]]
     taps = {node for line in units for node in line.split()[1:3]}
     missing = [f"{side}{code}" for side in ("tp", "tn") for code in range(CODES) if f"{side}{code}" not in taps]
     if missing or not units:
         raise MismatchError(f"trim_dac's string lacks the taps {missing[:4]}")
-    return "\n".join([".subckt trim_dac_string vss vrefp vrefn", *units, ".ends trim_dac_string"])
+    return units
 
 
-def _passive_probes(copies):
+def _string(netlist):
+    """trim_dac's resistor string alone, as a subcircuit of its own."""
+    return "\n".join([".subckt trim_dac_string vss vrefp vrefn", *_string_units(netlist), ".ends trim_dac_string"])
+
+
+def _passive_probes(netlist, copies):
+    # the units at the two ends of the string, whichever names the netlist gives them
+    ends = [next(line.split()[0].lower() for line in _string_units(netlist) if end in line.split()[1:3])
+            for end in ("vrefp", "vrefn")]
     probes = []
     for copy in sorted({1, copies}):
         probes += [f"@n.xref{copy}.nr1[{parameter}]" for parameter in ("nsmm_rsh", "nsmm_w", "nsmm_l")]
-        probes += [f"@n.xdac{copy}.xrp1.nr1[nsmm_rsh]", f"@n.xdac{copy}.xrn1.nr1[nsmm_rsh]"]
+        probes += [f"@n.xdac{copy}.{name}.nr1[nsmm_rsh]" for name in ends]
     return probes
 
 
@@ -288,7 +297,7 @@ def measure_passives(corner, header, copies, temp, vdd=TEST_VDD, tag=""):
             for code in range(CODES)]
     currents = [f"i(vref{copy})" for copy in range(1, copies + 1)]
     lines.append(_save_lines(["v(vrefp)", "v(vrefn)", *taps, *currents]))
-    probes = _passive_probes(copies)
+    probes = _passive_probes(corner.netlist.read_text(), copies)
     # Newton's iteration first, which finds the string's operating point at once
     control = "\n".join(["optran 1 0 1 20n 20u 0", "op",
                          _print_lines(["v(vrefp)", "v(vrefn)", *taps, *currents, *probes])])
