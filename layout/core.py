@@ -33,7 +33,7 @@ FLOORPLAN = {
             ["M4A M4B +", "M8"],
         ],
         resistors=["R6"],
-        capacitors=["CA", "CB", "C6"],
+        capacitors=["CA", "C6", "CB"],
     ),
     "cmff": dict(
         rows=[
@@ -49,14 +49,32 @@ FLOORPLAN = {
     ),
 }
 
+# Matched pairs of nets, west member first. A block listed here is drawn mirrored about its axis.
+PAIRS = {
+    "gm_cell": [("inp", "inn"), ("outn", "outp"), ("ga", "gb"), ("da", "db")],
+}
+
+
+def mirrored(cell, axis, outwards, east=(), pitch=1.2):
+    """Spines of a mirrored block: one net on the axis, then outwards a pair or a single net at both sides."""
+    partner = dict(PAIRS[cell])
+    spines = {axis: [0.0]}
+    for k, net in enumerate(outwards, 1):
+        x = round(k * pitch, 3)
+        if net in partner:
+            spines[net], spines[partner[net]] = [-x], [x]
+        else:
+            spines[net] = [-x, x]
+    for net in east:
+        spines.setdefault(net, []).append("east")
+    return spines
+
+
 # Metal3 spine of every net, x in um from the row axis. East spines stand between rows and passives.
 SPINES = {
-    "gm_cell": {
-        "pbias": [-10.8], "vcmfb": [-9.6], "inp": [-8.4], "nbias": [-7.2], "outn": [-6.0],
-        "vprog": [-4.8], "ga": [-3.6], "vss": [-2.4, "east"], "da": [-1.2], "x": [0.0],
-        "db": [1.2], "vdd": [2.4], "gb": [3.6], "d6": [4.8], "outp": [6.0], "pcm": [7.2],
-        "inn": [8.4], "y": [9.6], "d6z": ["east"],
-    },
+    "gm_cell": mirrored("gm_cell", "vdd", [
+        "vss", "da", "x", "ga", "vprog", "inp", "y", "outn", "d6", "nbias", "pbias", "pcm", "vcmfb",
+    ], east=["vss", "d6z"]),
     "cmff": {
         "pbias": [-7.2], "vcm": [-6.0], "nbias": [-4.8], "ncm": [-3.6], "vprog": [-2.4],
         "dc": [-1.2], "gc": [0.0], "xc": [1.2], "vss": [2.4, "east"], "vdd": [3.6],
@@ -118,11 +136,37 @@ def interleave(counts):
     return [name for *_, name in sorted(keyed)]
 
 
-def finger_plan(names, units, lone, dummies):
+def mirror_order(units, twins):
+    """Units whose mirror image swaps every pair. Of the candidates, the one with each pair's centroids closest."""
+    def image(order):
+        return [twins.get(name, name) for name in reversed(order)]
+
+    def skew(order):
+        where = {name: [k for k, other in enumerate(order) if other == name] for name in twins}
+        return sum(abs(sum(where[name]) - sum(where[twins[name]])) for name in twins)
+
+    west = [name for name in units if name in twins and list(units).index(name) < list(units).index(twins[name])]
+    odd = [name for name in units if units[name] % 2 and name not in twins]
+    assert len(odd) <= 1, f"{odd}: more than one odd device in a mirrored group"
+    extra = [name for name in west if units[name] % 2]
+    candidates = []
+    for swapped in (False, True):
+        half = interleave({name: units[name] // 2 for name in units if units[name] >= 2})
+        if swapped:
+            half = [twins.get(name, name) for name in half]
+        for centre in (extra, [twins[name] for name in extra]):
+            middle = centre + odd + image(centre)
+            candidates.append(half + middle + image(half))
+    return min(candidates, key=skew)
+
+
+def finger_plan(names, units, lone, dummies, twins=None):
     """Device of every finger (None for a dummy) and the role of every strip."""
     odd = [name for name in names if units[name] % 2]
     half = interleave({name: units[name] // 2 for name in names if units[name] >= 2})
-    if len(odd) <= 1:
+    if twins:
+        order = mirror_order(units, twins)
+    elif len(odd) <= 1:
         order = half + odd + half[::-1]
     else:
         order = interleave(units)
@@ -159,6 +203,18 @@ class Drawing:
         self.layers = {key: self.layout.layer(*pair) for key, pair in LAYERS.items()}
         self.taps = {}       # net -> [(y, kind)] where a spine must connect
         self.spine_x = {}
+
+        # mirror image of every paired net and device
+        self.mirror, self.west = {}, set()
+        for west, east in PAIRS.get(cell, []):
+            self.mirror[west], self.mirror[east] = east, west
+            self.west.add(west)
+        by_nets = {tuple(device["nets"]): name for name, device in self.devices.items()}
+        self.twin = {}
+        for name, device in self.devices.items():
+            image = tuple(self.mirror.get(net, net) for net in device["nets"])
+            if image != tuple(device["nets"]) and image in by_nets:
+                self.twin[name] = by_nets[image]
 
     # primitives
 
@@ -202,7 +258,8 @@ class Drawing:
         units = {name: count // 2 for name, count in counts.items()}
         lone = [name for name, count in counts.items() if count % 2]
         assert len(lone) <= 2, f"{text}: more than two odd devices"
-        fingers, roles = finger_plan(names, units, lone, "+" in words)
+        twins = {name: self.twin[name] for name in names if self.twin.get(name) in names}
+        fingers, roles = finger_plan(names, units, lone, "+" in words, twins)
         supply = first["nets"][3]
         assert all(self.devices[name]["nets"][3] == supply for name in names), f"{text}: bodies differ"
         strips = [self.devices[name]["nets"][0 if role == "d" else 2] for role, name in roles]
@@ -218,20 +275,21 @@ class Drawing:
 
     def row(self, groups, base):
         kind = groups[0]["kind"]
-        strip_nets = list(dict.fromkeys(net for group in groups for net in group["strips"]))
-        gate_nets = list(dict.fromkeys(net for group in groups for net in group["gates"]))
+        strip_tracks = self.tracks(groups, "strips")
+        gate_tracks = self.tracks(groups, "gates")
         tallest = max(group["wf"] for group in groups)
         # Tall PMOS fingers get a second well tie under their buses, because LU.a wants every P+ active
         # within 20 um of one.
         low_tie = base if kind == "pmosHV" and tallest > 12 else None
         if low_tie is not None:
             base += 2.0
-        active = base + 1.0 + PITCH * len(strip_nets)
-        strip_bus = {net: active - 1.0 - PITCH * k for k, net in enumerate(strip_nets)}
-        gate_bus = {net: active + tallest + 1.1 + PITCH * k for k, net in enumerate(gate_nets)}
+        active = base + 1.0 + PITCH * len(strip_tracks)
+        shields = []
+        strip_bus = self.buses(strip_tracks, active - 1.0, -PITCH, shields)
+        gate_bus = self.buses(gate_tracks, active + tallest + 1.1, PITCH, shields)
         left = -self.row_width(groups) / 2
         x = left
-        reach = {}
+        reach = {(net, bus): [] for net, bus in shields}
 
         for group in groups:
             wf, ng = group["wf"], len(group["fingers"])
@@ -241,7 +299,7 @@ class Drawing:
             for index, net in enumerate(group["strips"]):
                 sx = round(x + index * group["pitch"] + 0.15, 3)
                 bus = strip_bus[net]
-                self.box("m1", sx - 0.13, bus - 0.16, sx + 0.13, active + 0.2)
+                self.box("m1", sx - 0.13, self.pair_end(net, strip_bus, min) - 0.16, sx + 0.13, active + 0.2)
                 self.square("via1", sx, bus, 0.095)
                 reach.setdefault((net, bus), []).append(sx)
 
@@ -258,7 +316,7 @@ class Drawing:
                     self.box("cont", cx - 0.08, top + 0.25, cx + 0.08, top + 0.41)
                 self.box("m1", g0, top + 0.2, g1, top + 0.46)
                 bus = gate_bus[net]
-                self.box("m1", gx - 0.13, top + 0.2, gx + 0.13, bus + 0.16)
+                self.box("m1", gx - 0.13, top + 0.2, gx + 0.13, self.pair_end(net, gate_bus, max) + 0.16)
                 self.square("via1", gx, bus, 0.095)
                 reach.setdefault((net, bus), []).append(gx)
             # The PCell's pSD stops short of the gate contacts, so it is carried over them.
@@ -270,6 +328,7 @@ class Drawing:
         # buses out to the spines
         for (net, bus), xs in reach.items():
             xs = xs + [self.spine(net, side) for side in SPINES[self.name][net]]
+            xs = self.span(net, bus, xs, reach)
             self.box("m2", min(xs) - 0.25, bus - 0.25, max(xs) + 0.25, bus + 0.25)
             self.tap(net, bus, "via2")
 
@@ -279,7 +338,7 @@ class Drawing:
         # tie strip above the gate buses
         supply = groups[0]["supply"]
         assert all(group["supply"] == supply for group in groups), "bodies differ in a row"
-        tie = max(gate_bus.values()) + 1.0
+        tie = max(list(gate_bus.values()) + [bus for _, bus in shields]) + 1.0
         spines = [self.spine(supply, side) for side in SPINES[self.name][supply]]
         t0, t1 = min([left] + [s - 0.6 for s in spines if s < right]), right
         # A well of its own (a body at the device's source) carries its tie out to its spine.
@@ -297,6 +356,57 @@ class Drawing:
         if kind == "pmosHV":
             self.box("nwell", min(left, t0) - 0.62, min([active] + ties) - 0.62, max(right, t1) + 0.62, tie + 1.5)
         return tie + 1.24 + ROW_GAP
+
+    def tracks(self, groups, side):
+        """Bus tracks of one side of a row, nearest the devices first, each a list of its nets.
+
+        In a mirrored block a pair whose members never share a group takes one track, a half each, and a pair
+        that does share one lies between two tracks of the same net, so that both members have one neighbour.
+        """
+        nets = list(dict.fromkeys(net for group in groups for net in group[side]))
+        if not self.mirror:
+            return [[net] for net in nets]
+        halves, pairs, singles = [], [], []
+        for net in nets:
+            partner = self.mirror.get(net)
+            if partner not in nets:
+                singles.append(net)
+            elif net in self.west:
+                shared = any(net in group[side] and partner in group[side] for group in groups)
+                (pairs if shared else halves).append([net, partner])
+        supply = groups[0]["supply"]
+        shield = supply if supply in singles else (singles or [None])[0]
+        singles = [net for net in singles if net != shield] + ([shield] if shield else [])
+        tracks = halves + [[net] for net in singles]
+        for west, east in pairs:
+            tracks += [[west], [east]] + ([[shield]] if shield else [])
+        return tracks
+
+    def buses(self, tracks, start, step, shields):
+        bus = {}
+        for k, track in enumerate(tracks):
+            for net in track:
+                if net in bus:
+                    shields.append((net, start + step * k))
+                else:
+                    bus[net] = start + step * k
+        return bus
+
+    def pair_end(self, net, buses, farther):
+        """Both members of a pair run their straps to the farther of their two tracks, so both are equally long."""
+        return farther(buses[net], buses.get(self.mirror.get(net), buses[net]))
+
+    def span(self, net, bus, xs, reach):
+        """In a mirrored block every bus but a pair's half runs the same width both sides of the axis."""
+        if not self.mirror:
+            return xs
+        if (self.mirror.get(net), bus) in reach:
+            assert all((x < 0) == (net in self.west) for x in xs), f"{net}: half bus crosses the axis"
+            return xs
+        inner = [abs(x) for (other, y), points in reach.items() if (self.mirror.get(other), y) not in reach
+                 for x in points + [side for side in SPINES[self.name][other] if side != "east"]]
+        reach_x = max(inner)
+        return [-reach_x, reach_x] + [self.spine(net, side) for side in SPINES[self.name][net] if side == "east"]
 
     def spine(self, net, side):
         if side == "east":
