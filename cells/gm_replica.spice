@@ -22,6 +22,4 @@ XM7 x d6 vss vss sg13_hv_nmos w=2u l=1u ng=1 $ quarter of the cell's shunt
 XM8 x pbias vdd vdd sg13_hv_pmos w=8u l=2u ng=2 $ 19 uA, 1.22 times the follower and amplifier currents
 XR6 d6 d6z vss rppd w=1u l=230u b=0 $ 60 kOhm
 XC6 d6z vss cap_cmim w=18u l=18u $ quarter of the cell's 2 pF, with four times its resistor
-
-XWX x vss cparasitic c=10f
 .ends gm_replica

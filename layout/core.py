@@ -15,10 +15,12 @@ import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
 ROOT = Path(__file__).resolve().parent.parent
 
 # Device sizes come from the schematic. Only how a long resistor folds is chosen here.
-SEGMENTS = {"R6C": 4}
+# A key may name its cell ("gm_replica.R6") where another cell has a device of the same name.
+SEGMENTS = {"R6C": 4, "gm_replica.R6": 4}
 
 # Rows run bottom to top. A group is one diffusion with its devices interleaved.
 # "+" adds a dummy at each end, and "M1A/2" puts half of M1A's fingers in this group.
+# In a mirrored block a group of east twins only (M2B of gm_replica) is drawn east to west.
 FLOORPLAN = {
     "gm_cell": dict(
         rows=[
@@ -31,6 +33,20 @@ FLOORPLAN = {
             ["M5A M6 M5B +"],
             ["M3A M3B +"],
             ["M4A M4B +", "M8"],
+        ],
+        resistors=["R6"],
+        capacitors=["CA", "C6", "CB"],
+    ),
+    "gm_replica": dict(
+        rows=[
+            ["M9A", "M9B"],
+            ["M10", "M7"],
+            ["M11"],
+            ["M1A/2 M1B/2 +"],
+            ["M1B/2 M1A/2 +"],
+            ["M2A", "M2B"],
+            ["M5A M6 M5B +"],
+            ["M8"],
         ],
         resistors=["R6"],
         capacitors=["CA", "C6", "CB"],
@@ -52,6 +68,7 @@ FLOORPLAN = {
 # Matched pairs of nets, west member first. A block listed here is drawn mirrored about its axis.
 PAIRS = {
     "gm_cell": [("inp", "inn"), ("outn", "outp"), ("ga", "gb"), ("da", "db")],
+    "gm_replica": [("inp", "inn"), ("outn", "outp"), ("ga", "gb"), ("da", "db")],
 }
 
 
@@ -75,6 +92,9 @@ SPINES = {
     "gm_cell": mirrored("gm_cell", "vdd", [
         "vss", "da", "x", "ga", "vprog", "inp", "y", "outn", "d6", "nbias", "pbias", "pcm", "vcmfb",
     ], east=["vss", "d6z"]),
+    "gm_replica": mirrored("gm_replica", "vdd", [
+        "vss", "da", "x", "ga", "vprog", "inp", "y", "outn", "d6", "nbias", "pbias",
+    ], east=["vss", "d6z"]),
     "cmff": {
         "pbias": [-7.2], "vcm": [-6.0], "nbias": [-4.8], "ncm": [-3.6], "vprog": [-2.4],
         "dc": [-1.2], "gc": [0.0], "xc": [1.2], "vss": [2.4, "east"], "vdd": [3.6],
@@ -84,6 +104,7 @@ SPINES = {
 
 INNER_LABELS = {
     "gm_cell": ["da", "db", "ga", "gb", "x", "d6", "y"],
+    "gm_replica": ["da", "db", "ga", "gb", "x", "d6", "y"],
     "cmff": ["dc", "gc", "xc", "d6c", "yc"],
 }
 
@@ -188,6 +209,11 @@ def finger_plan(names, units, lone, dummies, twins=None):
     if dummies:
         fingers = [None] + fingers + [None]
         strips = [strips[0]] + strips + [strips[-1]]
+    # A single lone finger at the west end of a mirrored group gets a second dummy at the east end, so
+    # that the pairs' fingers stay centred on the axis.
+    if dummies and twins and len(lone) == 1 and lone[0] not in twins:
+        fingers.append(None)
+        strips.append(strips[-1])
     return fingers, strips
 
 
@@ -196,6 +222,8 @@ class Drawing:
         self.name = cell
         self.ports, self.devices = read_schematic(cell)
         self.sizes = {name: sized(name, device["values"]) for name, device in self.devices.items()}
+        for name, size in self.sizes.items():
+            size["segments"] = SEGMENTS.get(f"{cell}.{name}", size["segments"])
         self.layout = db.Layout()
         self.layout.dbu = 0.001
         self.layout.technology_name = "sg13g2"
@@ -260,6 +288,8 @@ class Drawing:
         assert len(lone) <= 2, f"{text}: more than two odd devices"
         twins = {name: self.twin[name] for name in names if self.twin.get(name) in names}
         fingers, roles = finger_plan(names, units, lone, "+" in words, twins)
+        if not twins and all(self.twin.get(name) and not self.west & set(self.devices[name]["nets"]) for name in names):
+            fingers, roles = fingers[::-1], roles[::-1]
         supply = first["nets"][3]
         assert all(self.devices[name]["nets"][3] == supply for name in names), f"{text}: bodies differ"
         strips = [self.devices[name]["nets"][0 if role == "d" else 2] for role, name in roles]
@@ -360,27 +390,32 @@ class Drawing:
     def tracks(self, groups, side):
         """Bus tracks of one side of a row, nearest the devices first, each a list of its nets.
 
-        In a mirrored block a pair whose members never share a group takes one track, a half each, and a pair
-        that does share one lies between two tracks of the same net, so that both members have one neighbour.
+        In a mirrored block a pair whose west member stands only west of the axis, and its east member only east,
+        takes one track, a half each. Other pairs run the full width, nested inside each other between two
+        tracks of the same net, so that both members of every pair have mirrored neighbours.
         """
         nets = list(dict.fromkeys(net for group in groups for net in group[side]))
         if not self.mirror:
             return [[net] for net in nets]
+        sides, x = {}, -self.row_width(groups) / 2
+        for group in groups:
+            for net in group[side]:
+                sides.setdefault(net, set()).add(x + group["width"] / 2 < 0)
+            x += group["width"] + GROUP_GAP
         halves, pairs, singles = [], [], []
         for net in nets:
             partner = self.mirror.get(net)
             if partner not in nets:
                 singles.append(net)
             elif net in self.west:
-                shared = any(net in group[side] and partner in group[side] for group in groups)
-                (pairs if shared else halves).append([net, partner])
+                apart = sides[net] == {True} and sides[partner] == {False}
+                (halves if apart else pairs).append([net, partner])
         supply = groups[0]["supply"]
         shield = supply if supply in singles else (singles or [None])[0]
         singles = [net for net in singles if net != shield] + ([shield] if shield else [])
         tracks = halves + [[net] for net in singles]
-        for west, east in pairs:
-            tracks += [[west], [east]] + ([[shield]] if shield else [])
-        return tracks
+        tracks += [[west] for west, _ in pairs] + [[east] for _, east in reversed(pairs)]
+        return tracks + ([[shield]] if pairs and shield else [])
 
     def buses(self, tracks, start, step, shields):
         bus = {}
@@ -457,7 +492,7 @@ class Drawing:
         self.tap(bottom_net, by, "stack")
 
         # top plate, TopMetal1 tab past the bottom plate, then down to Metal5
-        ty = y + size["l"] - 3.0
+        ty = self.clear_of(top_net, y + size["l"] - 3.0)
         vx = x - 0.6 - 2.5
         self.box("tm1", vx - 0.63, ty - 1.0, x + 1.0, ty + 1.0)
         self.square("topvia1", vx, ty, 0.21)
@@ -466,6 +501,12 @@ class Drawing:
         self.stack("Metal3", "Metal5", sx, ty)
         self.tap(top_net, ty, "stack")
         return y + size["l"]
+
+    def clear_of(self, net, y):
+        """A tab height 1.5 um or more from the net's other via stacks, whose Via3 would otherwise merge."""
+        while any(kind == "stack" and abs(point - y) < 1.5 for point, kind in self.taps.get(net, [])):
+            y -= 1.5
+        return y
 
     def nearest(self, net, x):
         return min((self.spine(net, side) for side in SPINES[self.name][net]), key=lambda s: abs(s - x))
