@@ -16,11 +16,11 @@ ROOT = Path(__file__).resolve().parent.parent
 
 # Device sizes come from the schematic. Only how a long resistor folds is chosen here.
 # A key may name its cell ("gm_replica.R6") where another cell has a device of the same name.
-SEGMENTS = {"R6C": 4, "gm_replica.R6": 4}
+SEGMENTS = {"R6C": 4, "gm_replica.R6": 4, "RL": 3}
 
 # Rows run bottom to top. A group is one diffusion with its devices interleaved.
 # "+" adds a dummy at each end, and "M1A/2" puts half of M1A's fingers in this group.
-# In a mirrored block a group of east twins only (M2B of gm_replica) is drawn east to west.
+# In a mirrored block a group of east twins only (MC and MD of cmfb_dda) is drawn east to west.
 FLOORPLAN = {
     "gm_cell": dict(
         rows=[
@@ -51,6 +51,17 @@ FLOORPLAN = {
         resistors=["R6"],
         capacitors=["CA", "C6", "CB"],
     ),
+    "cmfb_dda": dict(
+        rows=[
+            ["MTA/2 MTB/2 +"],
+            ["MTB/2 MTA/2 +"],
+            ["MA/2 MB/2 +", "MC/2 MD/2 +"],
+            ["MD/2 MC/2 +", "MB/2 MA/2 +"],
+            ["MP MS +"],
+        ],
+        resistors=["RL"],
+        capacitors=[],
+    ),
     "cmff": dict(
         rows=[
             ["M9C", "M10C", "M7C", "MND"],
@@ -69,6 +80,7 @@ FLOORPLAN = {
 PAIRS = {
     "gm_cell": [("inp", "inn"), ("outn", "outp"), ("ga", "gb"), ("da", "db")],
     "gm_replica": [("inp", "inn"), ("outn", "outp"), ("ga", "gb"), ("da", "db")],
+    "cmfb_dda": [("inp", "inn"), ("ta", "tb")],
 }
 
 
@@ -95,6 +107,7 @@ SPINES = {
     "gm_replica": mirrored("gm_replica", "vdd", [
         "vss", "da", "x", "ga", "vprog", "inp", "y", "outn", "d6", "nbias", "pbias",
     ], east=["vss", "d6z"]),
+    "cmfb_dda": mirrored("cmfb_dda", "vss", ["ta", "vcm", "inp", "sum", "vcmfb", "ncm", "vdd"], east=["vlag"]),
     "cmff": {
         "pbias": [-7.2], "vcm": [-6.0], "nbias": [-4.8], "ncm": [-3.6], "vprog": [-2.4],
         "dc": [-1.2], "gc": [0.0], "xc": [1.2], "vss": [2.4, "east"], "vdd": [3.6],
@@ -105,6 +118,7 @@ SPINES = {
 INNER_LABELS = {
     "gm_cell": ["da", "db", "ga", "gb", "x", "d6", "y"],
     "gm_replica": ["da", "db", "ga", "gb", "x", "d6", "y"],
+    "cmfb_dda": ["sum", "ta", "tb"],
     "cmff": ["dc", "gc", "xc", "d6c", "yc"],
 }
 
