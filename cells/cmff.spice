@@ -23,6 +23,6 @@ XM3C pcm pcm vdd vdd sg13_hv_pmos w=10u l=4u ng=5
 
 * 0.4 ICM into the DDA tail line, so that the common-mode feedback's balance point follows ICM
 XM3D ncm pcm vdd vdd sg13_hv_pmos w=16u l=4u ng=8 $ a copy of M3
-XMND ncm ncm vss vss sg13_hv_nmos w=4u l=2u ng=2 $ same as each DDA tail, so a tail carries 0.4 ICM
+XMND ncm ncm vss vss sg13_hv_nmos w=36u l=2u ng=18 $ nine units like each DDA tail, so a tail carries 0.4 ICM
 
 .ends cmff

@@ -64,12 +64,13 @@ FLOORPLAN = {
     ),
     "cmff": dict(
         rows=[
-            ["M9C", "M10C", "M7C", "MND"],
+            ["M9C", "M10C", "M7C"],
             ["M11C"],
             ["M1C +"],
             ["M2C"],
             ["M5C M6C +"],
             ["M3C M3D +", "M8C"],
+            ["MND +"],
         ],
         resistors=["R6C"],
         capacitors=["CC", "C6C"],

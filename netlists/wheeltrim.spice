@@ -11,12 +11,6 @@ Xbias vdd vss ibias nbias pbias bias_gen
 Xtune vdd vss vrefp vrefn trim0 trim1 trim2 trim3 trim4 vcm vprog_drive vprog nbias pbias tune
 Xcmff vdd vss vcm vprog pcm ncm nbias pbias cmff
 
-* ncm diode extension
-* Eight more units of cmff's MND (2 um by 2 um fingers). They sit in the top level, which is still a schematic,
-* because cmff is drawn. The line's diode then has nine units like each DDA tail, so the tail currents no
-* longer follow the VT of one 8 um2 device.
-XMNCM ncm ncm vss vss sg13_hv_nmos w=32u l=2u ng=16
-
 * first integrator
 XG1 vdd vss inp inn n1p n1n vprog pcm cm1 nbias pbias gm_cell
 XG2 vdd vss outn outp n1p n1n vprog pcm cm1 nbias pbias gm_cell

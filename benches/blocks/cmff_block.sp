@@ -14,7 +14,7 @@ XMP pbias pbias vdd vdd sg13_hv_pmos w=4.2u l=2u ng=1
 Xcmff vdd 0 vcm vprog pcm ncm nbias pbias cmff
 
 * a DDA tail copy on ncm, its drain where a DDA holds it
-XMT tail ncm 0 0 sg13_hv_nmos w=4u l=2u ng=2
+XMT tail ncm 0 0 sg13_hv_nmos w=36u l=2u ng=18
 Vtail td 0 0.6
 Vtm td tail 0
 
