@@ -303,7 +303,8 @@ class Drawing:
         assert len(lone) <= 2, f"{text}: more than two odd devices"
         twins = {name: self.twin[name] for name in names if self.twin.get(name) in names}
         fingers, roles = finger_plan(names, units, lone, "+" in words, twins)
-        if not twins and all(self.twin.get(name) and not self.west & set(self.devices[name]["nets"]) for name in names):
+        east = [name for name in names if self.twin.get(name) and not self.west & set(self.devices[name]["nets"])]
+        if east == names and not twins:
             fingers, roles = fingers[::-1], roles[::-1]
         supply = first["nets"][3]
         assert all(self.devices[name]["nets"][3] == supply for name in names), f"{text}: bodies differ"
