@@ -407,8 +407,9 @@ class Drawing:
         """Bus tracks of one side of a row, nearest the devices first, each a list of its nets.
 
         In a mirrored block a pair whose west member stands only west of the axis, and its east member only east,
-        takes one track, a half each. Other pairs run the full width, nested inside each other between two
-        tracks of the same net, so that both members of every pair have mirrored neighbours.
+        takes one track, a half each. Other pairs run the full width, nested inside each other, with a track of
+        one single net between the west and the east members and another outside them. Both members of every
+        pair then have mirrored neighbours, and the two are not neighbours themselves.
         """
         nets = list(dict.fromkeys(net for group in groups for net in group[side]))
         if not self.mirror:
@@ -430,8 +431,9 @@ class Drawing:
         shield = supply if supply in singles else (singles or [None])[0]
         singles = [net for net in singles if net != shield] + ([shield] if shield else [])
         tracks = halves + [[net] for net in singles]
-        tracks += [[west] for west, _ in pairs] + [[east] for _, east in reversed(pairs)]
-        return tracks + ([[shield]] if pairs and shield else [])
+        middle = [[shield]] if pairs and shield else []
+        tracks += [[west] for west, _ in pairs] + middle + [[east] for _, east in reversed(pairs)]
+        return tracks + middle
 
     def buses(self, tracks, start, step, shields):
         bus = {}
