@@ -10,7 +10,7 @@ XMN nbias nbias 0 0 sg13_hv_nmos w=5u l=8u ng=2
 Ibp pbias 0 10u
 XMP pbias pbias vdd vdd sg13_hv_pmos w=4.2u l=2u ng=1
 
-* outn on s at vrefn, outp on the gate of tune_sense's mirror diode
+* outn on s at vrefn, outp near the gate of tune_sense's mirror diode (an estimate)
 Von outn 0 1.15
 Vop outp 0 {vdd-1.25}
 Vip inp 0 1.65
