@@ -5,7 +5,7 @@ BENCHES := ac reach supply recovery loops cm_tone cell inner_loops vds function 
 PYTHON ?= python3
 
 # built views
-CORE := gm_cell cmff
+CORE := gm_cell cmff gm_replica cmfb_dda trim_dac
 GDS := $(CORE:%=build/gds/%.gds)
 EXTRACTED := $(CORE:%=build/extracted/%.spice)
 MERGED := $(CORE:%=build/merged/%.spice)
@@ -43,7 +43,7 @@ check: test signoff
 # drawn core, GDS into build/gds
 layout: $(GDS)
 
-# The script draws both cells in one run.
+# The script draws every block in one run.
 $(GDS) &: layout/core.py $(CORE:%=cells/%.spice)
 	$${PYTHON_EXE:-python3} layout/core.py build/gds
 

@@ -38,6 +38,8 @@ XWOP outp vss cparasitic c=50f
 XWON outn vss cparasitic c=50f
 XWVP vprog vss cparasitic c=100f
 XWVCM vcm vss cparasitic c=100f
+XWCM1 cm1_drive vss cparasitic c=30f
+XWCM2 cm2_drive vss cparasitic c=30f
 .ends wheeltrim_core
 
 .subckt wheeltrim vdd vss inp inn outp outn vrefp vrefn vcm ibias trim0 trim1 trim2 trim3 trim4
