@@ -13,6 +13,4 @@ XMN2 nbias nbias vss vss sg13_hv_nmos w=5u l=8u ng=2 $ two of the sinks' 2.5 um 
 * line decoupling
 XCN nbias vss cap_cmim w=20u l=20u $ 0.6 pF against coupling from the cells' drains
 XCP pbias vdd cap_cmim w=20u l=20u $ referred to vdd, so supply steps do not move the PMOS currents
-XWN nbias vss cparasitic c=200f
-XWP pbias vss cparasitic c=200f
 .ends bias_gen

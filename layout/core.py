@@ -47,6 +47,15 @@ FLOORPLAN = {
         resistors=["R6C"],
         capacitors=["CC", "C6C"],
     ),
+    "bias_gen": dict(
+        rows=[
+            ["MN2 +"],
+            ["MN0 MN1 +"],
+            ["MP2 +", "MP1 +"],
+        ],
+        resistors=[],
+        capacitors=["CN", "CP"],
+    ),
 }
 
 # Metal3 spine of every net, x in um from the row axis. East spines stand between rows and passives.
@@ -62,11 +71,15 @@ SPINES = {
         "dc": [-1.2], "gc": [0.0], "xc": [1.2], "vss": [2.4, "east"], "vdd": [3.6],
         "pcm": [4.8], "d6c": [6.0], "yc": [7.2], "d6zc": ["east"],
     },
+    "bias_gen": {
+        "vdd": [-3.6, 3.6], "nbias": [-2.4, 2.4], "ibias": [-1.2], "vss": [0.0, "east"], "pbias": [1.2],
+    },
 }
 
 INNER_LABELS = {
     "gm_cell": ["da", "db", "ga", "gb", "x", "d6", "y"],
     "cmff": ["dc", "gc", "xc", "d6c", "yc"],
+    "bias_gen": [],
 }
 
 LAYERS = dict(
