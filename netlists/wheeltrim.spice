@@ -21,17 +21,14 @@ XMNCM ncm ncm vss vss sg13_hv_nmos w=32u l=2u ng=16
 XG1 vdd vss inp inn n1p n1n vprog pcm cm1 nbias pbias gm_cell
 XG2 vdd vss outn outp n1p n1n vprog pcm cm1 nbias pbias gm_cell
 Xcmfb1 vdd vss n1p n1n vcm cm1_drive ncm cmfb_dda pw=20u pl=2u png=4 cl=80u $ 9.6 pF, lag corner near 0.5 MHz
-XC1PA n1p vss cap_cmim w=54.5u l=54.5u
-XC1PB n1p vss cap_cmim w=54.5u l=54.5u
-XC1NA n1n vss cap_cmim w=54.5u l=54.5u
-XC1NB n1n vss cap_cmim w=54.5u l=54.5u
 
 * second integrator, damped by G4
 XG3 vdd vss n1p n1n outp outn vprog pcm cm2 nbias pbias gm_cell
 XG4 vdd vss outn outp outp outn vprog pcm cm2 nbias pbias gm_cell
 Xcmfb2 vdd vss outp outn vcm cm2_drive ncm cmfb_dda pw=20u pl=2u png=4 cl=46.2u $ 3.2 pF
-XC2P outp vss cap_cmim w=47u l=47u
-XC2N outn vss cap_cmim w=47u l=47u
+
+* integrating capacitors of both integrators
+Xcaps n1p n1n outp outn vss int_caps
 
 * wire loads
 XWN1P n1p vss cparasitic c=50f
