@@ -58,6 +58,11 @@ FLOORPLAN = {
     ),
 }
 
+# Capacitor arrays, rows from the bottom, west unit first. The two sides of each integrator sit in common centroid.
+ARRAYS = {
+    "int_caps": [["C1NA", "C1PA"], ["C1PB", "C1NB"], ["C2NA", "C2PA"], ["C2PB", "C2NB"]],
+}
+
 # Metal3 spine of every net, x in um from the row axis. East spines stand between rows and passives.
 SPINES = {
     "gm_cell": {
@@ -74,12 +79,14 @@ SPINES = {
     "bias_gen": {
         "vdd": [-3.6, 3.6], "nbias": [-2.4, 2.4], "ibias": [-1.2], "vss": [0.0, "east"], "pbias": [1.2],
     },
+    "int_caps": {"outp": [-4.8], "n1p": [-2.4], "vss": [0.0], "n1n": [2.4], "outn": [4.8]},
 }
 
 INNER_LABELS = {
     "gm_cell": ["da", "db", "ga", "gb", "x", "d6", "y"],
     "cmff": ["dc", "gc", "xc", "d6c", "yc"],
     "bias_gen": [],
+    "int_caps": [],
 }
 
 LAYERS = dict(
@@ -94,6 +101,8 @@ ROW_GAP = 0.8
 SPINE_WIDTH = 0.5
 EAST_PITCH = 1.2
 PASSIVE_GAP = 4.0
+ARRAY_CHANNEL = 16.0
+ARRAY_GAP = 4.2
 MODELS = {"sg13_hv_nmos": "nmosHV", "sg13_hv_pmos": "pmosHV", "cap_cmim": "cmim", "rppd": "rppd"}
 
 
@@ -418,12 +427,63 @@ class Drawing:
         return self.layout
 
 
+class CapacitorArray(Drawing):
+    """Two columns of MIM units about a channel of spines, each plate tabbed straight into the channel."""
+
+    def build(self):
+        half = ARRAY_CHANNEL / 2
+        y = 0.0
+        for row in ARRAYS[self.name]:
+            length = max(self.sizes[name]["l"] for name in row)
+            for name, side in zip(row, (-1, 1)):
+                self.array_unit(name, side * half, side, y, length)
+            y += length + ARRAY_GAP
+
+        # spines and their labels
+        for net, points in self.taps.items():
+            ys = [point for point, _ in points]
+            for sx in SPINES[self.name][net]:
+                self.box("m3", sx - SPINE_WIDTH / 2, min(ys) - 0.4, sx + SPINE_WIDTH / 2, max(ys) + 0.4)
+            text = db.DText(net, db.DTrans(SPINES[self.name][net][0], (min(ys) + max(ys)) / 2))
+            self.top.shapes(self.layers["m3_text"]).insert(text)
+
+        self.top.flatten(-1, True)
+        return self.layout
+
+    def array_unit(self, name, edge, side, y, length):
+        size = self.sizes[name]
+        x = edge if side > 0 else edge - size["w"]
+        self.pcell("cmim", {"w": um(size["w"]), "l": um(size["l"])}, x, y)
+        top_net, bottom_net = self.devices[name]["nets"][:2]
+
+        # bottom plate, Metal5 tab to the spine
+        by = y + 2.0
+        sx = self.nearest(bottom_net, 0.0)
+        self.box("m5", edge, by - 1.0, sx, by + 1.0)
+        self.stack("Metal3", "Metal5", sx, by)
+        self.tap(bottom_net, by, "stack")
+
+        # Top plate on TopMetal1 to its spine. A tab that crosses the axis sits off the row's middle, west
+        # unit above and east unit below, so that the two crossing tabs of a row clear each other.
+        sx = self.nearest(top_net, 0.0)
+        ty = y + length - 3.0
+        if sx * side < 0:
+            ty = y + length / 2 - side * 2.5
+        self.box("tm1", edge + side * 1.0, ty - 1.0, sx, ty + 1.0)
+        self.pcell("via_stack", {"b_layer": "Metal3", "t_layer": "TopMetal1", "vn_columns": 2, "vn_rows": 2}, sx, ty)
+        self.tap(top_net, ty, "stack")
+
+        # Each spine spans the whole rows of its units, so the two sides' spines have equal length.
+        self.tap(top_net, y, "end")
+        self.tap(top_net, y + length, "end")
+
+
 def main():
     folder = Path(sys.argv[1] if len(sys.argv) > 1 else "build/gds")
     folder.mkdir(parents=True, exist_ok=True)
-    cells = sys.argv[2:] or list(FLOORPLAN)
+    cells = sys.argv[2:] or list(FLOORPLAN) + list(ARRAYS)
     for cell in cells:
-        layout = Drawing(cell).build()
+        layout = (CapacitorArray if cell in ARRAYS else Drawing)(cell).build()
         layout.write(str(folder / f"{cell}.gds"))
         box = layout.top_cell().dbbox()
         print(f"{cell}: {box.width():.1f} x {box.height():.1f} um")
