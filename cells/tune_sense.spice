@@ -7,16 +7,15 @@ XR s vrefp vss rppd w=1u l=384.0u b=0 $ 99.9 kOhm, mid-code cutoff near 2.0 MHz 
 
 * wide-swing cascoded mirror of the replica's low-side current into s
 * The cascode keeps the mirror's error from following VDD, which the trimmed cutoff would otherwise see.
-XMD1 g1 ib vdd vdd sg13_hv_pmos w=4u l=2u ng=1 $ PMOS unit at about 9 uA, 0.4 V of overdrive
-XMD2 ib pcas g1 vdd sg13_hv_pmos w=4u l=2u ng=1
-XMO1 g2 ib vdd vdd sg13_hv_pmos w=4u l=2u ng=1
-XMO2 s pcas g2 vdd sg13_hv_pmos w=4u l=2u ng=1
+* Two fingers each, so that each pair sits in common centroid over two rows.
+XMD1 g1 ib vdd vdd sg13_hv_pmos w=4u l=2u ng=2 $ PMOS unit at about 9 uA, 0.4 V of overdrive
+XMD2 ib pcas g1 vdd sg13_hv_pmos w=4u l=2u ng=2
+XMO1 g2 ib vdd vdd sg13_hv_pmos w=4u l=2u ng=2
+XMO2 s pcas g2 vdd sg13_hv_pmos w=4u l=2u ng=2
 XMB pcas pcas vdd vdd sg13_hv_pmos w=1u l=12u ng=1 $ one overdrive below the mirror's gate at 3.1 uA
 XMBN pcas nbias vss vss sg13_hv_nmos w=2.5u l=8u ng=1 $ 3.125 uA, one sink finger, enough for a gate line
 
 * Vprog filter
 XCF vprog vss cap_cmim w=26u l=26u $ 1 pF beside the M6 gates
 
-XWS s vss cparasitic c=30f
-XWP vprog vss cparasitic c=50f
 .ends tune_sense

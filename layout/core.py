@@ -15,7 +15,7 @@ import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
 ROOT = Path(__file__).resolve().parent.parent
 
 # Device sizes come from the schematic. Only how a long resistor folds is chosen here.
-SEGMENTS = {"R6C": 4}
+SEGMENTS = {"R6C": 4, "R": 8}
 
 # Rows run bottom to top. A group is one diffusion with its devices interleaved.
 # "+" adds a dummy at each end, and "M1A/2" puts half of M1A's fingers in this group.
@@ -56,6 +56,18 @@ FLOORPLAN = {
         resistors=[],
         capacitors=["CN", "CP"],
     ),
+    "tune_sense": dict(
+        rows=[
+            ["MBN"],
+            ["MB"],
+            ["MD2/2 +", "MO2/2 +"],
+            ["MO2/2 +", "MD2/2 +"],
+            ["MD1/2 MO1/2 +"],
+            ["MO1/2 MD1/2 +"],
+        ],
+        resistors=["R"],
+        capacitors=["CF"],
+    ),
 }
 
 # Capacitor arrays, rows from the bottom, west unit first. The two sides of each integrator sit in common centroid.
@@ -79,6 +91,10 @@ SPINES = {
     "bias_gen": {
         "vdd": [-3.6, 3.6], "nbias": [-2.4, 2.4], "ibias": [-1.2], "vss": [0.0, "east"], "pbias": [1.2],
     },
+    "tune_sense": {
+        "nbias": [-6.0], "vss": [-4.8, 4.8, "east"], "vdd": [-3.6, 3.6], "ib": [-2.4], "g1": [-1.2], "pcas": [0.0],
+        "g2": [1.2], "s": [2.4], "vrefp": ["east"], "vprog": ["east"],
+    },
     "int_caps": {"outp": [-4.8], "n1p": [-2.4], "vss": [0.0], "n1n": [2.4], "outn": [4.8]},
 }
 
@@ -86,6 +102,7 @@ INNER_LABELS = {
     "gm_cell": ["da", "db", "ga", "gb", "x", "d6", "y"],
     "cmff": ["dc", "gc", "xc", "d6c", "yc"],
     "bias_gen": [],
+    "tune_sense": ["g1", "g2", "pcas"],
     "int_caps": [],
 }
 
