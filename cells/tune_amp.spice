@@ -4,8 +4,9 @@
 
 * input stage
 XMT tail pbias vdd vdd sg13_hv_pmos w=1u l=8u ng=1 $ 1/16 of the pbias unit, about 0.63 uA keeps gm1 low for a small Miller cap
-XM1 x inp tail tail sg13_hv_pmos w=4u l=8u ng=1 $ moderate inversion, gm about 3 uS, own well on the tail for headroom at 3.0 V
-XM2 d inn tail tail sg13_hv_pmos w=4u l=8u ng=1 $ matches XM1
+* Two fingers each, so that the pair sits in common centroid over two rows.
+XM1 x inp tail tail sg13_hv_pmos w=4u l=8u ng=2 $ moderate inversion, gm about 3 uS, own well on the tail for headroom at 3.0 V
+XM2 d inn tail tail sg13_hv_pmos w=4u l=8u ng=2 $ matches XM1
 XM3 d d vss vss sg13_hv_nmos w=6u l=12u ng=1 $ long L, the mirror gds sets most of the first-stage gain
 XM4 x d vss vss sg13_hv_nmos w=6u l=12u ng=1 $ matches XM3
 
@@ -18,11 +19,5 @@ XM6 out pbias vdd vdd sg13_hv_pmos w=4u l=4u ng=1 $ half a pbias unit, about 4.8
 * (near 0.7 MHz) cancels most of the lag of the Vprog-to-S pole at 1 to 2 MHz.
 XRZ x zc vss rppd w=0.5u l=70u b=0 $ about 36 kOhm
 XCC zc out cap_cmim w=65u l=65u $ 6.3 pF, bottom plate on the low-impedance output
-
-* wire loads
-Xw1 x vss cparasitic c=10f
-Xw2 zc vss cparasitic c=10f
-Xw3 tail vss cparasitic c=10f
-Xw4 d vss cparasitic c=10f
 
 .ends tune_amp

@@ -15,7 +15,7 @@ import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
 ROOT = Path(__file__).resolve().parent.parent
 
 # Device sizes come from the schematic. Only how a long resistor folds is chosen here.
-SEGMENTS = {"R6C": 4, "R": 8}
+SEGMENTS = {"R6C": 4, "R": 8, "RZ": 2}
 
 # Rows run bottom to top. A group is one diffusion with its devices interleaved.
 # "+" adds a dummy at each end, and "M1A/2" puts half of M1A's fingers in this group.
@@ -68,6 +68,17 @@ FLOORPLAN = {
         resistors=["R"],
         capacitors=["CF"],
     ),
+    "tune_amp": dict(
+        rows=[
+            ["M5"],
+            ["M4 M3 +"],
+            ["M1/2 M2/2 +"],
+            ["M2/2 M1/2 +"],
+            ["MT", "M6"],
+        ],
+        resistors=["RZ"],
+        capacitors=["CC"],
+    ),
 }
 
 # Capacitor arrays, rows from the bottom, west unit first. The two sides of each integrator sit in common centroid.
@@ -95,6 +106,10 @@ SPINES = {
         "nbias": [-6.0], "vss": [-4.8, 4.8, "east"], "vdd": [-3.6, 3.6], "ib": [-2.4], "g1": [-1.2], "pcas": [0.0],
         "g2": [1.2], "s": [2.4], "vrefp": ["east"], "vprog": ["east"],
     },
+    "tune_amp": {
+        "nbias": [-7.2], "pbias": [-6.0], "vdd": [-4.8, 4.8], "vss": [-3.6, 3.6], "inp": [-2.4], "x": [-1.2],
+        "tail": [0.0], "d": [1.2], "inn": [2.4], "out": [6.0], "zc": ["east"],
+    },
     "int_caps": {"outp": [-4.8], "n1p": [-2.4], "vss": [0.0], "n1n": [2.4], "outn": [4.8]},
 }
 
@@ -103,6 +118,7 @@ INNER_LABELS = {
     "cmff": ["dc", "gc", "xc", "d6c", "yc"],
     "bias_gen": [],
     "tune_sense": ["g1", "g2", "pcas"],
+    "tune_amp": ["x", "d", "tail", "zc"],
     "int_caps": [],
 }
 
@@ -422,6 +438,10 @@ class Drawing:
         cy = 0.0
         for name in plan["capacitors"]:
             cy = self.capacitor(name, x + 0.6, cy + 0.6) + 0.6 + 3.0
+
+        # A port that no device uses still gets a spine over the rows, so that its pin exists for LVS.
+        for net in self.ports:
+            self.taps.setdefault(net, [(0.0, "pin"), (height, "pin")])
 
         # spines and their vias
         for net, points in self.taps.items():
