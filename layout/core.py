@@ -113,6 +113,13 @@ SPINES = {
     "int_caps": {"outp": [-4.8], "n1p": [-2.4], "vss": [0.0], "n1n": [2.4], "outn": [4.8]},
 }
 
+# Nets of matched pairs, whose spines run over the same height so that each sees the same neighbours
+MIRRORED = {
+    "bias_gen": [("ibias", "pbias")],
+    "tune_sense": [("ib", "s"), ("g1", "g2")],
+    "tune_amp": [("inp", "inn"), ("x", "d")],
+}
+
 INNER_LABELS = {
     "gm_cell": ["da", "db", "ga", "gb", "x", "d6", "y"],
     "cmff": ["dc", "gc", "xc", "d6c", "yc"],
@@ -442,6 +449,11 @@ class Drawing:
         # A port that no device uses still gets a spine over the rows, so that its pin exists for LVS.
         for net in self.ports:
             self.taps.setdefault(net, [(0.0, "pin"), (height, "pin")])
+
+        for pair in MIRRORED.get(self.name, []):
+            ys = [point for net in pair for point, _ in self.taps[net]]
+            for net in pair:
+                self.taps[net] += [(min(ys), "pin"), (max(ys), "pin")]
 
         # spines and their vias
         for net, points in self.taps.items():
