@@ -22,8 +22,8 @@ Xamp vdd 0 inp inn out pbias nbias tune_amp
 * Vprog load
 * The gates are the Vprog input capacitance of four gm_cells, the replica and cmff, read from .ac of their
 * schematics biased as in the cell testbench: 0.88 to 0.96 pF over the five corners and Vprog 0.17 to 0.65 V,
-* rounded up. M6 and M11 take far less than their gate area because their sources follow Vprog. Then
-* tune_sense's filter capacitor and the wire estimates on vprog (100 fF at the top level, 50 fF in tune_sense).
+* rounded up. Then tune_sense's filter capacitor and the wire estimates on vprog (100 fF at the top level,
+* 50 fF in tune_sense).
 Cgates out 0 1p
 XCF out 0 cap_cmim w=26u l=26u
 XWV out 0 cparasitic c=150f
