@@ -21,7 +21,7 @@ Xamp vdd 0 inp inn out pbias nbias tune_amp
 
 * Vprog load
 * The gates are the Vprog input capacitance of four gm_cells, the replica and cmff, read from .ac of their
-* schematics biased as in the cell testbench: 0.88 to 0.96 pF over the five corners and Vprog 0.17 to 0.65 V,
+* schematics biased as in gm_cell's own testbench: 0.88 to 0.96 pF over the five corners and Vprog 0.17 to 0.65 V,
 * rounded up. Then tune_sense's filter capacitor and the wire estimates on vprog (100 fF at the top level,
 * 50 fF in tune_sense).
 Cgates out 0 1p
