@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Analog core of gm_cell and cmff, drawn with klayout.db over the SG13G2 PCells."""
+"""Analog core blocks of the macro, drawn with klayout.db over the SG13G2 PCells."""
 
 import os
 import sys
@@ -81,7 +81,8 @@ FLOORPLAN = {
     ),
 }
 
-# Capacitor arrays, rows from the bottom, west unit first. The two sides of each integrator sit in common centroid.
+# Capacitor arrays, rows from the bottom, west unit first.
+# The two sides of each integrator sit in common centroid.
 ARRAYS = {
     "int_caps": [["C1NA", "C1PA"], ["C1PB", "C1NB"], ["C2NA", "C2PA"], ["C2PB", "C2NB"]],
 }
@@ -103,8 +104,8 @@ SPINES = {
         "vdd": [-3.6, 3.6], "nbias": [-2.4, 2.4], "ibias": [-1.2], "vss": [0.0, "east"], "pbias": [1.2],
     },
     "tune_sense": {
-        "nbias": [-6.0], "vss": [-4.8, 4.8, "east"], "vdd": [-3.6, 3.6], "ib": [-2.4], "g1": [-1.2], "pcas": [0.0],
-        "g2": [1.2], "s": [2.4], "vrefp": ["east"], "vprog": ["east"],
+        "nbias": [-6.0], "vss": [-4.8, 4.8, "east"], "vdd": [-3.6, 3.6], "ib": [-2.4], "g1": [-1.2],
+        "pcas": [0.0], "g2": [1.2], "s": [2.4], "vrefp": ["east"], "vprog": ["east"],
     },
     "tune_amp": {
         "nbias": [-7.2], "pbias": [-6.0], "vdd": [-4.8, 4.8], "vss": [-3.6, 3.6], "inp": [-2.4], "x": [-1.2],
@@ -519,7 +520,8 @@ class CapacitorArray(Drawing):
         if sx * side < 0:
             ty = y + length / 2 - side * 2.5
         self.box("tm1", edge + side * 1.0, ty - 1.0, sx, ty + 1.0)
-        self.pcell("via_stack", {"b_layer": "Metal3", "t_layer": "TopMetal1", "vn_columns": 2, "vn_rows": 2}, sx, ty)
+        stack = {"b_layer": "Metal3", "t_layer": "TopMetal1", "vn_columns": 2, "vn_rows": 2}
+        self.pcell("via_stack", stack, sx, ty)
         self.tap(top_net, ty, "stack")
 
         # Each spine spans the whole rows of its units, so the two sides' spines have equal length.
