@@ -5,7 +5,7 @@ BENCHES := ac reach supply recovery loops cm_tone cell inner_loops vds function 
 PYTHON ?= python3
 
 # built views
-CORE := gm_cell cmff gm_replica cmfb_dda trim_dac
+CORE := gm_cell cmff gm_replica cmfb_dda tune_amp tune_sense bias_gen trim_dac int_caps
 GDS := $(CORE:%=build/gds/%.gds)
 EXTRACTED := $(CORE:%=build/extracted/%.spice)
 MERGED := $(CORE:%=build/merged/%.spice)

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Analog core of gm_cell and cmff, drawn with klayout.db over the SG13G2 PCells."""
+"""Analog core blocks of the macro, drawn with klayout.db over the SG13G2 PCells."""
 
 import os
 import sys
@@ -16,7 +16,7 @@ ROOT = Path(__file__).resolve().parent.parent
 
 # Device sizes come from the schematic. Only how a long resistor folds is chosen here.
 # A key may name its cell ("gm_replica.R6") where another cell has a device of the same name.
-SEGMENTS = {"R6C": 4, "gm_replica.R6": 4, "RL": 3}
+SEGMENTS = {"R6C": 4, "gm_replica.R6": 4, "RL": 3, "RZ": 2}
 
 # Rows run bottom to top. A group is one diffusion with its devices interleaved.
 # "+" adds a dummy at each end, and "M1A/2" puts half of M1A's fingers in this group.
@@ -75,6 +75,44 @@ FLOORPLAN = {
         resistors=["R6C"],
         capacitors=["CC", "C6C"],
     ),
+    "bias_gen": dict(
+        rows=[
+            ["MN2 +"],
+            ["MN0 MN1 +"],
+            ["MP2 +", "MP1 +"],
+        ],
+        resistors=[],
+        capacitors=["CN", "CP"],
+    ),
+    "tune_sense": dict(
+        rows=[
+            ["MBN"],
+            ["MB"],
+            ["MD2/2 +", "MO2/2 +"],
+            ["MO2/2 +", "MD2/2 +"],
+            ["MD1/2 MO1/2 +"],
+            ["MO1/2 MD1/2 +"],
+        ],
+        resistors=["R"],
+        capacitors=["CF"],
+    ),
+    "tune_amp": dict(
+        rows=[
+            ["M5"],
+            ["M4 M3 +"],
+            ["M1/2 M2/2 +"],
+            ["M2/2 M1/2 +"],
+            ["MT", "M6"],
+        ],
+        resistors=["RZ"],
+        capacitors=["CC"],
+    ),
+}
+
+# Capacitor arrays, rows from the bottom, west unit first.
+# The two sides of each integrator sit in common centroid.
+ARRAYS = {
+    "int_caps": [["C1NA", "C1PA"], ["C1PB", "C1NB"], ["C2NA", "C2PA"], ["C2PB", "C2NB"]],
 }
 
 # Matched pairs of nets, west member first. A block listed here is drawn mirrored about its axis.
@@ -114,6 +152,25 @@ SPINES = {
         "dc": [-1.2], "gc": [0.0], "xc": [1.2], "vss": [2.4, "east"], "vdd": [3.6],
         "pcm": [4.8], "d6c": [6.0], "yc": [7.2], "d6zc": ["east"],
     },
+    "bias_gen": {
+        "vdd": [-3.6, 3.6], "nbias": [-2.4, 2.4], "ibias": [-1.2], "vss": [0.0, "east"], "pbias": [1.2],
+    },
+    "tune_sense": {
+        "nbias": [-6.0], "vss": [-4.8, 4.8, "east"], "vdd": [-3.6, 3.6], "ib": [-2.4], "g1": [-1.2],
+        "pcas": [0.0], "g2": [1.2], "s": [2.4], "vrefp": ["east"], "vprog": ["east"],
+    },
+    "tune_amp": {
+        "nbias": [-7.2], "pbias": [-6.0], "vdd": [-4.8, 4.8], "vss": [-3.6, 3.6], "inp": [-2.4], "x": [-1.2],
+        "tail": [0.0], "d": [1.2], "inn": [2.4], "out": [6.0], "zc": ["east"],
+    },
+    "int_caps": {"outp": [-4.8], "n1p": [-2.4], "vss": [0.0], "n1n": [2.4], "outn": [4.8]},
+}
+
+# Nets of matched pairs, whose spines run over the same height so that each sees the same neighbours
+MIRRORED = {
+    "bias_gen": [("ibias", "pbias")],
+    "tune_sense": [("ib", "s"), ("g1", "g2")],
+    "tune_amp": [("inp", "inn"), ("x", "d")],
 }
 
 INNER_LABELS = {
@@ -124,6 +181,10 @@ INNER_LABELS = {
     "trim_dac": [f"{side}{code}" for side in ("tp", "tn") for code in range(32)]
     + [f"{side}s{bit}_{index}" for side in ("tp", "tn") for bit in range(4) for index in range(16 >> bit)]
     + [f"trim{bit}_n" for bit in range(5)],
+    "bias_gen": [],
+    "tune_sense": ["g1", "g2", "pcas"],
+    "tune_amp": ["x", "d", "tail", "zc"],
+    "int_caps": [],
 }
 
 LAYERS = dict(
@@ -138,6 +199,8 @@ ROW_GAP = 0.8
 SPINE_WIDTH = 0.5
 EAST_PITCH = 1.2
 PASSIVE_GAP = 4.0
+ARRAY_CHANNEL = 16.0
+ARRAY_GAP = 4.2
 MODELS = {"sg13_hv_nmos": "nmosHV", "sg13_hv_pmos": "pmosHV", "cap_cmim": "cmim", "rppd": "rppd"}
 
 # trim_dac
@@ -247,6 +310,19 @@ class Drawing:
         self.sizes = {name: sized(name, device["values"]) for name, device in self.devices.items()}
         for name, size in self.sizes.items():
             size["segments"] = SEGMENTS.get(f"{cell}.{name}", size["segments"])
+
+        # A chain R1..Rn in the schematic is drawn as one serpentine R of n segments.
+        for name in FLOORPLAN.get(cell, {}).get("resistors", []):
+            links = [f"{name}{k}" for k in range(1, len(self.devices) + 1) if f"{name}{k}" in self.devices]
+            if name in self.devices or not links:
+                continue
+            first, last = self.devices[links[0]], self.devices[links[-1]]
+            assert all(self.devices[link]["values"] == first["values"] for link in links), f"{name} links differ"
+            self.devices[name] = dict(model=first["model"], nets=[first["nets"][0], last["nets"][1], first["nets"][2]],
+                                      values=first["values"])
+            size = sized(name, first["values"])
+            size.update(l=size["l"] * len(links), segments=len(links))
+            self.sizes[name] = size
         self.layout = db.Layout()
         self.layout.dbu = 0.001
         self.layout.technology_name = "sg13g2"
@@ -561,6 +637,15 @@ class Drawing:
         for name in plan["capacitors"]:
             cy = self.capacitor(name, x + 0.6, cy + 0.6) + 0.6 + 3.0
 
+        # A port that no device uses still gets a spine over the rows, so that its pin exists for LVS.
+        for net in self.ports:
+            self.taps.setdefault(net, [(0.0, "pin"), (height, "pin")])
+
+        for pair in MIRRORED.get(self.name, []):
+            ys = [point for net in pair for point, _ in self.taps[net]]
+            for net in pair:
+                self.taps[net] += [(min(ys), "pin"), (max(ys), "pin")]
+
         # spines and their vias
         for net, points in self.taps.items():
             ys = [point for point, _ in points]
@@ -784,15 +869,67 @@ class DacDrawing(Drawing):
         return self.layout
 
 
+class CapacitorArray(Drawing):
+    """Two columns of MIM units about a channel of spines, each plate tabbed straight into the channel."""
+
+    def build(self):
+        half = ARRAY_CHANNEL / 2
+        y = 0.0
+        for row in ARRAYS[self.name]:
+            length = max(self.sizes[name]["l"] for name in row)
+            for name, side in zip(row, (-1, 1)):
+                self.array_unit(name, side * half, side, y, length)
+            y += length + ARRAY_GAP
+
+        # spines and their labels
+        for net, points in self.taps.items():
+            ys = [point for point, _ in points]
+            for sx in SPINES[self.name][net]:
+                self.box("m3", sx - SPINE_WIDTH / 2, min(ys) - 0.4, sx + SPINE_WIDTH / 2, max(ys) + 0.4)
+            text = db.DText(net, db.DTrans(SPINES[self.name][net][0], (min(ys) + max(ys)) / 2))
+            self.top.shapes(self.layers["m3_text"]).insert(text)
+
+        self.top.flatten(-1, True)
+        return self.layout
+
+    def array_unit(self, name, edge, side, y, length):
+        size = self.sizes[name]
+        x = edge if side > 0 else edge - size["w"]
+        self.pcell("cmim", {"w": um(size["w"]), "l": um(size["l"])}, x, y)
+        top_net, bottom_net = self.devices[name]["nets"][:2]
+
+        # bottom plate, Metal5 tab to the spine
+        by = y + 2.0
+        sx = self.nearest(bottom_net, 0.0)
+        self.box("m5", edge, by - 1.0, sx, by + 1.0)
+        self.stack("Metal3", "Metal5", sx, by)
+        self.tap(bottom_net, by, "stack")
+
+        # Top plate on TopMetal1 to its spine. A tab that crosses the axis sits off the row's middle, west
+        # unit above and east unit below, so that the two crossing tabs of a row clear each other.
+        sx = self.nearest(top_net, 0.0)
+        ty = y + length - 3.0
+        if sx * side < 0:
+            ty = y + length / 2 - side * 2.5
+        self.box("tm1", edge + side * 1.0, ty - 1.0, sx, ty + 1.0)
+        stack = {"b_layer": "Metal3", "t_layer": "TopMetal1", "vn_columns": 2, "vn_rows": 2}
+        self.pcell("via_stack", stack, sx, ty)
+        self.tap(top_net, ty, "stack")
+
+        # Each spine spans the whole rows of its units, so the two sides' spines have equal length.
+        self.tap(top_net, y, "end")
+        self.tap(top_net, y + length, "end")
+
+
 DRAWINGS = {"trim_dac": DacDrawing}
 
 
 def main():
     folder = Path(sys.argv[1] if len(sys.argv) > 1 else "build/gds")
     folder.mkdir(parents=True, exist_ok=True)
-    cells = sys.argv[2:] or [*FLOORPLAN, *DRAWINGS]
+    cells = sys.argv[2:] or [*FLOORPLAN, *DRAWINGS, *ARRAYS]
     for cell in cells:
-        layout = DRAWINGS.get(cell, Drawing)(cell).build()
+        layout = (CapacitorArray if cell in ARRAYS else DRAWINGS.get(cell, Drawing))(cell).build()
         layout.write(str(folder / f"{cell}.gds"))
         box = layout.top_cell().dbbox()
         print(f"{cell}: {box.width():.1f} x {box.height():.1f} um")

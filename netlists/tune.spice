@@ -9,6 +9,8 @@ Xsense vdd vss vrefp s ib vprog nbias tune_sense
 Xamp vdd vss s vrefn vdrive pbias nbias tune_amp
 
 * wire loads
+XWS s vss cparasitic c=30f
+XWP vprog vss cparasitic c=50f
 XWTP vtp vss cparasitic c=20f
 XWTN vtn vss cparasitic c=20f
 XWT0 trim0 vss cparasitic c=15f

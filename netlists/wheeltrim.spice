@@ -18,18 +18,15 @@ Xcmfb1 vdd vss n1p n1n vcm cm1_drive ncm vlag1 cmfb_dda
 * The n1 loop is positive at DC through G2 and G3, so it has the least phase to spare and takes the larger
 * lag capacitor.
 XCL1 vlag1 vdd cap_cmim w=80u l=80u $ 9.6 pF, lag corner near 0.5 MHz
-XC1PA n1p vss cap_cmim w=54.5u l=54.5u
-XC1PB n1p vss cap_cmim w=54.5u l=54.5u
-XC1NA n1n vss cap_cmim w=54.5u l=54.5u
-XC1NB n1n vss cap_cmim w=54.5u l=54.5u
 
 * second integrator, damped by G4
 XG3 vdd vss n1p n1n outp outn vprog pcm cm2 nbias pbias gm_cell
 XG4 vdd vss outn outp outp outn vprog pcm cm2 nbias pbias gm_cell
 Xcmfb2 vdd vss outp outn vcm cm2_drive ncm vlag2 cmfb_dda
 XCL2 vlag2 vdd cap_cmim w=46.2u l=46.2u $ 3.2 pF
-XC2P outp vss cap_cmim w=47u l=47u
-XC2N outn vss cap_cmim w=47u l=47u
+
+* integrating capacitors of both integrators
+Xcaps n1p n1n outp outn vss int_caps
 
 * wire loads
 XWN1P n1p vss cparasitic c=50f
@@ -40,6 +37,8 @@ XWVP vprog vss cparasitic c=100f
 XWVCM vcm vss cparasitic c=100f
 XWCM1 cm1_drive vss cparasitic c=30f
 XWCM2 cm2_drive vss cparasitic c=30f
+XWNB nbias vss cparasitic c=200f
+XWPB pbias vss cparasitic c=200f
 .ends wheeltrim_core
 
 .subckt wheeltrim vdd vss inp inn outp outn vrefp vrefn vcm ibias trim0 trim1 trim2 trim3 trim4

@@ -52,17 +52,26 @@ class Transfer:
 
 
 def reference_resistor():
-    """tune_sense's reference resistor as drawn in its schematic: the device and its geometry."""
+    """tune_sense's reference resistor as drawn in its schematic: the geometry of each bar of its chain, s to vrefp."""
     text = (sim.ROOT / "cells" / "tune_sense.spice").read_text()
-    found = re.search(r"(?m)^XR\s+(\S+)\s+(\S+)\s+(\S+)\s+(rppd\s.*?)(\$.*)?$", text)
-    if not found:
-        raise sim.SimulationError("tune_sense has no reference resistor XR")
-    return found[4].strip()
+    bars = re.findall(r"(?m)^XR(\d+)\s+\S+\s+\S+\s+\S+\s+(rppd\s.*?)\s*(?:\$.*)?$", text)
+    if not bars or [int(index) for index, _ in bars] != list(range(1, len(bars) + 1)):
+        raise sim.SimulationError("tune_sense has no reference resistor chain XR1, XR2, ...")
+    return [geometry.strip() for _, geometry in bars]
+
+
+def reference_chain(name, first, last, body):
+    """The reference resistor's bars in series from ``first`` to ``last``; the first bar is ``name`` itself."""
+    bars = reference_resistor()
+    nodes = [first] + [f"{name}_n{index}" for index in range(1, len(bars))] + [last]
+    names = [name] + [f"{name}_{index}" for index in range(1, len(bars))]
+    return "\n".join(f"{bar} {nodes[index]} {nodes[index + 1]} {body} {geometry}"
+                     for index, (bar, geometry) in enumerate(zip(names, bars)))
 
 
 def _reference_line():
     """The reference resistor between two held nodes."""
-    return f"XRREF rs rp 0 {reference_resistor()}"
+    return reference_chain("XRREF", "rs", "rp", "0")
 
 
 def transfer(corner, vprogs, temp=None, vdd=None, name="transfer"):

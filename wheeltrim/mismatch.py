@@ -292,7 +292,7 @@ def measure_passives(corner, header, copies, temp, vdd=TEST_VDD, tag=""):
     for copy in range(1, copies + 1):
         lines += [f"Xdac{copy} 0 vrefp vrefn trim_dac_string",
                   f"Vref{copy} rs{copy} 0 {VREFN}",
-                  f"Xref{copy} rs{copy} vrefp 0 {blocks.reference_resistor()}"]
+                  blocks.reference_chain(f"Xref{copy}", f"rs{copy}", "vrefp", "0")]
     taps = [f"v(xdac{copy}.{side}{code})" for copy in range(1, copies + 1) for side in ("tp", "tn")
             for code in range(CODES)]
     currents = [f"i(vref{copy})" for copy in range(1, copies + 1)]
