@@ -2,17 +2,20 @@
 
 .subckt int_caps n1p n1n outp outn vss
 
-* first integrator, two 4.46 pF units a side
-XC1PA n1p vss cap_cmim w=54.5u l=54.5u
-XC1PB n1p vss cap_cmim w=54.5u l=54.5u
-XC1NA n1n vss cap_cmim w=54.5u l=54.5u
-XC1NB n1n vss cap_cmim w=54.5u l=54.5u
+* The units are sized with every block drawn and extracted. The drawn transconductors and this array's wiring
+* add about 1.7 % to the integrator nodes, so the units are smaller than the schematic filter's 54.5 um and
+* 47 um, which keeps the mid-code cutoff (2.00 MHz at tt) and the peaking of that filter.
 
-* second integrator, two units a side in place of one 47 um unit
-* 33.22 um squares: the kit's area and perimeter terms give 3.3213 pF a side against 3.3210 pF before
-XC2PA outp vss cap_cmim w=33.22u l=33.22u
-XC2PB outp vss cap_cmim w=33.22u l=33.22u
-XC2NA outn vss cap_cmim w=33.22u l=33.22u
-XC2NB outn vss cap_cmim w=33.22u l=33.22u
+* first integrator, two 54.05 um units a side
+XC1PA n1p vss cap_cmim w=54.05u l=54.05u
+XC1PB n1p vss cap_cmim w=54.05u l=54.05u
+XC1NA n1n vss cap_cmim w=54.05u l=54.05u
+XC1NB n1n vss cap_cmim w=54.05u l=54.05u
+
+* second integrator, two 32.45 um units a side
+XC2PA outp vss cap_cmim w=32.45u l=32.45u
+XC2PB outp vss cap_cmim w=32.45u l=32.45u
+XC2NA outn vss cap_cmim w=32.45u l=32.45u
+XC2NB outn vss cap_cmim w=32.45u l=32.45u
 
 .ends int_caps

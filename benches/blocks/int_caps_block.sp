@@ -1,4 +1,4 @@
-* int_caps alone: each side's capacitance from .ac against the units it replaces
+* int_caps alone: each side's capacitance from .ac against its own units without wiring
 * Each side is driven in turn with the other ports held at AC ground, so the figure is the node's whole
 * capacitance, coupling to the other sides included.
 
@@ -8,12 +8,13 @@ Vop outp 0 0 ac 0
 Von outn 0 0 ac 0
 Xcaps n1p n1n outp outn 0 int_caps
 
-* design values: two 54.5 um units on n1, one 47 um unit on out
+* design values: two 54.05 um units on n1, two 32.45 um units on out
 Vr1 r1 0 0 ac 1
-XR1A r1 0 cap_cmim w=54.5u l=54.5u
-XR1B r1 0 cap_cmim w=54.5u l=54.5u
+XR1A r1 0 cap_cmim w=54.05u l=54.05u
+XR1B r1 0 cap_cmim w=54.05u l=54.05u
 Vr2 r2 0 0 ac 1
-XR2 r2 0 cap_cmim w=47u l=47u
+XR2A r2 0 cap_cmim w=32.45u l=32.45u
+XR2B r2 0 cap_cmim w=32.45u l=32.45u
 
 .control
 foreach side vn1p vn1n
