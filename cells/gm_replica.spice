@@ -20,6 +20,7 @@ XM11 d6 vprog y y sg13_hv_pmos w=6u l=1u ng=1 $ quarter of the cell's drain casc
 XM10 d6 nbias vss vss sg13_hv_nmos w=2.5u l=8u ng=1 $ 3.125 uA, one finger
 XM7 x d6 vss vss sg13_hv_nmos w=2u l=1u ng=1 $ quarter of the cell's shunt
 XM8 x pbias vdd vdd sg13_hv_pmos w=8u l=2u ng=2 $ 19 uA, 1.22 times the follower and amplifier currents
-XR6 d6 d6z vss rppd w=1u l=230u b=0 $ 60 kOhm
-XC6 d6z vss cap_cmim w=18u l=18u $ quarter of the cell's 2 pF, with four times its resistor
+XR6 d6 d6z vss rppd w=1u l=172.5u b=0 $ 45 kOhm, three times the cell's: see XC6
+XC6 d6z vss cap_cmim w=28u l=28u $ 1.2 pF, not a quarter of the cell's 2 pF: the drawn x and y wiring
+* (75 and 60 fF) does not shrink with the devices, and the quarter size peaked the follower 1.14 dB at tt
 .ends gm_replica

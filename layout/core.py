@@ -16,7 +16,7 @@ ROOT = Path(__file__).resolve().parent.parent
 
 # Device sizes come from the schematic. Only how a long resistor folds is chosen here.
 # A key may name its cell ("gm_replica.R6") where another cell has a device of the same name.
-SEGMENTS = {"R6C": 4, "gm_replica.R6": 4, "RL": 3, "RZ": 2}
+SEGMENTS = {"R6C": 4, "gm_replica.R6": 3, "RL": 3, "RZ": 2}
 
 # Rows run bottom to top. A group is one diffusion with its devices interleaved.
 # "+" adds a dummy at each end, and "M1A/2" puts half of M1A's fingers in this group.

@@ -86,6 +86,10 @@ Vrp rp 0 {VCM + VREF / 2}
 Vrs rs 0 {VCM - VREF / 2}
 {_reference_line()}
 
+* With M11, d6 and d6z of the held cell see only transistor drains and gates at DC, and the sweep met a
+* singular matrix there (27 C and -40 C at 3.6 V, tt, with every block extracted). 1 TOhm on each node
+* leaks a few picoamperes, against microamperes in every branch, as in the population's own deck.
+.option rshunt=1e12
 """
     start, stop, increment = SWEEP_VD
     # Gmin and source stepping ahead of the transient operating point, which fails at the cold corners
