@@ -53,8 +53,12 @@ extract: $(MERGED)
 $(EXTRACTED): build/extracted/%.spice: build/gds/%.gds cells/%.spice signoff/%.toml signoff/%.limits.toml
 	signoff extract signoff/$*.toml $*
 
+# The DAC's inner nets sit at static levels, so their couplings to each other are grounded at both ends,
+# which keeps every node's capacitance and the matrix's sparsity (scripts/merge_fingers.py says why).
+GROUND_INNER := trim_dac
+
 $(MERGED): build/merged/%.spice: build/extracted/%.spice scripts/merge_fingers.py
-	$(PYTHON) scripts/merge_fingers.py $< $@
+	$(PYTHON) scripts/merge_fingers.py $< $@ $(if $(filter $*,$(GROUND_INNER)),--ground-inner vss)
 
 # Verilog-A model, compiled by OpenVAF for ngspice's OSDI loader
 osdi: $(OSDI)

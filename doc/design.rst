@@ -18,9 +18,12 @@ Four identical pseudo-differential transconductors form a two-integrator loop::
 outp of each cell is the drain on its inn side, so every cell is non-inverting. G2 and G4 take their
 inputs crossed, which makes both paths negative feedback, and each G4 gate ties to its own side's
 drain. With equal cells H(s) = Gm^2 / (s^2 C1 C2 + s C1 Gm + Gm^2), so C1 = 2 C2 gives a Butterworth
-response (Q = 0.707) whose -3 dB point is f0. C2 counts everything on an output node: a 3.3 pF
-cap_cmim, the ADC's 0.5 pF, the gates of G2 and G4 and the drains, about 4.5 pF in all. C1 is two
-4.45 pF cap_cmim units per side plus the gates of G3, about 9.3 pF. C2 is kept a little under half
+response (Q = 0.707) whose -3 dB point is f0. C2 counts everything on an output node: two
+32.45 um cap_cmim squares (about 3.2 pF), the ADC's 0.5 pF, the gates of G2 and G4, the drains and
+the drawn wiring, about 4.5 pF in all. C1 is two 54.05 um units per side (about 4.4 pF each) plus the
+gates of G3 and the wiring, about 9.3 pF. The integrating capacitors are a leaf block of their own
+(int_caps), and their units are sized with every block drawn and extracted, whose wiring adds about
+1.7 % to each integrator node (see the failures document). C2 is kept a little under half
 of C1, because the transconductors' excess phase at the fast corner adds some Q. Gm is about 80 uS
 per cell at the trimmed code.
 
@@ -65,7 +68,9 @@ document). With the cascode's own current transfer measured instead, 1 pF gives 
 cascode peaking, and the follower peaks less than with 3 pF, since the cascode gates no longer load x
 through M5. A Miller capacitor of 0.3 pF from ga to da was tried and peaked 1.55 dB on the follower,
 and 0.5 pF to ground left 0.33 dB on the cascode, so 1 pF to ground was kept. This saves 4 pF per
-cell (about 2700 um2 of cap_cmim) and 1 pF each in the replica and cmff.
+cell (about 2700 um2 of cap_cmim) and 1 pF each in the replica and cmff. The replica's follower
+carries 1.2 pF with 45 kOhm in place of a quarter of the cell's 2 pF with four times 15 kOhm, because
+its drawn wiring on x and y does not shrink with its devices (see the failures document).
 
 Reachable states
 ----------------
@@ -214,10 +219,12 @@ the common modes sit within about 15 mV of vcm.
 The random part of that error came from the DDA pairs and from the ncm mirror, whose diode (cmff's
 MND) and tails were single 8 um2 units at a high overdrive. Each pair device is now 20 um by 2 um,
 the same W/L as before at four times the area, so the pair keeps its linear range at a full-scale
-output. ncm's diode is MND with eight more units in wheeltrim_core, and each tail has nine units,
+output. ncm's diode is cmff's MND, nine units drawn as a row of cmff, and each tail has nine units,
 so a tail still carries 0.4 ICM and its VT error is a third of one unit's. The n1 loop is positive
 at DC through G2 and G3, so its return ratio starts at -180 deg and it has the least phase to spare.
-Each M4 line has a 33 kOhm shunt to vdd through a capacitor (9.6 pF on n1, 3.2 pF on out). Above
+Each M4 line has a 33 kOhm shunt to vdd through a capacitor (9.6 pF on n1, 3.2 pF on out). The
+resistor is drawn in cmfb_dda, whose port vlag is its far end, and the capacitor stands at the top
+level. Above
 the R-C corner near 0.5 MHz the line's impedance falls, which moves the crossover back to where the
 loop lags least and lifts the pole of the M4 gates, while the DC gain stays that of the diode. The
 two capacitors take about 8,500 um2 of cap_cmim.
@@ -233,7 +240,8 @@ the sign-off flow do not apply.
 
 The replica (gm_replica) is a quarter-width transconductor at the same current densities, driven by
 k Vref. Its low-side current is copied by a wide-swing cascoded PMOS mirror into node s, which also
-receives Vref/R through a 99.9 kOhm rppd from vrefp, and the high-side drain sinks from s directly.
+receives Vref/R through the reference resistor from vrefp (about 100 kOhm, eight 47.77 um rppd bars
+in series, written in the schematic as they are drawn), and the high-side drain sinks from s directly.
 tune_amp, a two-stage Miller amplifier with a PMOS input pair, compares s with vrefn and drives Vprog
 until the replica's differential current equals Vref/R. Its nulling resistor puts a zero near the
 pole at s, so the loop keeps about 90 deg of phase margin. Vprog carries a 1 pF filter capacitor
@@ -278,3 +286,13 @@ The trim testbench trims the part at 27 C and 3.3 V with the production procedur
 read at the codes that the procedure asks for (doc/trim.rst), prints the code error against the
 .ac cutoffs of the chosen code and its neighbours, and then judges the cutoff at 3.0 and 3.6 V and at -40, 27 and
 125 C. It measures the -3 dB point relative to the gain at 1 kHz.
+
+Every leaf block is simulated from its extraction in every filter testbench, and an extracted
+netlist names its devices anew. A testbench therefore reads a block's inner node only where the
+layout labels it (the list is in doc/layout.rst, section Ports and probed nets), and never a device
+inside a drawn block. m4_share reads the DDA diode's current from a copy of the diode in the ac
+testbench, on a buffered copy of the same gate line with its drain held at the line, times the 1.5
+of the M4 mirror; the copy draws its own mismatch on the samples. The inner_loops testbench reads
+the replica's da and db and cmff's dc through their labels. The top level keeps its estimated wire
+loads (the integrator nodes, the M4 lines, Vprog, vcm, nbias and pbias, the DAC's outputs, its trim
+pins and node s) until it is drawn.

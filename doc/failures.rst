@@ -456,6 +456,61 @@ Fix: the loops testbench reads S and Vprog after a further 100 us transient at e
 other figures keep the 20 us operating point. At ss_hot, code 25 and 125 C, the trim testbench's
 cutoff moves by 0.013 % between a 20 us and a 50 or 100 us optran (1.97166 against 1.97191 MHz).
 
+Reference resistor drawn folded reads high
+------------------------------------------
+
+Cause: tune_sense's reference resistor was one 384 um rppd bar in the schematic, and the first
+drawing folded it into a serpentine of eight segments. Magic extracts each segment as a bar with its
+own heads, so the drawn resistor carried seven more pairs of head resistance than the schematic's
+one bar and read about 0.5 % high. That moves every cell's Gm, and the cutoff, by the same share.
+
+Fix: the schematic writes the resistor as the eight bars that are drawn (R1 to R8, 47.77 um each),
+and the script draws a chain of equal bars as one serpentine of as many segments, so schematic and
+extraction agree bar for bar. The testbenches' copies of the reference (the population's held cell,
+the mismatch copies) take the same chain.
+
+Cutoff 1.65 % low with every block extracted
+--------------------------------------------
+
+Cause: the integrating capacitors were sized on the schematic filter with estimated wire loads. With
+every leaf block drawn and extracted, the transconductors' drain and input wiring and the array's own
+tabs and spines add about 1.7 % to each integrator node, and the mid-code cutoff at tt fell 1.65 %
+(the ac testbench at tt). reach_high, the cutoff at code 31, fell to 2.7042 MHz against its limit of
+2.7 MHz.
+
+Fix: the units shrink from 54.5 to 54.05 um (first integrator) and from 33.22 to 32.45 um (second),
+two a side, so the extracted filter at tt has the schematic filter's mid-code cutoff and peaking
+(2.0046 MHz and 0.0271 dB against 2.0038 MHz and 0.0270 dB). int_caps' own row compares each side
+with its own units without wiring.
+
+Replica follower peaking with its drawn wiring
+----------------------------------------------
+
+Cause: gm_replica's follower (M6, the shunt M7 and R6 with C6 at d6) was a quarter of gm_cell's, with
+a quarter of C6 and four times R6, which keeps the cell's pole and zero only while every node's
+capacitance scales with the devices. The drawn replica carries 75 fF of wiring on x and 60 fF on y,
+largely because its single nets run a spine on each side of the axis, against 59 fF on x for a quarter of
+gm_cell's. The extra pole at x peaked the follower's transfer from Vprog 1.14 dB at tt, code 31, and
+the row inner_loop_stability (1 dB) failed (``signoff sim signoff/wheeltrim.toml inner_loops --corner tt``
+at 66fee62). Stepping C6 in the extracted netlist: 22 um gave 0.83 dB, 25 um 0.70 dB and 28 um 0.61
+dB. A smaller R6 lowers the loop gain at the x pole: 28 um with 45 kOhm gave 0.48 dB on the follower,
+with the replica's cascode transfer (0.73 dB) then the largest.
+
+Fix: C6 is 28 um square (1.2 pF) and R6 three 57.5 um bars (45 kOhm). inner_loop_stability reads
+0.733 dB at tt. The replica grew from 9,968 to 11,014 um2.
+
+Held cell's transfer meets a singular matrix
+--------------------------------------------
+
+Cause: the same floating d6 and d6z at DC as in the population's deck, now in the held gm_cell's
+transfer sweep (``wheeltrim/blocks.py``), which the population testbench runs at each condition. With
+every block extracted, the first Newton step at 27 C and 3.6 V at tt, and a sweep point at -40 C and
+3.6 V, reported a singular matrix at xcell.d6z. Gmin stepping recovered each time, but the testbench
+counts any singular matrix as a failed run, and it stopped.
+
+Fix: that deck carries ``.option rshunt=1e12`` as well. The current read at the sweep's centre moves
+by 2 parts in 100 000 (10.1272065 against 10.1271882 uA in the reference resistor).
+
 Margins still short of their aims
 ---------------------------------
 

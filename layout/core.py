@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Analog core blocks of the macro, drawn with klayout.db over the SG13G2 PCells."""
+"""Every leaf block of the macro, drawn with klayout.db over the SG13G2 PCells: core.py GDS_FOLDER [BLOCK ...]."""
 
 import os
 import sys
@@ -21,16 +21,20 @@ SEGMENTS = {"R6C": 4, "gm_replica.R6": 3, "RL": 3, "RZ": 2}
 # Rows run bottom to top. A group is one diffusion with its devices interleaved.
 # "+" adds a dummy at each end, and "M1A/2" puts half of M1A's fingers in this group.
 # In a mirrored block a group of east twins only (MC and MD of cmfb_dda) is drawn east to west.
+# The rows that gm_cell and its quarter-width replica share, so both draw the pair in the same geometry
+TRANSCONDUCTOR_ROWS = [
+    ["M9A", "M9B"],
+    ["M10", "M7"],
+    ["M11"],
+    ["M1A/2 M1B/2 +"],
+    ["M1B/2 M1A/2 +"],
+    ["M2A", "M2B"],
+    ["M5A M6 M5B +"],
+]
+
 FLOORPLAN = {
     "gm_cell": dict(
-        rows=[
-            ["M9A", "M9B"],
-            ["M10", "M7"],
-            ["M11"],
-            ["M1A/2 M1B/2 +"],
-            ["M1B/2 M1A/2 +"],
-            ["M2A", "M2B"],
-            ["M5A M6 M5B +"],
+        rows=TRANSCONDUCTOR_ROWS + [
             ["M3A M3B +"],
             ["M4A M4B +", "M8"],
         ],
@@ -38,16 +42,7 @@ FLOORPLAN = {
         capacitors=["CA", "C6", "CB"],
     ),
     "gm_replica": dict(
-        rows=[
-            ["M9A", "M9B"],
-            ["M10", "M7"],
-            ["M11"],
-            ["M1A/2 M1B/2 +"],
-            ["M1B/2 M1A/2 +"],
-            ["M2A", "M2B"],
-            ["M5A M6 M5B +"],
-            ["M8"],
-        ],
+        rows=TRANSCONDUCTOR_ROWS + [["M8"]],
         resistors=["R6"],
         capacitors=["CA", "C6", "CB"],
     ),
@@ -360,6 +355,19 @@ class Drawing:
     def stack(self, bottom, top, x, y):
         self.pcell("via_stack", {"b_layer": bottom, "t_layer": top, "vn_columns": 2, "vn_rows": 2}, x, y)
 
+    def gate_head(self, g0, length, top):
+        """A gate from g0 of the given length, extended on poly above the diffusion's top edge, contacted and
+        landed on Metal1. Returns the gate's centre."""
+        g1 = g0 + length
+        gx = round((g0 + g1) / 2, 3)
+        self.box("poly", g0, top, g1, top + 0.48)
+        count = int((length - 0.3) / 0.34) + 1
+        for k in range(count):
+            cx = gx + (k - (count - 1) / 2) * 0.34
+            self.box("cont", cx - 0.08, top + 0.25, cx + 0.08, top + 0.41)
+        self.box("m1", g0, top + 0.2, g1, top + 0.46)
+        return gx
+
     def tap(self, net, y, kind):
         self.taps.setdefault(net, []).append((y, kind))
 
@@ -436,15 +444,7 @@ class Drawing:
             # gate contacts up to their buses
             top = active + wf
             for index, net in enumerate(group["gates"]):
-                g0 = x + 0.34 + index * group["pitch"]
-                g1 = g0 + group["length"]
-                gx = round((g0 + g1) / 2, 3)
-                self.box("poly", g0, top, g1, top + 0.48)
-                count = int((group["length"] - 0.3) / 0.34) + 1
-                for k in range(count):
-                    cx = gx + (k - (count - 1) / 2) * 0.34
-                    self.box("cont", cx - 0.08, top + 0.25, cx + 0.08, top + 0.41)
-                self.box("m1", g0, top + 0.2, g1, top + 0.46)
+                gx = self.gate_head(x + 0.34 + index * group["pitch"], group["length"], top)
                 bus = gate_bus[net]
                 self.box("m1", gx - 0.13, top + 0.2, gx + 0.13, self.pair_end(net, gate_bus, max) + 0.16)
                 self.square("via1", gx, bus, 0.095)
@@ -748,15 +748,7 @@ class DacDrawing(Drawing):
     def gate(self, name, left, active, bus):
         size = self.sizes[name]
         top = active + size["w"]
-        g0 = left + 0.34
-        g1 = g0 + size["l"]
-        gx = round((g0 + g1) / 2, 3)
-        self.box("poly", g0, top, g1, top + 0.48)
-        count = int((size["l"] - 0.3) / 0.34) + 1
-        for k in range(count):
-            cx = gx + (k - (count - 1) / 2) * 0.34
-            self.box("cont", cx - 0.08, top + 0.25, cx + 0.08, top + 0.41)
-        self.box("m1", g0, top + 0.2, g1, top + 0.46)
+        gx = self.gate_head(left + 0.34, size["l"], top)
         self.box("m1", gx - 0.13, top + 0.2, gx + 0.13, bus + 0.16)
         self.square("via1", gx, bus, 0.095)
         if self.devices[name]["model"] == "sg13_hv_pmos":

@@ -8,10 +8,11 @@ from pathlib import Path
 import klayout.lay as lay
 
 PROPERTIES = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
-CELLS = ["gm_cell", "cmff"]
+CELLS = ["gm_cell", "cmff", "gm_replica", "cmfb_dda", "tune_amp", "tune_sense", "bias_gen", "trim_dac", "int_caps"]
 
 
-def render(gds, png, pixels=800):
+def render(gds, png, pixels=640):
+    """The cell fitted into a picture PIXELS wide (or high, if it is taller than wide)."""
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
@@ -19,7 +20,9 @@ def render(gds, png, pixels=800):
     view.load_layer_props(str(PROPERTIES))
     view.max_hier()
     view.zoom_fit()
-    view.save_image(str(png), pixels, pixels)
+    box = view.active_cellview().layout().top_cell().dbbox()
+    scale = pixels / max(box.width(), box.height())
+    view.save_image(str(png), max(64, round(box.width() * scale)), max(64, round(box.height() * scale)))
 
 
 def main():
