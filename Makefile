@@ -31,14 +31,24 @@ benches: $(BENCHES)
 $(BENCHES): $(BENCH_VIEWS)
 	signoff sim $(CONFIG) $@ --corner tt --samples 0
 
-# whole sign-off, every corner and mismatch sample, on each configuration
+# whole sign-off, every corner and mismatch sample, on each configuration. A block's run is short and
+# takes one core; the filter's takes them all. Each block's report is printed when its run ends.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+SIGNOFFS := $(CONFIGS:signoff/%.toml=signoff-%)
+.PHONY: $(SIGNOFFS)
 
-signoff: $(BENCH_VIEWS) $(DAC)
-	set -e; for config in $(CONFIGS); do signoff run $$config; done
+signoff: $(SIGNOFFS)
 
-# what CI runs
-check: test signoff
+signoff-wheeltrim: $(BENCH_VIEWS) $(DAC)
+	signoff run $(CONFIG)
+
+$(filter-out signoff-wheeltrim,$(SIGNOFFS)): signoff-%: $(BENCH_VIEWS) $(DAC)
+	status=0; signoff run signoff/$*.toml -j 1 > build/signoff-$*.txt 2>&1 || status=$$?; \
+	cat build/signoff-$*.txt; exit $$status
+
+# what CI runs: the views first, then the tests and every sign-off side by side
+check: $(BENCH_VIEWS) $(DAC)
+	$(MAKE) -j $(words test $(SIGNOFFS)) test signoff
 
 # drawn core, GDS into build/gds
 layout: $(GDS)
@@ -53,12 +63,8 @@ extract: $(MERGED)
 $(EXTRACTED): build/extracted/%.spice: build/gds/%.gds cells/%.spice signoff/%.toml signoff/%.limits.toml
 	signoff extract signoff/$*.toml $*
 
-# The DAC's inner nets sit at static levels, so their couplings to each other are grounded at both ends,
-# which keeps every node's capacitance and the matrix's sparsity (scripts/merge_fingers.py says why).
-GROUND_INNER := trim_dac
-
 $(MERGED): build/merged/%.spice: build/extracted/%.spice scripts/merge_fingers.py
-	$(PYTHON) scripts/merge_fingers.py $< $@ $(if $(filter $*,$(GROUND_INNER)),--ground-inner vss)
+	$(PYTHON) scripts/merge_fingers.py $< $@
 
 # Verilog-A model, compiled by OpenVAF for ngspice's OSDI loader
 osdi: $(OSDI)

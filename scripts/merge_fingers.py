@@ -12,16 +12,7 @@ The kit draws its length and width mismatch once per instance, so a joined devic
 mismatch of one ng-finger device, as in the schematic, where the finger-by-finger netlist would average
 ng independent draws of the same absolute length error.
 
-With --ground-inner NET, each capacitor between two inner nets (neither a port of the cell) becomes
-two capacitors of the same value, one from each net to NET. This is for a block whose inner nets all
-sit at static levels, the trim DAC at its code: a coupling between two of them carries current only
-while both move, each node keeps its whole capacitance, and the circuit matrix keeps the schematic's
-sparsity. With Magic's 913 couplings among trim_dac's inner nets the ac testbench at tt took 135 s,
-and 59 s with them grounded; of its printed figures only the supply ripple moved (by 0.0012 dB), and
-Vprog by 0.1 uV. The supply testbench's power-up, where the DAC's nodes do move, settled 4 ns later in
-13.77 us at tt.
-
-Usage: merge_fingers.py MAGIC.spice OUT.spice [--ground-inner NET]
+Usage: merge_fingers.py MAGIC.spice OUT.spice
 """
 
 import re
@@ -84,35 +75,15 @@ def merge(lines):
     return devices, kept
 
 
-def ground_inner(lines, ports, reference):
-    """Couplings between two inner nets, each split into two capacitors to the reference net."""
-    out, grounded = [], 0
-    for line in lines:
-        parts = line.split()
-        if line[:1] in "Cc" and len(parts) == 4 and parts[1] not in ports and parts[2] not in ports:
-            out += [f"{parts[0]}a {parts[1]} {reference} {parts[3]}", f"{parts[0]}b {parts[2]} {reference} {parts[3]}"]
-            grounded += 1
-        else:
-            out.append(line)
-    return out, grounded
-
-
-def main(source, target, reference=None):
+def main(source, target):
     text = Path(source).read_text().splitlines()
     start = next(n for n, line in enumerate(text) if line.lower().startswith(".subckt"))
     end = next(n for n, line in enumerate(text) if line.lower().startswith(".ends"))
     devices, kept = merge(text[start + 1:end])
-    grounded = 0
-    if reference:
-        ports = set(text[start].split()[2:])
-        assert reference in ports, f"{reference} is not a port of the cell"
-        kept, grounded = ground_inner(kept, ports, reference)
     fingers = sum(1 for line in text[start + 1:end] if line.startswith("X") and MOS.search(line.split()[5]))
     head = [f"* {text[start].split()[1]}: Magic's extraction with each device's {fingers} fingers joined into "
             f"{len(devices)} multi-finger instances",
             f"* written by scripts/merge_fingers.py from {source}"]
-    if reference:
-        head.append(f"* {grounded} couplings between inner nets each grounded to {reference} at both ends")
     out = head + [line for line in text[:start] if not line.startswith("*")] + [text[start]] + devices + kept + text[end:]
     Path(target).parent.mkdir(parents=True, exist_ok=True)
     Path(target).write_text("\n".join(out) + "\n")
@@ -120,10 +91,6 @@ def main(source, target, reference=None):
 
 
 if __name__ == "__main__":
-    args = sys.argv[1:]
-    if len(args) == 4 and args[2] == "--ground-inner":
-        main(args[0], args[1], args[3])
-    elif len(args) == 2:
-        main(*args)
-    else:
+    if len(sys.argv) != 3:
         sys.exit(__doc__)
+    main(*sys.argv[1:])

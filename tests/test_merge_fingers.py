@@ -52,19 +52,3 @@ def test_wiring_and_capacitors_copied(merged):
     for line in ("X5 out vss cap_cmim l=10u w=10u", "Cw0 inp out 1e-15", "Cw1 out vss 2e-15"):
         assert line in merged
     assert merged[-1] == ".ends pair"
-
-
-def test_inner_couplings_grounded(tmp_path):
-    """With --ground-inner, a coupling between two inner nets becomes one capacitor from each to the reference;
-    a coupling that touches a port stays as Magic wrote it."""
-    case = tmp_path / "inner.spice"
-    case.write_text(CASE.read_text().replace("Cw1 out vss 2e-15", "Cw1 out vss 2e-15\nCw2 a b 3e-15\nCw3 a inp 4e-15")
-                    .replace(".subckt pair vdd vss inp out", ".subckt pair vdd vss inp out\nR1 a b 1k"))
-    out = tmp_path / "out.spice"
-    subprocess.run([sys.executable, str(ROOT / "scripts" / "merge_fingers.py"), str(case), str(out), "--ground-inner", "vss"],
-                   check=True)
-    lines = out.read_text().splitlines()
-    assert "Cw2a a vss 3e-15" in lines and "Cw2b b vss 3e-15" in lines
-    assert "Cw3 a inp 4e-15" in lines and "Cw0 inp out 1e-15" in lines
-    assert not any(line.startswith("Cw2 ") for line in lines)
-    assert "* 1 couplings between inner nets each grounded to vss at both ends" in lines

@@ -169,9 +169,9 @@ its fingers and compiles the model, and later runs rebuild only what has changed
 testbench also prints `code_error`, the chosen code less the code among it and its two neighbours
 whose .ac cutoff at 27 C and 3.3 V lies nearest the trim target.
 
-Run the tests, as CI does (the FFT, merge, trim and summary tests, then `signoff run` on each
-configuration in `signoff/`, after the layout, its extraction with joined fingers, the DAC netlist
-and the model are built):
+Run the tests, as CI does (after the layout, its extraction with joined fingers, the DAC netlist and
+the model are built: the FFT, merge, trim and summary tests and `signoff run` on each configuration in
+`signoff/`, side by side, each block's on one core and the filter's on the rest):
 
     make check
 
