@@ -85,9 +85,9 @@ typical passives). "over the run" covers the five corners (tt, ss_cold, ss_hot, 
 where slow MOS run at 3.0 V with slow passives and fast MOS at 3.6 V with fast passives, each at
 -40 and 125 C) and, for rows named _mismatch, the fixed-seed mismatch samples at tt. Rows judged
 after trim use the code that the production trim picked from the part's own tone readings. The
-source says what was simulated: "extracted core" is the filter with gm_cell and cmff extracted from
-their layout and the other blocks as schematics with estimated wire loads, and "model" is the
-Verilog-A model with parameters from block simulations of the extracted gm_cell.
+source says what was simulated: "extracted core" is the filter with every leaf block extracted from
+its layout (capacitance only, fingers joined) and the top level's estimated wire loads, and "model"
+is the Verilog-A model with parameters from block simulations of the extracted gm_cell.
 
 .. include:: datasheet_table.rst
 
@@ -142,10 +142,19 @@ and its THD against output swing are records of ``make records`` (doc/records.rs
 Layout
 ------
 
-gm_cell and cmff are drawn by ``layout/core.py``, pass DRC and LVS, and are extracted into every
-filter testbench. gm_cell takes 24,972 um2 (188.8 by 132.3 um) and cmff 9,999 um2 (110.8 by
-90.3 um). The rest of the macro (the other three cells, the integrating and lag capacitors, the
-DAC, the tuning loop and the DDAs) is not drawn yet, so the macro's area is not known.
+Every leaf block is drawn by ``layout/core.py``, passes DRC and LVS in its own sign-off, and is
+extracted into every filter testbench (doc/layout.rst). The blocks' areas (bounding boxes, signoff's
+BLOCK.area_um2) are gm_cell 30,095 um2, cmff 12,304, gm_replica 11,014, cmfb_dda 4,702, tune_amp
+9,382, tune_sense 5,326, bias_gen 2,893, trim_dac 12,921 and int_caps 23,406 um2. The macro uses four
+gm_cell and two cmfb_dda, so its blocks cover 207,030 um2 before the top level, with the lag
+capacitors (about 8,500 um2), is placed and wired. The macro's own outline is not known until then.
 
 .. image:: ../layout/gm_cell.png
 .. image:: ../layout/cmff.png
+.. image:: ../layout/gm_replica.png
+.. image:: ../layout/cmfb_dda.png
+.. image:: ../layout/tune_amp.png
+.. image:: ../layout/tune_sense.png
+.. image:: ../layout/bias_gen.png
+.. image:: ../layout/trim_dac.png
+.. image:: ../layout/int_caps.png

@@ -511,13 +511,41 @@ counts any singular matrix as a failed run, and it stopped.
 Fix: that deck carries ``.option rshunt=1e12`` as well. The current read at the sweep's centre moves
 by 2 parts in 100 000 (10.1272065 against 10.1271882 uA in the reference resistor).
 
+Common-mode loop margin down 3.4 deg with the drawn M4 lines
+------------------------------------------------------------
+
+Cause: with every block drawn, the first integrator's common-mode loop at ff_hot and code 31 has
+61.6 deg of phase margin, against 65.0 deg with the schematic blocks (the CI runs at 737998e and
+f7b6c69). The M4 gate line carries the drawn wiring of both cells' vcmfb gate buses (73 fF a cell)
+and of cmfb_dda's diode node (49 fF) beside the top level's 30 fF estimate, and that lowers the pole
+of the M4 gates. In the loops deck at ff_hot and code 31, taking the cells' vcmfb wiring out of the
+extraction gave back 2.2 deg (63.9 deg), and cmfb_dda's vcmfb wiring 1.2 deg (62.9 deg). The lag
+resistor does not help: its three bars at 30, 42 (drawn), 52 and 62 um gave 60.0, 61.7, 61.8 and
+61.6 deg.
+
+Fix: none yet. The row's locked limit of 60 deg is met at every corner, and the aim of 66 deg stays
+in the pending list with the new figure. Less vcmfb wiring in gm_cell, whose M4 gate bus runs the
+width of its top row, is the next attempt.
+
+Two drawings at once remove each other's PCell modules
+-----------------------------------------------------
+
+Cause: the kit's PCell library writes each preprocessed PCell module into the temporary folder
+(/tmp/ptap1_code_pre.py, for one) and deletes it once loaded. The sign-off builds its two filter
+faults side by side, each drawing every block, and in the CI run at fbde3d9 one drawing found the
+other's module gone, so the fault replica_three_fingers failed to build, which is no catch.
+
+Fix: ``layout/core.py`` gives the library a temporary folder of its own for each run, and removes it
+at the end. Four drawings at once all finish and draw the same cells.
+
 Margins still short of their aims
 ---------------------------------
 
 The aims for the extracted core were a tenth of each limit as margin. Three stay missed after three
 recorded attempts each (above), and their rows still pass their locked limits:
 
-* cmfb_stability, aim 66 deg, limit 60: 65.0 deg at ff_hot after the third attempt.
+* cmfb_stability, aim 66 deg, limit 60: 65.0 deg at ff_hot after the third attempt, and 61.6 deg with
+  every block drawn (above).
 * supply_current, aim 1.08 mA, limit 1.2: 1.121 mA with the ff process at 3.3 V and 27 C.
 * cutoff_mismatch on 30 samples, aim 1.94 MHz, limit 1.92: 1.9268 MHz with the production trim.
 

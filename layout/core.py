@@ -1,9 +1,18 @@
 #!/usr/bin/env python3
 """Every leaf block of the macro, drawn with klayout.db over the SG13G2 PCells: core.py GDS_FOLDER [BLOCK ...]."""
 
+import atexit
 import os
+import shutil
 import sys
+import tempfile
 from pathlib import Path
+
+# The kit's PCell library writes preprocessed modules into the temporary folder and deletes them after
+# loading, so two drawings at once (the sign-off's fault copies) removed each other's. Each run takes a
+# folder of its own.
+tempfile.tempdir = tempfile.mkdtemp(prefix="wheeltrim_core_")
+atexit.register(shutil.rmtree, tempfile.tempdir, True)
 
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout"
 os.environ.setdefault("KLAYOUT_PATH", str(KIT))
