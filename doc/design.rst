@@ -166,37 +166,38 @@ at the cascode gates and 5 um by 5 um at the follower (on a scratch copy of the 
 alone cut, the followers peaked too (1.3 to 4.8 dB), because a ringing cascode moves the current
 that M5 draws from x.
 
-The table gives the worst peaking in dB over every state of each corner, from the sign-off run of
-``bash .ci/run`` in a clean clone at 54c9a31 (gm_cell and cmff extracted, with the follower cascode
-M11, the tuning loop's blocks as schematics). In that run every transfer peaked most at one end of a
-set of codes (code 0 or 31 at 27 C and 3.3 V, or the lowest or highest trimmed code at the corner's
-own supply and temperature). The testbench has since run those four states a corner only, which
-takes a tenth of the time.
+The table gives the worst peaking in dB over the states that the testbench runs at each corner, from
+the sign-off run of ``bash .ci/run`` in a clean clone at fbde3d9 (every leaf block extracted). In the
+run at 54c9a31, which ran every state, every transfer peaked most at one end of a set of codes (code 0
+or 31 at 27 C and 3.3 V, or the lowest or highest trimmed code at the corner's own supply and
+temperature), so the testbench runs those four states a corner only, which takes a tenth of the time.
 
 ======================  =====  =======  ======  =======  ======
 transfer                tt     ss_cold  ss_hot  ff_cold  ff_hot
 ======================  =====  =======  ======  =======  ======
-replica_cascode_s       0.014  0.012    0.012   0.017    0.021
-replica_cascode_ib      0.558  0.574    0.634   0.538    0.538
-replica_cascode_held_a  0.086  0.088    0.237   0.087    0.087
-replica_cascode_held_b  0.522  0.558    0.678   0.490    0.548
+replica_cascode_s       0.024  0.022    0.022   0.027    0.028
+replica_cascode_ib      0.733  0.785    0.832   0.676    0.676
+replica_cascode_held_a  0.136  0.153    0.362   0.120    0.120
+replica_cascode_held_b  0.615  0.689    0.837   0.582    0.712
 replica_track_a         0      0        0       0        0
-replica_track_b         0      0        0       0        0
-replica_follower        0.573  0.513    0.597   0.652    0.758
-replica_vprog_a         0.480  0.429    0.540   0.550    0.679
-replica_vprog_b         0.550  0.493    0.575   0.628    0.734
-cmff_cascode_held       0.251  0.267    0.409   0.239    0.239
+replica_track_b         0.000  0.004    0.004   0.007    0
+replica_follower        0.476  0.426    0.498   0.540    0.621
+replica_vprog_a         0.423  0.380    0.468   0.483    0.581
+replica_vprog_b         0.472  0.423    0.492   0.535    0.618
+cmff_cascode_held       0.251  0.268    0.411   0.240    0.240
 cmff_track              0      0        0       0        0
-cmff_follower           0.585  0.673    0.522   0.684    0.672
-cmff_vprog              0.411  0.354    0.444   0.489    0.553
+cmff_follower           0.580  0.668    0.519   0.679    0.667
+cmff_vprog              0.408  0.351    0.442   0.485    0.548
 ======================  =====  =======  ======  =======  ======
 
-The largest figure is the replica's follower, 0.76 dB at ff_hot (code 1, 125 C, 3.6 V). M11 adds a
-pole at M6's drain, and the followers peak about 0.1 dB more than without it (0.68 dB in the run at
-320bfc2). Of the cascodes, the replica's low side runs at the lower current and peaks most, 0.68 dB
-at ss_hot (code 28, 125 C, 3.0 V), against at most 0.24 dB on its high side. The tracking transfers
-fall off monotonically in every state. Every figure meets the 1 dB limit with at least 0.24 dB to
-spare.
+The largest figure is the replica's low-side cascode with its drains held, 0.84 dB at ss_hot (code
+28, 125 C, 3.0 V), and its low-side cascode in place peaks 0.83 dB there. With the schematic replica
+these were 0.68 and 0.63 dB (the run at 54c9a31, gm_cell and cmff extracted): the drawn replica carries
+72 fF of wiring on each of da and db, where a quarter of gm_cell's is 35 fF, while its devices and
+currents are a quarter of the cell's. The replica's follower peaked 1.14 dB at tt with its quarter-size
+compensation and the drawn wiring, and now has 1.2 pF with 45 kOhm, which brings it to 0.62 dB at
+ff_hot (see the failures document). The tracking transfers fall off monotonically in every state.
+Every figure meets the 1 dB limit with at least 0.16 dB to spare.
 
 Common mode
 -----------

@@ -225,3 +225,10 @@ corners of process and passives, on 12 mismatch samples at tt (seed 700) and on 
 (seed 600). ``scripts/trim_design.py`` prints ``production.DESIGN`` from the ss, tt and ff nominal
 parts and rewrites ``tests/cases/trim/transistor.json``. A test checks that the table equals the one
 the file's nominal parts give. Rerun it after any change to the circuit or the layout.
+
+The design shape in the product was made at d63b613, with gm_cell and cmff extracted and the other
+blocks as schematics. With every leaf block drawn and extracted, ``make trim-design`` has not been
+rerun yet: the production trim with the old shape gives every sign-off corner and every mismatch
+sample of CI the code nearest the target (rows trim_code_error and trim_code_error_mismatch), and
+``make mismatch`` reads the same on its 60 draws (doc/mismatch.rst). The configuration reads every
+drawn block's extraction, so the next run of ``make trim-design`` refits the shape to the drawn filter.

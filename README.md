@@ -8,9 +8,11 @@ cascodes, a shared common-mode feedforward branch, two differential-difference c
 feedback amplifiers and a constant-Gm tuning loop with a 5-bit resistor-string DAC. Every device
 is an sg13_hv MOS, a cap_cmim or an rppd resistor.
 
-This is the third release. The whole filter is transistors, with the transconductor (gm_cell) and
-the common-mode feedforward branch (cmff) drawn by `layout/core.py` and simulated from Magic's
-extraction in every filter testbench. A Verilog-A model of the filter (`model/wheeltrim.va`) takes
+This is the third release. The whole filter is transistors, and every leaf block (the
+transconductor gm_cell, the common-mode feedforward branch cmff, the replica, the common-mode
+amplifier, the tuning amplifier and sense, the bias, the trim DAC and the integrating capacitors) is
+drawn by `layout/core.py` and simulated from Magic's extraction in every filter testbench. The top
+level is not drawn yet and keeps estimated wire loads. A Verilog-A model of the filter (`model/wheeltrim.va`) takes
 its parameters from block simulations of the extracted gm_cell at each corner and is held to the
 transistors' cutoff. The tester's production trim (`wheeltrim/production.py`) picks the code from
 one 0.5 MHz tone read at five codes and then at the candidate code and its neighbours, reading each
