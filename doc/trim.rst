@@ -228,7 +228,10 @@ the file's nominal parts give. Rerun it after any change to the circuit or the l
 
 The design shape in the product was made at d63b613, with gm_cell and cmff extracted and the other
 blocks as schematics. With every leaf block drawn and extracted, ``make trim-design`` has not been
-rerun yet: the production trim with the old shape gives every sign-off corner and every mismatch
-sample of CI the code nearest the target (rows trim_code_error and trim_code_error_mismatch), and
-``make mismatch`` reads the same on its 60 draws (doc/mismatch.rst). The configuration reads every
-drawn block's extraction, so the next run of ``make trim-design`` refits the shape to the drawn filter.
+rerun yet. The production trim with the old shape gives every sign-off corner and every mismatch
+sample of CI the code nearest the target (rows trim_code_error and trim_code_error_mismatch), but 3
+of the 60 draws of ``make mismatch`` at 1bffe33 take the code above, each within 0.07 % of the
+boundary between two codes, with the prediction at the chosen code 0.05 to 0.11 % low on all three
+(doc/mismatch.rst). One direction on all three points at the shape. The configuration reads every
+drawn block's extraction, so the next run of ``make trim-design`` refits the shape to the drawn
+filter; that miss is in the pending list.
