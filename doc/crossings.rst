@@ -42,8 +42,8 @@ crossings:
      - 10 and 0
 
 The corners are in crossings/crossings.toml, which is kept out of signoff/ so that CI does not run
-it. ``make crossings`` runs both testbenches at each of them on the extracted core (gm_cell and cmff
-as Magic extracted them, fingers joined) with every other block as its schematic. The cell
+it. ``make crossings`` runs both testbenches at each of them on the extracted core (every leaf block
+as Magic extracted it, fingers joined, and the top level's estimated wire loads). The cell
 testbench covers every code at 27 C and 3.3 V and the trimmed code of that passive corner, plus or
 minus four codes, at the corner's own supply and temperature (doc/design.rst, section Reachable
 states).
@@ -83,8 +83,8 @@ Results
 -------
 
 Run: ``make crossings`` (``signoff sim crossings/crossings.toml BENCH --corner CORNER`` for each bench
-and corner), extracted core, the cell testbench at 54c9a31 and the loops testbench at 6551003 (the
-cells are the same at both). Each figure is the worst over the states that the testbench prints.
+and corner) at 8cc1335, extracted core with every leaf block drawn. The make target ended without an
+error. Each figure is the worst over the states that the testbench prints.
 
 .. list-table::
    :header-rows: 1
@@ -95,12 +95,12 @@ cells are the same at both). Each figure is the worst over the states that the t
      - fs MOS, fast passives, hot
      - ss MOS, fast passives, 3.6 V, hot
    * - cell_loop_stability, peaking (at most 1 dB)
-     - 0.694 dB
-     - 0.582 dB
-     - 0.782 dB
-     - 0.774 dB
+     - 0.706 dB
+     - 0.591 dB
+     - 0.794 dB
+     - 0.788 dB
    * - vds_tracking (within +-1 %)
-     - +0.093 %
+     - +0.094 %
      - -0.152 %
      - -0.094 %
      - -0.135 %
@@ -110,20 +110,20 @@ cells are the same at both). Each figure is the worst over the states that the t
      - 3.16
      - 4.09
    * - tune_loop_stability (at least 60 deg)
-     - 93.3 deg
-     - 92.0 deg
-     - 89.9 deg
-     - 90.0 deg
+     - 91.8 deg
+     - 91.2 deg
+     - 88.4 deg
+     - 88.6 deg
    * - tune_regulation (within +-2 mV)
      - 0.15 mV
-     - 0.25 mV
-     - 0.25 mV
      - 0.24 mV
+     - 0.24 mV
+     - 0.23 mV
    * - cmfb_stability (at least 60 deg)
-     - 68.4 deg
-     - 69.6 deg
+     - 64.8 deg
+     - 66.4 deg
+     - 61.0 deg
      - 64.3 deg
-     - 67.4 deg
    * - cm_pulse_n1 (at most 2 us)
      - 0.42 us
      - 0.70 us
@@ -135,8 +135,11 @@ cells are the same at both). Each figure is the worst over the states that the t
      - 0.22 us
      - 0.25 us
 
-Every row holds at the four crossings. The thinnest figures are the common-mode loop at the fs
-crossing (64.3 deg at code 31, as in the run at c74f6ee, against 65.0 deg at the ff_hot sign-off
-corner) and the cell's peaking at the fs and the new ss crossing (0.78 and 0.77 dB), which the
-follower cascode M11 raised by 0.03 to 0.06 dB. The VDS error, which sat near -0.5 % at every
-crossing before M11, is now within 0.16 % of zero.
+Every row holds at the four crossings. The thinnest figure is the common-mode loop at the fs
+crossing, 61.0 deg at code 31, against 64.3 deg in the run at 6551003, with only gm_cell and cmff drawn,
+and 61.6 deg at the ff_hot sign-off corner: the drawn M4 gate lines cost the loop 3.1 to 3.6 deg at
+every crossing (see the failures document, section "Common-mode loop margin down 3.4 deg with the
+drawn M4 lines"). The cell's peaking rose by about 0.01 dB at every crossing (0.794 dB at the fs
+crossing against 0.782 dB), and the tuning loop lost 0.8 to 1.5 deg, with the drawn replica, tuning
+amplifier and sense. The VDS error and M5's gain are those of the run before, since
+gm_cell's devices have not changed.

@@ -94,16 +94,18 @@ is the Verilog-A model with parameters from block simulations of the extracted g
 Cutoff before and after trim
 ----------------------------
 
-Before trim, at mid-code (16), the cutoff follows the passives: 2.003 MHz at tt and 1.62 to
-2.49 MHz over the corners, with a mismatch spread (sigma/mean, 8 samples at tt) of 1.53 %. The
-untrimmed differential output offset is 10.3 mV (3 sigma, 8 samples). After trim at 27 C and
-3.3 V, the cutoff lies within 1.943 to 2.039 MHz at every corner, at 3.0 and 3.6 V and at -40, 27
-and 125 C, and within 1.944 to 2.052 MHz over the 8 mismatch samples, each on the code nearest the
-target. These come from the run named in the table above. On 60 mismatch draws at tt (``make
-mismatch``, doc/mismatch.rst) the trimmed cutoff spans 1.9378 to 2.0673 MHz. Of a population of 200
-model parts with process drawn from the kit's statistics and their own mismatch, 25 % lie within
-2.0 MHz +-4 % over temperature and supply at mid-code and 100 % after the production trim (11.5 % and
-86 % within +-3 %, doc/population.rst).
+Before trim, at mid-code (16), the cutoff follows the passives: 2.005 MHz at tt and 1.63 to
+2.49 MHz over the corners, with a mismatch spread (sigma/mean, 8 samples at tt) of 1.07 %. The
+untrimmed differential output offset spans -5.4 to +9.8 mV at mean -+ 3 sigma (8 samples). After
+trim at 27 C and 3.3 V, the cutoff lies within 1.940 to 2.043 MHz at every corner, at 3.0 and 3.6 V
+and at -40, 27 and 125 C, and within 1.938 to 2.052 MHz over the 8 mismatch samples, each on the code
+nearest the target. These come from the run named in the table above. On 60 mismatch draws at tt
+(``make mismatch`` at 1bffe33, doc/mismatch.rst) the trimmed cutoff spans 1.9379 to 2.0621 MHz, and 3
+parts, each within 0.07 % of a code boundary, take the code above the nearest one. Of a population of
+200 model parts with process drawn from the kit's statistics and their own mismatch, 30 % lie within
+2.0 MHz +-4 % over temperature and supply at mid-code and 100 % after the production trim (17 % and
+88 % within +-3 %; the population testbench in the run named in the table, described in
+doc/population.rst).
 
 Production trim
 ---------------
@@ -115,8 +117,9 @@ and phase of the output tone at the codes that ``wheeltrim.production.next_codes
 part's gain, Q and code law moved by its offsets, and returns the code whose -3 dB point lies nearest
 2.008 MHz, or refuses the part. ``wheeltrim.production.trim`` runs the whole program for a tester's
 read function. The readings must be good to 0.003 dB and 0.02 deg rms, and the input and output paths
-must match in phase to a few hundredths of a degree. On 60 mismatch draws at tt, every part got the
-code nearest the target (doc/mismatch.rst). At crossings
+must match in phase to a few hundredths of a degree. On 60 mismatch draws at tt with every block
+drawn, 57 parts got the code nearest the target and 3 near a code boundary the code above, with the
+design shape of the filter before the blocks were drawn (doc/mismatch.rst, doc/trim.rst). At crossings
 of the MOS and passive corners the -3 dB point is read up to 0.55 % off, which can put a part near a
 code boundary one code off (doc/trim.rst).
 

@@ -56,7 +56,7 @@ Review of the plan
      - Return ratios by double injection in the closed circuit, at the driver and load ports of the
        three feedback nets. Planted fault: tune_amp's Miller capacitor halved.
      - loops (rows tune_loop_stability, cmfb_stability), fault halved_tune_cc
-     - met: tuning loop 90.2 to 99.1 deg, common-mode loops 61.9 to 79.6 deg. The planted fault is not caught (88.6 deg at tt) and is a listed miss
+     - met: tuning loop 90.2 to 99.1 deg, common-mode loops 61.9 to 79.6 deg. The planted fault is not caught (88.6 deg at tt; 82.0 deg with every block drawn, CI at ea6464c) and is a listed miss
    * - R6
      - The common-mode plant is unstable with one loop open, so a crossover margin alone does not
        show stability.
@@ -414,7 +414,11 @@ regulation and the stability of the replica's and cmff's own loops.
        transistor parts all get their best code. At crossings of MOS and passives the -3 dB point is
        read up to 0.55 % off (pending, doc/trim.rst). With the follower cascode (``make mismatch``
        at f7b6c69) no part of the 60 is a code off, every part lies within 1.9378 to 2.0673 MHz, and
-       the margins at 3 sigma are +0.18 % low and +0.21 % high
+       the margins at 3 sigma are +0.18 % low and +0.21 % high. With every block drawn (``make
+       mismatch`` at 1bffe33) 3 of the 60 are a code high, each within 0.07 % of a code boundary,
+       with the design shape of the schematic blocks still in the trim; every part lies within
+       1.9379 to 2.0621 MHz, and the margins at 3 sigma are +0.04 % low and +0.05 % high (pending,
+       doc/mismatch.rst)
    * - H2
      - The model population printed 99.5 % after trim, with every part on typical process and on
        the code law that the fit assumed, so it could not show H1.
@@ -455,7 +459,7 @@ regulation and the stability of the replica's and cmff's own loops.
        datasheet's cutoff-against-code plot
      - met: 0.015 to 0.224 % at the five codes and five corners from one card a corner (CI at
        54c9a31, the same at f7b6c69); replica_three_fingers still caught at 50.2 to 50.9 % (CI at
-       f7b6c69)
+       f7b6c69, and the same with every block drawn, CI at ea6464c)
    * - H5
      - With ss MOS, fast passives, 3.6 V and 125 C the tuning loop stops regulating at code 31
        (Vprog 1.27 V, S 76 mV above vrefn), the loops testbench loses its figures there, and no

@@ -114,7 +114,9 @@ Planted compensation fault not caught
 -------------------------------------
 
 Cause: the nulling resistor of tune_amp puts a zero near the Vprog-to-s pole, so the tuning loop
-keeps 88.6 deg of phase margin at tt with its Miller capacitor halved (93.5 deg intact).
+keeps 88.6 deg of phase margin at tt with its Miller capacitor halved (93.5 deg intact). With every
+block drawn it keeps 82.0 deg at tt (92.0 deg intact) and at least 77.4 deg at every corner (the CI
+run at ea6464c).
 
 Fix: none. The row stays at 60 deg and the design is not weakened. The fault stays in the
 configuration and on the pending list as a miss.

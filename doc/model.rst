@@ -273,7 +273,8 @@ own tuning point lies within 0.23 mV of the sweep's. With the replica's input de
 planted at three fingers instead of two (fault replica_three_fingers, the sign-off's fault run at tt
 on a copy with the fault's patch, in the CI run at f7b6c69), the transistors' cutoff falls by a
 third and the model's does not, so the run reads 50.2 to 50.9 % at the five codes and the fault is
-caught.
+caught. With every block drawn (CI at ea6464c, the patch then also drawing the three-finger pair in
+one row) it reads 50.2 to 50.9 % again.
 
 Up to 777a486 the card was built for one code, with every term read at that code's Vprog. Each such
 card met its own code within 0.3 %, but the datasheet's code sweep drawn from the code 16 card read
